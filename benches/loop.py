@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py : closed DLL loop on transistors from a preset error
+# ==============================================================================
+"""Band search from line runs at vpreset, then dll_core from a preset phase error.
+
+Under signoff the corner comes from SIGNOFF_* and the figures go to stdout as
+"name = value". Standalone, --corner and --fref choose the point and --plot
+writes the lock transient.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import measure  # noqa: E402
+import spice_env  # noqa: E402
+
+LEAVES = [
+    "ref_buffer", "dcv_nand2", "dcv_nor2", "delay_stage", "line_bias", "phase_detector",
+    "charge_pump", "loop_filter", "bias_mirror", "preset_switch", "vctrl_monitor",
+    "tap_sampler", "ref_divider", "spacing_detector", "interpolator", "output_buffer",
+]
+LEVELS = ["delay_line", "dll_core"]
+
+BANDS = 8
+START_ERROR = 0.15      # preset phase error aimed at, share of T
+MIN_START_ERROR = 0.10
+LOCK_BAND = 5e-12       # lock: within 5 ps of the final error
+FINAL_CYCLES = 50       # static error over the last 50 cycles
+TAIL = 100e-9           # run on for 100 ns past settling
+SETTLE_ALLOWANCE = 90e-9
+
+# The dll_core operating point does not always converge, so its runs start
+# from zero with the supplies ramped, and the detector is armed once the
+# biases have settled. Lock is timed from the arming.
+RAMP = 2e-9
+ARM = 10e-9
+
+# The kit's cap_cmim has a series resistor, so its inner plate node is preset too.
+CAP_PLATE = "xdut.xcap.xcloop.1"
+LINE_CYCLES = 8
+TSTEP = "20p"            # also the largest step; edges get smaller steps by truncation error
+
+# Positions of the two outputs while the loop runs: command clock at 16, strobe at 40.
+CMD_CODE = {"even": 0b0001, "odd": 0b0010, "leg": 0x00}
+WRS_CODE = {"even": 0b0100, "odd": 0b0100, "leg": 0xFF}
+
+
+class Point:
+    """One corner and frequency, with its run folder and deck headers."""
+
+    def __init__(self, options):
+        if "SIGNOFF_DIR" in os.environ:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.fref = float(os.environ["SIGNOFF_FREF_MHZ"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.folder = Path(options.folder).resolve()
+            self.corner = options.corner
+            self.vdd = spice_env.CORNERS[self.corner][3]
+            self.fref = options.fref
+            spice_env.write(self.folder, self.corner)
+            self.header = self.folder / "corner.spice"
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spice_env.write_init(self.folder)
+        self.period = 1e-6 / self.fref
+        self.cpu = 0.0
+
+    def includes(self):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'circuits' / name}.sp" for name in LEVELS]
+        return "\n".join(lines)
+
+    def ngspice(self, name, deck):
+        """Run one deck and return its log; any ngspice failure stops the bench."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        before = os.times()
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Transient solution failed|Timestep too small", log, re.I | re.M):
+            raise SystemExit(f"ngspice failed on {name}, see {self.folder / (name + '.log')}")
+        return log
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"no single value of {name} in the ngspice output")
+    return float(found[0])
+
+
+def levels(name, width, value):
+    """Control pins fed from the logic supply through 1 kohm, MSB first."""
+    lines = []
+    for bit in range(width - 1, -1, -1):
+        rail = "logic" if (value >> bit) & 1 else "0"
+        lines.append(f"R{name}{bit} {name}{bit} {rail} 1k")
+    return lines
+
+
+def band_code(band):
+    return (1 << band) - 1
+
+
+def stimulus(point, ramp=0.0):
+    """Supplies, reference and housekeeping clock, through real source impedances.
+
+    With a ramp the supplies rise from zero, so a run can start without an
+    operating point."""
+    period = point.period
+    edge = 60e-12
+    supply = f"pwl(0 0 {ramp} {point.vdd})" if ramp else f"{point.vdd}"
+    return "\n".join([
+        f"Vdd    vdd    0      {supply}",
+        f"Vlogic logic  0      {supply}",
+        f"Vref   refsrc 0      pulse(0 {point.vdd} {ramp} {edge} {edge} {period / 2 - edge} {period})",
+        "Rref   refsrc ref_in 50",
+        f"Vhk    hksrc  0      pulse(0 {point.vdd} {ramp + 3e-9} 200p 200p 19.8n 40n)",
+        "Rhk    hksrc  hk_clk 100",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Line runs
+# ------------------------------------------------------------------------------
+
+def line_delay(point, band, vctrl=None):
+    """tap0 to tap8 rising delay of the line alone, at vpreset through the preset
+    switch, or at a given vctrl from a source."""
+    control = (f"Vset   vctrl  0      {vctrl}" if vctrl is not None else
+               "Xpre   vctrl  vpreset logic vdd 0 preset_switch")
+    band_pins = " ".join(f"band{bit}" for bit in range(6, -1, -1))
+    trims = " ".join(f"trim{k}_{bit}" for k in range(1, 9) for bit in range(3, -1, -1))
+    deck = [
+        f"* line at band {band}",
+        point.includes(),
+        stimulus(point),
+        *levels("band", 7, band_code(band)),
+        *[line for k in range(1, 9) for line in levels(f"trim{k}_", 4, 0b1000)],
+        f"Xref   ref_in tap0 vbn vbp {band_pins} vdd 0 ref_buffer",
+        f"Xline  tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {band_pins} {trims} vdd 0 delay_line",
+        "Xbias  vctrl vbn vbp logic vdd 0 line_bias",
+        "Xmirr  logic ibias_cp ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
+        "Rcp    ibias_cp  0 20k",
+        "Ramp   ibias_amp 0 40k",
+        control,
+        "Xcap   vctrl  0      loop_filter",
+        "Cload0 tap0   0      20f",
+        "Cload8 tap8   0      20f",
+        f".tran 10p {(LINE_CYCLES + 0.5) * point.period}",
+        ".control",
+        "run",
+        f"meas tran delay trig v(tap0) val={point.vdd / 2} rise={LINE_CYCLES - 2} targ v(tap8) val={point.vdd / 2} rise={LINE_CYCLES - 2}",
+        "meas tran preset find v(vctrl) at=1n",
+        ".endc",
+        ".end",
+    ]
+    log = point.ngspice(f"line_band{band}" + ("" if vctrl is None else f"_{vctrl:.3f}"), "\n".join(deck) + "\n")
+    return figure(log, "delay"), figure(log, "preset")
+
+
+def search(point):
+    """First band, stepping up from the shortest delay, whose delay at vpreset reaches T."""
+    for band in range(BANDS):
+        delay, vpreset = line_delay(point, band)
+        print(f"band {band}: {delay * 1e12:.0f} ps at vpreset {vpreset:.3f} V", file=sys.stderr)
+        if delay >= point.period:
+            break
+    else:
+        raise SystemExit(f"no band reaches one period at vpreset ({point.period * 1e12:.0f} ps)")
+
+    # The closed loop can only settle if the kept band also reaches T at the top of vctrl.
+    shortest, _ = line_delay(point, band, point.vdd - 0.3)
+    if shortest > point.period:
+        raise SystemExit(f"band {band} is {shortest * 1e12:.0f} ps at vctrl = vdd - 0.3 V,"
+                         f" longer than one period ({point.period * 1e12:.0f} ps)")
+    return band, delay, vpreset
+
+
+def preset_voltage(point, band, delay, vpreset):
+    """vctrl for a line delay at least START_ERROR of T above one period."""
+    vctrl = vpreset
+    while delay < (1 + START_ERROR) * point.period:
+        vctrl -= 0.05
+        if vctrl < 0.25:
+            raise SystemExit("no vctrl above 0.25 V gives the preset error")
+        delay, _ = line_delay(point, band, vctrl)
+    return vctrl, delay
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def loop_deck(point, band, vstart, stop):
+    pins = ["ref_in hk_clk logic 0 pd_enable 0 0 0",
+            "det_select2 det_select1 det_select0",
+            " ".join(f"band{bit}" for bit in range(6, -1, -1)),
+            " ".join(f"trim{k}_{bit}" for k in range(1, 9) for bit in range(3, -1, -1))]
+    controls = levels("det_select", 3, 0) + levels("band", 7, band_code(band))
+    controls += [line for k in range(1, 9) for line in levels(f"trim{k}_", 4, 0b1000)]
+    for prefix, code in (("cmd_", CMD_CODE), ("wrs_", WRS_CODE)):
+        pins.append(" ".join(f"{prefix}{field}{bit}" for field, width in (("even", 4), ("odd", 4), ("leg", 8))
+                             for bit in range(width - 1, -1, -1)) + f" {prefix}enable")
+        controls += levels(prefix + "even", 4, code["even"]) + levels(prefix + "odd", 4, code["odd"])
+        controls += levels(prefix + "leg", 8, code["leg"]) + [f"R{prefix}enable {prefix}enable logic 1k"]
+    pins += ["cmd_clk wr_strobe", " ".join(f"sample{k}" for k in range(8, 0, -1)),
+             "det ref_div vctrl_low vctrl_high", "vdd 0"]
+    deck = [
+        f"* dll_core closed loop, band {band}",
+        point.includes(),
+        stimulus(point, RAMP),
+        f"Vpd    pdsrc  0      pulse(0 {point.vdd} {ARM} 100p 100p 1 2)",
+        "Rpd    pdsrc  pd_enable 1k",
+        *controls,
+        "Xdut   " + "\n+      ".join(pins) + " dll_core",
+        "Ccmd   cmd_clk   0    150f",
+        "Cwrs   wr_strobe 0    150f",
+        f".ic v(xdut.vctrl)={vstart} v({CAP_PLATE})={vstart}",
+        f".tran {TSTEP} {stop} uic",
+        ".control",
+        "run",
+        "wrdata loop.txt v(xdut.tap0) v(xdut.tap8) v(xdut.vctrl) i(vdd) v(cmd_clk) v(wr_strobe)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+def analyse(point, stop):
+    waves = measure.read_wrdata(point.folder / "loop.txt", ["tap0", "tap8", "vctrl", "supply", "cmd", "wrs"])
+    level = point.vdd / 2
+    ref = measure.edges(waves["time"], waves["tap0"], level)
+    fb = measure.edges(waves["time"], waves["tap8"], level)
+    times, errors = measure.phase_errors(ref[ref > ARM], fb[fb > ARM], point.period)
+    lock = measure.settling_time(times, errors, LOCK_BAND, FINAL_CYCLES, start=ARM)
+    if ARM + lock + max(TAIL, FINAL_CYCLES * point.period) > stop * (1 + 1e-9):
+        raise SystemExit(f"run too short: settled at {lock * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
+    if abs(errors[0]) < MIN_START_ERROR * point.period:
+        raise SystemExit(f"the first error after arming is {errors[0] * 1e12:.0f} ps, under"
+                         f" {MIN_START_ERROR:.0%} of the period")
+    static = measure.static_error(errors, FINAL_CYCLES)
+    window = (stop - FINAL_CYCLES * point.period, stop)
+    power = measure.average_power(waves["time"], waves["supply"], point.vdd, *window, delivering_sign=-1)
+    for name in ("cmd", "wrs"):
+        if len(measure.edges(waves["time"], waves[name], level)) < FINAL_CYCLES:
+            raise SystemExit(f"output {name} is not toggling")
+    return waves, times, errors, lock, static, power
+
+
+def plot(path, point, times, errors, waves):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    upper.plot(times * 1e9, errors * 1e12, ".-", markersize=3)
+    upper.set_ylabel("tap 8 error (ps)")
+    upper.grid(True, alpha=0.3)
+    lower.plot(waves["time"] * 1e9, waves["vctrl"])
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (ns)")
+    lower.grid(True, alpha=0.3)
+    upper.set_title(f"Lock transient, schematic, {point.corner}, {point.fref:.0f} MHz", fontsize=9)
+    figure_.tight_layout()
+    figure_.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default="typ_1p20V_25C", choices=spice_env.CORNERS)
+    parser.add_argument("--fref", type=float, default=600.0)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "loop"))
+    parser.add_argument("--plot", help="PNG of the lock transient")
+    options = parser.parse_args()
+    point = Point(options)
+    started = time.time()
+
+    band, delay, vpreset = search(point)
+    vstart, _ = preset_voltage(point, band, delay, vpreset)
+    stop = ARM + SETTLE_ALLOWANCE + max(TAIL, FINAL_CYCLES * point.period)
+    point.ngspice("loop", loop_deck(point, band, vstart, stop))
+    waves, times, errors, lock, static, power = analyse(point, stop)
+
+    print(f"band = {band}")
+    print(f"vpreset_v = {vpreset:.4f}")
+    print(f"vstart_v = {vstart:.4f}")
+    print(f"start_error_pct = {errors[0] / point.period * 100:.2f}")
+    print(f"lock_ns = {lock * 1e9:.2f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {point.cpu:.1f}")
+    print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
+    if options.plot and "SIGNOFF_DIR" not in os.environ:
+        plot(options.plot, point, times, errors, waves)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,28 @@
+* ==============================================================================
+* preset_switch.sp : low-leakage transmission gate from vpreset to vctrl
+* ==============================================================================
+.subckt preset_switch vctrl vpreset preset vdd vss
+
+* ------------------------------------------------------------------------------
+* Gate drive
+* ------------------------------------------------------------------------------
+XMip   presetb preset  vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMin   presetb preset  vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* ------------------------------------------------------------------------------
+* Transmission gate
+* ------------------------------------------------------------------------------
+* Off-state leakage at 125 C is set by the PMOS drain junction to its n-well,
+* which grows with width and not with length. The PMOS is kept narrow and the
+* NMOS carries the on current.
+XMn    vctrl   preset  vpreset vss  sg13_lv_nmos w=6u    l=0.13u  $ 1 mV settling in 4 ns at slow
+XMp    vctrl   presetb vpreset vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ narrow for n-well junction leakage
+
+* ------------------------------------------------------------------------------
+* Release charge dummy
+* ------------------------------------------------------------------------------
+* Half-width NMOS with drain and source on vctrl takes back the channel charge
+* that XMn releases onto vctrl when preset falls.
+XMd    vctrl   presetb vctrl   vss  sg13_lv_nmos w=3u    l=0.13u  $ half of XMn
+
+.ends preset_switch
