@@ -32,17 +32,19 @@ LEAVES = [
 LEVELS = ["delay_line", "dll_core"]
 
 BANDS = 8
-START_ERROR = 0.15      # preset phase error aimed at, share of T
+START_ERROR = (0.12, 0.30)  # preset phase error aimed at, share of T
 MIN_START_ERROR = 0.10
+MAX_PRESET_STEPS = 8
 LOCK_BAND = 5e-12       # lock: within 5 ps of the final error
 FINAL_CYCLES = 50       # static error over the last 50 cycles
 TAIL = 100e-9           # run on for 100 ns past settling
 SETTLE_ALLOWANCE = 90e-9
 
-# The dll_core operating point does not always converge, so its runs start
-# from zero with the supplies ramped, and the detector is armed once the
-# biases have settled. Lock is timed from the arming.
-RAMP = 2e-9
+# The dll_core operating point does not converge, so its run starts with uic:
+# bias nodes held at their own operating point for the first 3 ns, everything
+# else from zero. The detector is armed once the logic has settled, and lock
+# is timed from there.
+PRECHARGE = 3e-9
 ARM = 10e-9
 
 # The kit's cap_cmim has a series resistor, so its inner plate node is preset too.
@@ -120,20 +122,16 @@ def band_code(band):
     return (1 << band) - 1
 
 
-def stimulus(point, ramp=0.0):
-    """Supplies, reference and housekeeping clock, through real source impedances.
-
-    With a ramp the supplies rise from zero, so a run can start without an
-    operating point."""
+def stimulus(point):
+    """Supplies, reference and housekeeping clock, through real source impedances."""
     period = point.period
     edge = 60e-12
-    supply = f"pwl(0 0 {ramp} {point.vdd})" if ramp else f"{point.vdd}"
     return "\n".join([
-        f"Vdd    vdd    0      {supply}",
-        f"Vlogic logic  0      {supply}",
-        f"Vref   refsrc 0      pulse(0 {point.vdd} {ramp} {edge} {edge} {period / 2 - edge} {period})",
+        f"Vdd    vdd    0      {point.vdd}",
+        f"Vlogic logic  0      {point.vdd}",
+        f"Vref   refsrc 0      pulse(0 {point.vdd} 0 {edge} {edge} {period / 2 - edge} {period})",
         "Rref   refsrc ref_in 50",
-        f"Vhk    hksrc  0      pulse(0 {point.vdd} {ramp + 3e-9} 200p 200p 19.8n 40n)",
+        f"Vhk    hksrc  0      pulse(0 {point.vdd} 3n 200p 200p 19.8n 40n)",
         "Rhk    hksrc  hk_clk 100",
     ])
 
@@ -196,21 +194,73 @@ def search(point):
 
 
 def preset_voltage(point, band, delay, vpreset):
-    """vctrl for a line delay at least START_ERROR of T above one period."""
+    """vctrl for a line delay of 1.1 to 1.3 periods, from vpreset in 50 mV steps."""
     vctrl = vpreset
-    while delay < (1 + START_ERROR) * point.period:
-        vctrl -= 0.05
-        if vctrl < 0.25:
-            raise SystemExit("no vctrl above 0.25 V gives the preset error")
+    for _ in range(MAX_PRESET_STEPS):
+        if START_ERROR[0] * point.period <= delay - point.period <= START_ERROR[1] * point.period:
+            return vctrl, delay
+        vctrl += 0.05 if delay > point.period * (1 + START_ERROR[1]) else -0.05
+        if not 0.25 <= vctrl <= point.vdd - 0.25:
+            break
         delay, _ = line_delay(point, band, vctrl)
-    return vctrl, delay
+    raise SystemExit(f"no vctrl in band {band} gives a line delay of {1 + START_ERROR[0]:.2f}"
+                     f" to {1 + START_ERROR[1]:.2f} periods")
+
+
+# ------------------------------------------------------------------------------
+# Bias operating point
+# ------------------------------------------------------------------------------
+
+def bias_point(point, vstart):
+    """DC voltages of the bias mirror, the pump and the line bias with vctrl at
+    vstart, named as inside dll_core. The bias mirror and the pump's wide
+    mirrors take over 100 ns to settle from a supply ramp, so the loop run
+    starts them here."""
+    deck = [
+        "* bias operating point",
+        point.includes(),
+        f"Vdd    vdd    0      {point.vdd}",
+        f"Vset   vctrl  0      {vstart}",
+        ".subckt bias_part vctrl vdd vss",
+        "Xmirr  vdd ibias_cp ibias_amp vpreset vlow vhigh vdd vss bias_mirror",
+        "Xpump  vss vdd vss vdd ibias_cp ibias_amp vctrl vss vdd vss charge_pump",
+        "Xbias  vctrl vbn vbp vdd vdd vss line_bias",
+        ".ends bias_part",
+        "Xdut   vctrl  vdd    0 bias_part",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]
+    log = point.ngspice("bias", "\n".join(deck) + "\n")
+    nodes = {}
+    for name, value in re.findall(r"^(xdut\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        if name.count(".") <= 3 and "#" not in name and not name.endswith(".dt"):
+            nodes[name] = float(value)
+    if not any(name.startswith("xdut.xmirr.") for name in nodes) or "xdut.ibias_cp" not in nodes:
+        raise SystemExit("the bias operating point has no bias mirror nodes")
+    return nodes
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(point, band, vstart, stop):
+def precharge(bias):
+    """Hold each bias node at its operating point until PRECHARGE, then let go.
+
+    uic does not start the gate charges of the compact models at .ic values,
+    so a node loaded only by gates would start near zero and take over 100 ns
+    to charge. The switches are part of the testbench only."""
+    lines = [".model release sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
+             f"Vhold  hold_on 0      pwl(0 1 {PRECHARGE} 1 {PRECHARGE + 100e-12} 0)"]
+    for index, (name, value) in enumerate(sorted(bias.items())):
+        lines += [f"Vpre{index} pre{index} 0 {value:.6g}", f"Spre{index} {name} pre{index} hold_on 0 release"]
+    return lines
+
+
+def loop_deck(point, band, vstart, stop, bias):
     pins = ["ref_in hk_clk logic 0 pd_enable 0 0 0",
             "det_select2 det_select1 det_select0",
             " ".join(f"band{bit}" for bit in range(6, -1, -1)),
@@ -227,7 +277,7 @@ def loop_deck(point, band, vstart, stop):
     deck = [
         f"* dll_core closed loop, band {band}",
         point.includes(),
-        stimulus(point, RAMP),
+        stimulus(point),
         f"Vpd    pdsrc  0      pulse(0 {point.vdd} {ARM} 100p 100p 1 2)",
         "Rpd    pdsrc  pd_enable 1k",
         *controls,
@@ -235,6 +285,7 @@ def loop_deck(point, band, vstart, stop):
         "Ccmd   cmd_clk   0    150f",
         "Cwrs   wr_strobe 0    150f",
         f".ic v(xdut.vctrl)={vstart} v({CAP_PLATE})={vstart}",
+        *precharge(bias),
         f".tran {TSTEP} {stop} uic",
         ".control",
         "run",
@@ -297,7 +348,8 @@ def main():
     band, delay, vpreset = search(point)
     vstart, _ = preset_voltage(point, band, delay, vpreset)
     stop = ARM + SETTLE_ALLOWANCE + max(TAIL, FINAL_CYCLES * point.period)
-    point.ngspice("loop", loop_deck(point, band, vstart, stop))
+    bias = bias_point(point, vstart)
+    point.ngspice("loop", loop_deck(point, band, vstart, stop, bias))
     waves, times, errors, lock, static, power = analyse(point, stop)
 
     print(f"band = {band}")

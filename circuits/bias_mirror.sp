@@ -9,8 +9,8 @@
 * Tap voltages at vdd = 1.2 V. Moving a tap only changes the two segment
 * lengths next to it, and the total ladder length stays fixed.
 .param tap_high      = 0.85
-.param tap_preset    = 0.55
-.param tap_low       = 0.40
+.param tap_preset    = 0.45
+.param tap_low       = 0.35
 .param ladder_length = 300u    $ 153 kohm, 7.9 uA at 1.2 V
 
 * ------------------------------------------------------------------------------

@@ -88,7 +88,8 @@ XMio0p leg0_odd   leg0_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 * ------------------------------------------------------------------------------
 * Pseudo-NMOS so that all four inputs take the same path and a code with no
 * bit set leaves the ramp low. Select devices sit at the rail, where the
-* held select nodes see no swing.
+* held select nodes see no swing. The ramp capacitor makes every edge slower
+* than the tap spacing, so the legs blend two overlapping ramps.
 XMet0  even_pick  tap8       even_s0    vss  sg13_lv_nmos w=1.2u  l=0.13u      $ 2.5 fF on the tap, strong against the pull-up
 XMes0  even_s0    even3_q    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
 XMet1  even_pick  tap6       even_s1    vss  sg13_lv_nmos w=1.2u  l=0.13u
@@ -98,8 +99,8 @@ XMes2  even_s2    even1_q    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
 XMet3  even_pick  tap2       even_s3    vss  sg13_lv_nmos w=1.2u  l=0.13u
 XMes3  even_s3    even0_q    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
 XMepu  even_pick  vss        vdd        vdd  sg13_lv_pmos w=0.4u  l=0.13u      $ low level 0.1 V against one stack
-XMerp  even_ramp  even_pick  vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u      $ ramp about 230 ps 20-80 %
-XMern  even_ramp  even_pick  vss        vss  sg13_lv_nmos w=0.9u  l=0.13u      $ sets duty, pick node rises late
+XMerp  even_ramp  even_pick  vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u      $ rising ramp about 250 ps 20-80 %
+XMern  even_ramp  even_pick  vss        vss  sg13_lv_nmos w=1.0u  l=0.13u      $ sets duty, pick node rises late
 XCer   even_ramp  vss        cap_cmim w=5.2u l=5.2u                            $ 40 fF swamps the legs' Miller load
 
 * ------------------------------------------------------------------------------
@@ -115,7 +116,7 @@ XMot3  odd_pick   tap1       odd_s3     vss  sg13_lv_nmos w=1.2u  l=0.13u
 XMos3  odd_s3     odd0_q     vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
 XMopu  odd_pick   vss        vdd        vdd  sg13_lv_pmos w=0.4u  l=0.13u
 XMorp  odd_ramp   odd_pick   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
-XMorn  odd_ramp   odd_pick   vss        vss  sg13_lv_nmos w=0.9u  l=0.13u
+XMorn  odd_ramp   odd_pick   vss        vss  sg13_lv_nmos w=1.0u  l=0.13u
 XCor   odd_ramp   vss        cap_cmim w=5.2u l=5.2u
 
 * ------------------------------------------------------------------------------

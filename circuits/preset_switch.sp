@@ -22,7 +22,8 @@ XMp    vctrl   presetb vpreset vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ narrow for n
 * Release charge dummy
 * ------------------------------------------------------------------------------
 * Half-width NMOS with drain and source on vctrl takes back the channel charge
-* that XMn releases onto vctrl when preset falls.
+* that XMn releases onto vctrl when preset falls. Its gate tunnelling is the
+* largest off-state leakage at the fast corner (about 70 pA at vctrl = 0.3 V).
 XMd    vctrl   presetb vctrl   vss  sg13_lv_nmos w=3u    l=0.13u  $ half of XMn
 
 .ends preset_switch

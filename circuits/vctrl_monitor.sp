@@ -65,8 +65,8 @@ XMhb4  hbn    hrstb  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
 * on a slowed copy of hk_clk, so it moves vctrl the other way by the same
 * charge. The NMOS dummy tracks the high comparator and the PMOS dummy the low
 * one. XRkick delays the dummy charge to the time of the comparator decision,
-* which keeps the peak disturbance near the settled step.
-XRkick hk_clk kick   vss    rppd         w=0.5u  l=60u  b=0   $ 30 kohm, sized on the kickback bench
+* which keeps the peak disturbance under 1 mV as well as the settled step.
+XRkick hk_clk kick   vss    rppd         w=0.5u  l=55u  b=0   $ 28 kohm, sized on the kickback bench
 XMkn   kick   vctrl  kick   vss  sg13_lv_nmos w=0.3u  l=0.26u  $ sized on the kickback bench
 XMkp   kick   vctrl  kick   vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ sized on the kickback bench
 

@@ -107,9 +107,14 @@ cut, and its state is given in the last column.
        never toggles, and the logic never sees the reference return.
      - Relock hangs until reset
      - ``line_bias`` keeps a fixed share of the starving current that does not
-       depend on vctrl, so the line never stops. The logic closes ``preset``
-       with the band held once ``vctrl_low`` or ``vctrl_high`` is asserted
-       during a loss, and opens it before the detector is re-armed.
+       depend on vctrl, so the line never stops. In a run at
+       ``slow_1p14V_125C``, band 7, 600 MHz and vctrl = 0 V, tap 0 still swung
+       from 0.06 to 0.87 V. The logic closes ``preset`` with the band held once
+       ``vctrl_low`` or ``vctrl_high`` is asserted during a loss, and opens it
+       before the detector is re-armed. ``ref_divider`` is dynamic, and its
+       floating nodes drift up to 94 mV/us at the slow corner with tap 0
+       stopped, so the logic must see two ``ref_div`` toggles before it takes
+       the reference as returned.
      - Logic not built yet: ``review_long_loss``.
    * - R2
      - Retiming flops that take no code while ``enable`` is low open the gate

@@ -35,3 +35,69 @@ Each note gives what failed, its cause and the fix. Runs are at
    gives about 1.3 : 1 of stage delay, not the 1.5 : 1 of node capacitance that
    the plan asked for. The shortfall is taken by a wider vctrl range. It stays
    open until the line bench is built.
+
+1.5 No band for 400 MHz at the first preset voltage
+   The line sweep gave 2.30 ns for band 7 at vctrl = 0.5 V, so with vpreset at
+   0.55 V no band reached 2.5 ns and the search would fail at 400 MHz. vpreset
+   was moved to 0.45 V and the window's low threshold to 0.35 V.
+
+2. Closing the loop
+-------------------
+
+The loop of ``benches/dev/loop_dev.sp`` (reference buffer, line, detector,
+pump and capacitor) was closed on behavioural blocks and the blocks were then
+swapped for transistors one at a time with ``benches/dev/swap.py``, at 600 MHz
+from vctrl = 0.45 V. The table gives each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - On transistors
+     - Lock (ns)
+     - Static error (ps)
+   * - models
+     - reference buffer input only
+     - 76
+     - 0.0
+   * - line
+     - line and line bias
+     - 31
+     - 0.4
+   * - detector
+     - and the phase detector
+     - 28
+     - 8.5
+   * - pump
+     - and the charge pump
+     - 58
+     - 23.9
+
+2.1 Behavioural detector locked on the wrong pair
+   With enable taken on a rising tap 0 edge, a line slower than one period let
+   tap 8 of the previous cycle through first. The detector then paired it with
+   the next tap 0, pumped down and vctrl ran to its rail. enable is now taken on
+   the falling tap 0 edge, which lies between tap8(n-1) and tap8(n) for any delay
+   within half a period of T.
+
+2.2 Static error grew with the transistor pump
+   The transistor pump left 23.9 ps of static error where the ideal pump left
+   8.5 ps. The steering switches store charge on the source nodes during the
+   break-before-make gap, and the detector's edges are slower than the 40 ps
+   of the pump's own bench. It is inside the 30 ps limit and stays open for the
+   corners.
+
+3. The whole core
+-----------------
+
+3.1 No operating point for dll_core
+   After the latches of ``vctrl_monitor`` were reordered, the operating point of
+   the whole core failed in gmin and source stepping, with a NaN in the bias
+   mirror. The loop run now starts with ``uic``. The nodes of the bias mirror,
+   the pump and the line bias start at the operating point of those blocks
+   alone, which converges, and everything else starts from zero.
+
+3.2 vctrl preset lost through the capacitor's series resistor
+   ``.ic`` on vctrl alone left the capacitor's inner plate at 0 V, and the
+   55 mohm series resistor of cap_cmim pulled vctrl to about 0.1 V, where the
+   line no longer toggled. The inner plate is now preset too.

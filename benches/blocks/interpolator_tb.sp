@@ -99,7 +99,8 @@ let settle   = 3*period
 * step changes one wire, and (k, 8) to (k+1, 0) only reselects the idle mux.
 * Cases 0 to 8 hold one position, 9 and 10 step by one while running, with 16
 * updates spaced 17T/16 so that they land at 16 phases of the period, and 11
-* gates the output while the code jumps.
+* gates the output while the code jumps. The gate case places enable from plist
+* entries 3 (p = 8) and 7 (p = 40).
 compose plist   values 0 1 7 8 9 31 32 40 63
 compose climbk  values 0 0 0 0 0 1 1 1 1 1 1 1 0 0 0 0 0
 compose climbm  values 4 5 6 7 8 0 1 2 3 2 1 0 8 7 6 5 4

@@ -38,7 +38,7 @@ Cdnb   dnb      0  10f                                 $ pump switch gate
 * ------------------------------------------------------------------------------
 * Stopped reference case
 * ------------------------------------------------------------------------------
-* The reference gives six edges and then stays low, while fb runs on.
+* The reference gives six edges and then stays low while fb runs on.
 Vrefs  refs_src 0  pwl(0 0
 + {start+0*period} 0 {start+0*period+edge} {vdd} {start+0.5*period} {vdd} {start+0.5*period+edge} 0
 + {start+1*period} 0 {start+1*period+edge} {vdd} {start+1.5*period} {vdd} {start+1.5*period+edge} 0
@@ -60,7 +60,6 @@ Cdnbs  dnbs     0  10f                                 $ pump switch gate
 
 .control
 set noaskquit
-let half  = 0.6
 let t     = 1.66667e-9
 let first = 1e-9
 set labels = ( m100 m20 0 p20 p100 p700 )
@@ -148,7 +147,7 @@ while i <= 6
     echo "cross_up_v = $&up_cross"
     echo "cross_dn_v = $&dn_cross"
 
-* stopped reference, last ref edge at cycle 6, fb edges at cycles 7 to 10
+* unpaired fb edge after the reference stops
     let stop_window = first + 5.6*t
     meas tran stop_dn_rise when v(dns)=$&half rise=1 td=$&stop_window
     meas tran stop_dn_fall when v(dns)=$&half fall=1 td=$&stop_window
