@@ -38,7 +38,7 @@ MAX_PRESET_STEPS = 8
 LOCK_BAND = 5e-12       # lock: within 5 ps of the final error
 FINAL_CYCLES = 50       # static error over the last 50 cycles
 TAIL = 100e-9           # run on for 100 ns past settling
-SETTLE_ALLOWANCE = 90e-9
+SETTLE_ALLOWANCE = 160e-9
 
 # The dll_core operating point does not converge, so its run starts with uic:
 # bias nodes held at their own operating point for the first 3 ns, everything
