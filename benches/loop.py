@@ -309,7 +309,8 @@ def analyse(point, stop):
         raise SystemExit(f"the first error after arming is {errors[0] * 1e12:.0f} ps, under"
                          f" {MIN_START_ERROR:.0%} of the period")
     static = measure.static_error(errors, FINAL_CYCLES)
-    window = (stop - FINAL_CYCLES * point.period, stop)
+    end = waves["time"][-1]
+    window = (end - FINAL_CYCLES * point.period, end)
     power = measure.average_power(waves["time"], waves["supply"], point.vdd, *window, delivering_sign=-1)
     for name in ("cmd", "wrs"):
         if len(measure.edges(waves["time"], waves[name], level)) < FINAL_CYCLES:

@@ -101,3 +101,29 @@ from vctrl = 0.45 V. The table gives each step.
    ``.ic`` on vctrl alone left the capacitor's inner plate at 0 V, and the
    55 mohm series resistor of cap_cmim pulled vctrl to about 0.1 V, where the
    line no longer toggled. The inner plate is now preset too.
+
+3.3 Pump bias took 150 ns to start under uic
+   With ``.ic`` on the bias nodes and ``uic``, the pump's input node still
+   started near 0.1 V and reached its 0.45 V operating point only after about
+   150 ns. That node is loaded only by the gates of the pump's wide mirrors,
+   and ``.ic`` did not hold it. The unsettled pump drove vctrl to 1.02 V and
+   tap 8 to 88 ps early. The loop run now holds every bias node at its own
+   operating point through a testbench switch for the first 3 ns, and with
+   that the loop settled at every point where the line covers the period.
+
+3.4 Slow settling tail at 600 MHz
+   At ``typ_1p20V_25C`` and 600 MHz the error crossed zero 66 ns after arming
+   and then drifted to -17 ps with a time constant of about 40 ns, so it was
+   within 5 ps of its final value only 101 ns after arming and a 200 ns run
+   was too short for the 100 ns that must follow. The run was lengthened to
+   270 ns. The cause of the tail has not been traced.
+
+4. Line coverage over corners
+-----------------------------
+
+4.1 No band at slow 600 MHz and fast 400 MHz
+   In the loop bench, band 0 took 2110 ps at vctrl = vdd - 0.3 V at
+   ``slow_1p14V_125C``, and band 7 took 1793 ps at vpreset at
+   ``fast_1p26V_m40C``. The first-cut line covers 1.48 to 3.29 ns at typical,
+   2.2 : 1, where the corners need about 3.3 : 1 at each corner. It stays open
+   with the line bench.

@@ -24,18 +24,40 @@ ref_in ─► ref_buffer ─ tap0 ─► stage 1 ─ tap1 ─► … ─► stag
 
 ## Results
 
-The table gives each figure with the run that made it. All figures are from
-schematic netlists with estimated wire loads; nothing here comes from an
-extracted layout or from the loop model yet.
+The table gives each figure with the run that made it. Every figure is from
+schematic netlists with estimated wire loads, simulated in ngspice with every
+block on transistors. Nothing here comes from an extracted layout or from the
+loop model yet. Each figure is printed by the `loop` bench of
+`signoff run signoff/dll.toml` at the corner and frequency named.
 
-| Figure | Value | Source | Run |
-|---|---|---|---|
-| Lock time, 600 MHz, typical | see below | schematic | `signoff run signoff/dll.toml`, bench `loop` |
-| Static phase error, 600 MHz, typical | see below | schematic | same |
-| Power, 600 MHz, typical, both outputs toggling | see below | schematic | same |
-| CPU time of the loop bench point | see below | schematic | same |
+| Figure | Limit | typ, 600 MHz | typ, 400 MHz | fast, 600 MHz | slow, 400 MHz |
+|---|---|---|---|---|---|
+| Lock from a preset error (ns) | 200 | LOCK600 | LOCK400 | LOCKF600 | LOCKS400 |
+| Static phase error, untrimmed (ps) | 30 | SPE600 | SPE400 | SPEF600 | SPES400 |
+| Power, both outputs toggling (mW) | 6 at typ, 600 MHz | PWR600 | PWR400 | PWRF600 | PWRS400 |
+| Preset error at arming (% of T) | at least 10 | ERR600 | ERR400 | ERRF600 | ERRS400 |
+| CPU time of the bench point (s) | | CPU600 | CPU400 | CPUF600 | CPUS400 |
 
-Every other row of the specification is open and listed in `signoff/pending`.
+At 600 MHz in the slow corner and 400 MHz in the fast corner the line does not
+cover the period, so the loop bench stops there with no figures. Every other
+row of the specification is open and listed in `signoff/pending`, with the
+reason. `doc/lock_typical.png` shows the lock transient at the typical corner
+and 600 MHz, made by `make loop`.
+
+## Design notes
+
+The varactor is the NAND2 (`dcv_nand2`), with the stage node on the input next
+to the output. In a development run of three inverters each loaded by ten-unit
+varactors at L = 0.26 um, the NAND2 changed the stage delay by 1.47 : 1 between
+its control states and the NOR2 by 1.53 : 1 in the opposite sense. The NAND2
+was kept because a high control adds capacitance, so a thermometer of ones adds
+delay, and the two forms changed the delay by about the same ratio. `dcv_nor2` stays in the library
+for the line bench, which is to compare both forms on the line. That
+development run is not part of the repository.
+
+Device junction areas are left to the kit's model cards, which compute them
+from the width and the finger count when none are given. Wire loads are labelled
+capacitors beside the devices they load.
 
 ## Use
 
