@@ -32,11 +32,11 @@ loop model yet. Each figure is printed by the `loop` bench of
 
 | Figure | Limit | typ, 600 MHz | typ, 400 MHz | fast, 600 MHz | slow, 400 MHz |
 |---|---|---|---|---|---|
-| Lock from a preset error (ns) | 200 | LOCK600 | LOCK400 | LOCKF600 | LOCKS400 |
-| Static phase error, untrimmed (ps) | 30 | SPE600 | SPE400 | SPEF600 | SPES400 |
-| Power, both outputs toggling (mW) | 6 at typ, 600 MHz | PWR600 | PWR400 | PWRF600 | PWRS400 |
-| Preset error at arming (% of T) | at least 10 | ERR600 | ERR400 | ERRF600 | ERRS400 |
-| CPU time of the bench point (s) | | CPU600 | CPU400 | CPUF600 | CPUS400 |
+| Lock from a preset error, timed from arming (ns) | 200 | 107.7 | 49.1 | 27.7 | 39.1 |
+| Static phase error, untrimmed (ps) | 30 | 17.6 | 9.7 | 10.0 | 15.6 |
+| Power, both outputs toggling (mW) | 6 at typ, 600 MHz | 2.54 | 1.94 | 3.21 | 1.54 |
+| Preset error at arming (% of T) | at least 10 | 37.9 | 31.2 | 19.7 | 33.3 |
+| CPU time of the bench point (s) | | 686 | 954 | 911 | 695 |
 
 At 600 MHz in the slow corner and 400 MHz in the fast corner the line does not
 cover the period, so the loop bench stops there with no figures. Every other
