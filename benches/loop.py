@@ -194,7 +194,7 @@ def search(point):
 
 
 def preset_voltage(point, band, delay, vpreset):
-    """vctrl for a line delay of 1.1 to 1.3 periods, from vpreset in 50 mV steps."""
+    """vctrl for a line delay START_ERROR above one period, from vpreset in 50 mV steps."""
     vctrl = vpreset
     for _ in range(MAX_PRESET_STEPS):
         if START_ERROR[0] * point.period <= delay - point.period <= START_ERROR[1] * point.period:
@@ -213,9 +213,8 @@ def preset_voltage(point, band, delay, vpreset):
 
 def bias_point(point, vstart):
     """DC voltages of the bias mirror, the pump and the line bias with vctrl at
-    vstart, named as inside dll_core. The bias mirror and the pump's wide
-    mirrors take over 100 ns to settle from a supply ramp, so the loop run
-    starts them here."""
+    vstart, named as inside dll_core. Started from zero, the pump's input node
+    took about 150 ns to settle, so the loop run starts these nodes here."""
     deck = [
         "* bias operating point",
         point.includes(),
@@ -250,9 +249,8 @@ def bias_point(point, vstart):
 def precharge(bias):
     """Hold each bias node at its operating point until PRECHARGE, then let go.
 
-    uic does not start the gate charges of the compact models at .ic values,
-    so a node loaded only by gates would start near zero and take over 100 ns
-    to charge. The switches are part of the testbench only."""
+    Under uic, .ic did not hold the pump's input node, which is loaded only by
+    gates; it started near 0.1 V. The switches are part of the testbench only."""
     lines = [".model release sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
              f"Vhold  hold_on 0      pwl(0 1 {PRECHARGE} 1 {PRECHARGE + 100e-12} 0)"]
     for index, (name, value) in enumerate(sorted(bias.items())):
