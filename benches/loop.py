@@ -12,7 +12,6 @@ writes the lock transient.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -23,13 +22,7 @@ sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
 import spice_env  # noqa: E402
-
-LEAVES = [
-    "ref_buffer", "dcv_nand2", "dcv_nor2", "delay_stage", "line_bias", "phase_detector",
-    "charge_pump", "loop_filter", "bias_mirror", "preset_switch", "vctrl_monitor",
-    "tap_sampler", "ref_divider", "spacing_detector", "interpolator", "output_buffer",
-]
-LEVELS = ["delay_line", "dll_core"]
+from point import Point, band_code, figure, levels  # noqa: E402
 
 BANDS = 8
 START_ERROR = (0.12, 0.30)  # preset phase error aimed at, share of T
@@ -55,71 +48,6 @@ TSTEP = "20p"            # also the largest step; edges get smaller steps by tru
 # Positions of the two outputs while the loop runs: command clock at 16, strobe at 40.
 CMD_CODE = {"even": 0b0001, "odd": 0b0010, "leg": 0x00}
 WRS_CODE = {"even": 0b0100, "odd": 0b0100, "leg": 0xFF}
-
-
-class Point:
-    """One corner and frequency, with its run folder and deck headers."""
-
-    def __init__(self, options):
-        if "SIGNOFF_DIR" in os.environ:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.fref = float(os.environ["SIGNOFF_FREF_MHZ"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        else:
-            self.folder = Path(options.folder).resolve()
-            self.corner = options.corner
-            self.vdd = spice_env.CORNERS[self.corner][3]
-            self.fref = options.fref
-            spice_env.write(self.folder, self.corner)
-            self.header = self.folder / "corner.spice"
-            self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-        self.folder.mkdir(parents=True, exist_ok=True)
-        spice_env.write_init(self.folder)
-        self.period = 1e-6 / self.fref
-        self.cpu = 0.0
-
-    def includes(self):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT / 'circuits' / name}.sp" for name in LEVELS]
-        return "\n".join(lines)
-
-    def ngspice(self, name, deck):
-        """Run one deck and return its log; any ngspice failure stops the bench."""
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        before = os.times()
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        after = os.times()
-        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Transient solution failed|Timestep too small", log, re.I | re.M):
-            raise SystemExit(f"ngspice failed on {name}, see {self.folder / (name + '.log')}")
-        return log
-
-
-def figure(log, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if len(found) != 1:
-        raise SystemExit(f"no single value of {name} in the ngspice output")
-    return float(found[0])
-
-
-def levels(name, width, value):
-    """Control pins fed from the logic supply through 1 kohm, MSB first."""
-    lines = []
-    for bit in range(width - 1, -1, -1):
-        rail = "logic" if (value >> bit) & 1 else "0"
-        lines.append(f"R{name}{bit} {name}{bit} {rail} 1k")
-    return lines
-
-
-def band_code(band):
-    return (1 << band) - 1
 
 
 def stimulus(point):
@@ -341,7 +269,7 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "loop"))
     parser.add_argument("--plot", help="PNG of the lock transient")
     options = parser.parse_args()
-    point = Point(options)
+    point = Point(options.corner, options.fref, options.folder)
     started = time.time()
 
     band, delay, vpreset = search(point)
