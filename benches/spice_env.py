@@ -14,6 +14,15 @@ CORNERS = {
     "fast_1p26V_m40C": ("ff", "bcs", "bcs", 1.26, -40),
 }
 
+# Crossings of the corner ranges, run once outside CI
+CROSSINGS = {
+    "cross_ss_1p14V_m40C":      ("ss", "wcs", "wcs", 1.14, -40),
+    "cross_ff_1p14V_125C":      ("ff", "bcs", "bcs", 1.14, 125),
+    "cross_ss_bcs_1p14V_125C":  ("ss", "bcs", "bcs", 1.14, 125),
+    "cross_ff_wcs_1p26V_m40C":  ("ff", "wcs", "wcs", 1.26, -40),
+}
+CORNERS.update(CROSSINGS)
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
