@@ -79,11 +79,16 @@ def read_wrdata(path, names):
         row = np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0]
         raise ValueError(f"{path}: data row {row + 1} holds a value that is not finite")
 
-    time = table[:, 0]
-    steps = np.diff(time)
-    if not np.all(steps > 0):
-        row = np.flatnonzero(steps <= 0)[0]
+    # ngspice writes a breakpoint's time twice, so the earlier of two rows at
+    # one time is dropped. Time that runs backwards is still refused.
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        row = np.flatnonzero(steps < 0)[0]
         raise ValueError(f"{path}: time does not increase at data row {row + 2}")
+    table = table[np.append(steps > 0, True)]
+    if len(table) < 2:
+        raise ValueError(f"{path}: {len(table)} distinct time points, at least 2 are needed")
+    time = table[:, 0]
     for index, name in enumerate(names[1:], 1):
         if not np.array_equal(table[:, 2 * index], time):
             raise ValueError(f"{path}: time column of {name} differs from the first")

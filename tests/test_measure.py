@@ -95,7 +95,6 @@ def test_read_wrdata_missing_and_empty(tmp_path):
     ("measure_truncated.txt", "line 3: 2 columns"),
     ("measure_nan.txt", "row 2 holds a value that is not finite"),
     ("measure_time_backwards.txt", "does not increase at data row 3"),
-    ("measure_time_repeated.txt", "does not increase at data row 3"),
     ("measure_time_mismatch.txt", "time column of tap8 differs"),
     ("measure_header.txt", "line 1: not a number"),
     ("measure_text.txt", "line 1: 5 columns"),
@@ -352,3 +351,10 @@ def test_loop_chain(tmp_path):
     stop = ref[0] + 30 * period
     power = measure.average_power(data["time"], data["idd"], vdd, ref[0], stop, delivering_sign=-1)
     assert power == pytest.approx(1.2 * MA, rel=1e-4)
+
+
+def test_read_wrdata_repeated_time_keeps_later_row():
+    waves = measure.read_wrdata(CASES / "measure_time_repeated.txt", ["tap0", "tap8"])
+    assert list(waves["time"]) == pytest.approx([0.0, 1e-11])
+    assert waves["tap0"][1] == pytest.approx(0.2)
+    assert waves["tap8"][1] == pytest.approx(1.0)
