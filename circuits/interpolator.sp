@@ -3,102 +3,342 @@
 * ==============================================================================
 .subckt interpolator tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 + even3 even2 even1 even0 odd3 odd2 odd1 odd0
-+ leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0 enable out vdd vss
++ leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0 req enable out ack vdd vss
 
 * ------------------------------------------------------------------------------
-* Retiming latches
+* Request and enable inputs
 * ------------------------------------------------------------------------------
-* Every code bit passes a transmission gate while the two selected taps sit at
-* one level and is held on the gates behind it while they differ. The taps
-* differ for at most T/8 plus an edge, and stopped taps rest at one level, so
-* no held node floats for long.
-* Codes load whenever the taps run, enable low included, so a code restored
-* while the output gate is closed is already in place when the gate opens.
-XMts0n even3_q    same       even3      vss  sg13_lv_nmos w=0.15u l=0.13u      $ minimum, gate load only
-XMts0p even3_q    differ     even3      vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMts1n even2_q    same       even2      vss  sg13_lv_nmos w=0.15u l=0.13u
-XMts1p even2_q    differ     even2      vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMts2n even1_q    same       even1      vss  sg13_lv_nmos w=0.15u l=0.13u
-XMts2p even1_q    differ     even1      vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMts3n even0_q    same       even0      vss  sg13_lv_nmos w=0.15u l=0.13u
-XMts3p even0_q    differ     even0      vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMts4n odd3_q     same       odd3       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMts4p odd3_q     differ     odd3       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMts5n odd2_q     same       odd2       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMts5p odd2_q     differ     odd2       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMts6n odd1_q     same       odd1       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMts6p odd1_q     differ     odd1       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMts7n odd0_q     same       odd0       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMts7p odd0_q     differ     odd0       vdd  sg13_lv_pmos w=0.15u l=0.13u
+* req reaches the master latch later than the code bits written with it, so
+* a req that is caught always brings its code and ack never runs ahead. A
+* rising enable is delayed the same way, so the gate never opens on a code
+* older than the enable, while a falling enable passes at once.
+XMd1n  req_d1     req        vss        vss  sg13_lv_nmos w=0.15u l=0.25u      $ delay, twice minimum length
+XMd1p  req_d1     req        vdd        vdd  sg13_lv_pmos w=0.3u  l=0.25u
+XMd2n  req_d2     req_d1     vss        vss  sg13_lv_nmos w=0.15u l=0.25u
+XMd2p  req_d2     req_d1     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.25u
+XMd3n  req_d3     req_d2     vss        vss  sg13_lv_nmos w=0.15u l=0.25u
+XMd3p  req_d3     req_d2     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.25u
+XMd4n  req_late   req_d3     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u      $ strong, writes the master
+XMd4p  req_late   req_d3     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
 
-XMtl7n leg7_q     same       leg7       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl7p leg7_q     differ     leg7       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMtl6n leg6_q     same       leg6       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl6p leg6_q     differ     leg6       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMtl5n leg5_q     same       leg5       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl5p leg5_q     differ     leg5       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMtl4n leg4_q     same       leg4       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl4p leg4_q     differ     leg4       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMtl3n leg3_q     same       leg3       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl3p leg3_q     differ     leg3       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMtl2n leg2_q     same       leg2       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl2p leg2_q     differ     leg2       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMtl1n leg1_q     same       leg1       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl1p leg1_q     differ     leg1       vdd  sg13_lv_pmos w=0.15u l=0.13u
-XMtl0n leg0_q     same       leg0       vss  sg13_lv_nmos w=0.15u l=0.13u
-XMtl0p leg0_q     differ     leg0       vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMf1n  enable_d1  enable     vss        vss  sg13_lv_nmos w=0.15u l=0.25u
+XMf1p  enable_d1  enable     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.25u
+XMf2n  enable_d2  enable_d1  vss        vss  sg13_lv_nmos w=0.15u l=0.25u
+XMf2p  enable_d2  enable_d1  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.25u
+XMf3n  enable_d3  enable_d2  vss        vss  sg13_lv_nmos w=0.15u l=0.25u
+XMf3p  enable_d3  enable_d2  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.25u
+XMf4n  enable_d4  enable_d3  vss        vss  sg13_lv_nmos w=0.15u l=0.25u
+XMf4p  enable_d4  enable_d3  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.25u
+XMf5   enable_nd  enable     f5         vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMf6   f5         enable_d4  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMf7   enable_nd  enable     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMf8   enable_nd  enable_d4  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMf9   enable_in  enable_nd  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u      $ strong, writes the master
+XMf10  enable_in  enable_nd  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
 
-* Two inverters give each leg static enables of both senses. A held node on a
-* leg's own gates would be kicked by the common node during the second edge.
-XMie7n leg7_even  leg7_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie7p leg7_even  leg7_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio7n leg7_odd   leg7_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio7p leg7_odd   leg7_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMie6n leg6_even  leg6_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie6p leg6_even  leg6_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio6n leg6_odd   leg6_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio6p leg6_odd   leg6_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMie5n leg5_even  leg5_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie5p leg5_even  leg5_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio5n leg5_odd   leg5_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio5p leg5_odd   leg5_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMie4n leg4_even  leg4_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie4p leg4_even  leg4_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio4n leg4_odd   leg4_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio4p leg4_odd   leg4_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMie3n leg3_even  leg3_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie3p leg3_even  leg3_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio3n leg3_odd   leg3_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio3p leg3_odd   leg3_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMie2n leg2_even  leg2_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie2p leg2_even  leg2_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio2n leg2_odd   leg2_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio2p leg2_odd   leg2_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMie1n leg1_even  leg1_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie1p leg1_even  leg1_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio1n leg1_odd   leg1_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio1p leg1_odd   leg1_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMie0n leg0_even  leg0_q     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMie0p leg0_even  leg0_q     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMio0n leg0_odd   leg0_even  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMio0p leg0_odd   leg0_even  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+* ------------------------------------------------------------------------------
+* Master latches, closed while the clock is high
+* ------------------------------------------------------------------------------
+* Static, because taps stopped high hold them closed for as long as the
+* reference is away.
+XMme3a even3_m    mclk       even3      vss  sg13_lv_nmos w=0.3u  l=0.13u      $ pass gate, overrides the keeper
+XMme3b even3_m    mclkb      even3      vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMme3c even3_mb   even3_m    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u      $ drives the slave pass gate
+XMme3d even3_mb   even3_m    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMme3e even3_m    even3_mb   vss        vss  sg13_lv_nmos w=0.15u l=1u         $ weak keeper, static through a stop
+XMme3f even3_m    even3_mb   vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMme2a even2_m    mclk       even2      vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMme2b even2_m    mclkb      even2      vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMme2c even2_mb   even2_m    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMme2d even2_mb   even2_m    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMme2e even2_m    even2_mb   vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMme2f even2_m    even2_mb   vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMme1a even1_m    mclk       even1      vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMme1b even1_m    mclkb      even1      vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMme1c even1_mb   even1_m    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMme1d even1_mb   even1_m    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMme1e even1_m    even1_mb   vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMme1f even1_m    even1_mb   vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMme0a even0_m    mclk       even0      vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMme0b even0_m    mclkb      even0      vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMme0c even0_mb   even0_m    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMme0d even0_mb   even0_m    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMme0e even0_m    even0_mb   vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMme0f even0_m    even0_mb   vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMmo3a odd3_m     mclk       odd3       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo3b odd3_m     mclkb      odd3       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMmo3c odd3_mb    odd3_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo3d odd3_mb    odd3_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMmo3e odd3_m     odd3_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMmo3f odd3_m     odd3_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMmo2a odd2_m     mclk       odd2       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo2b odd2_m     mclkb      odd2       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMmo2c odd2_mb    odd2_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo2d odd2_mb    odd2_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMmo2e odd2_m     odd2_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMmo2f odd2_m     odd2_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMmo1a odd1_m     mclk       odd1       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo1b odd1_m     mclkb      odd1       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMmo1c odd1_mb    odd1_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo1d odd1_mb    odd1_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMmo1e odd1_m     odd1_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMmo1f odd1_m     odd1_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMmo0a odd0_m     mclk       odd0       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo0b odd0_m     mclkb      odd0       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMmo0c odd0_mb    odd0_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmo0d odd0_mb    odd0_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMmo0e odd0_m     odd0_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMmo0f odd0_m     odd0_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml7a leg7_m     mclk       leg7       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml7b leg7_m     mclkb      leg7       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml7c leg7_mb    leg7_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml7d leg7_mb    leg7_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml7e leg7_m     leg7_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml7f leg7_m     leg7_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml6a leg6_m     mclk       leg6       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml6b leg6_m     mclkb      leg6       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml6c leg6_mb    leg6_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml6d leg6_mb    leg6_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml6e leg6_m     leg6_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml6f leg6_m     leg6_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml5a leg5_m     mclk       leg5       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml5b leg5_m     mclkb      leg5       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml5c leg5_mb    leg5_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml5d leg5_mb    leg5_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml5e leg5_m     leg5_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml5f leg5_m     leg5_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml4a leg4_m     mclk       leg4       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml4b leg4_m     mclkb      leg4       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml4c leg4_mb    leg4_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml4d leg4_mb    leg4_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml4e leg4_m     leg4_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml4f leg4_m     leg4_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml3a leg3_m     mclk       leg3       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml3b leg3_m     mclkb      leg3       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml3c leg3_mb    leg3_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml3d leg3_mb    leg3_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml3e leg3_m     leg3_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml3f leg3_m     leg3_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml2a leg2_m     mclk       leg2       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml2b leg2_m     mclkb      leg2       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml2c leg2_mb    leg2_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml2d leg2_mb    leg2_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml2e leg2_m     leg2_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml2f leg2_m     leg2_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml1a leg1_m     mclk       leg1       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml1b leg1_m     mclkb      leg1       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml1c leg1_mb    leg1_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml1d leg1_mb    leg1_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml1e leg1_m     leg1_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml1f leg1_m     leg1_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMml0a leg0_m     mclk       leg0       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml0b leg0_m     mclkb      leg0       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMml0c leg0_mb    leg0_m     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMml0d leg0_mb    leg0_m     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMml0e leg0_m     leg0_mb    vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMml0f leg0_m     leg0_mb    vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMmrqa req_m      mclk       req_late   vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmrqb req_m      mclkb      req_late   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMmrqc req_mb     req_m      vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmrqd req_mb     req_m      vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMmrqe req_m      req_mb     vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMmrqf req_m      req_mb     vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+XMmena enable_m   mclk       enable_in  vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmenb enable_m   mclkb      enable_in  vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMmenc enable_mb  enable_m   vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMmend enable_mb  enable_m   vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMmene enable_m   enable_mb  vss        vss  sg13_lv_nmos w=0.15u l=1u
+XMmenf enable_m   enable_mb  vdd        vdd  sg13_lv_pmos w=0.15u l=1u
+
+* ------------------------------------------------------------------------------
+* Slave latches, loaded by a pulse after each rise of the clock
+* ------------------------------------------------------------------------------
+* The pulse starts after the master latches have closed and is timed from
+* the clock's rise, so a reselected idle tap that ends the window early
+* cannot cut a transfer short.
+XMse3a even3_s    pulse      even3_mb   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMse3b even3_s    pulse_b    even3_mb   vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse3c even3_q    even3_s    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u      $ drives a 1.2 um select gate
+XMse3d even3_q    even3_s    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse3e even3_s    even3_q    vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMse3f even3_s    even3_q    vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMse2a even2_s    pulse      even2_mb   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMse2b even2_s    pulse_b    even2_mb   vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse2c even2_q    even2_s    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMse2d even2_q    even2_s    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse2e even2_s    even2_q    vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMse2f even2_s    even2_q    vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMse1a even1_s    pulse      even1_mb   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMse1b even1_s    pulse_b    even1_mb   vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse1c even1_q    even1_s    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMse1d even1_q    even1_s    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse1e even1_s    even1_q    vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMse1f even1_s    even1_q    vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMse0a even0_s    pulse      even0_mb   vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMse0b even0_s    pulse_b    even0_mb   vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse0c even0_q    even0_s    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMse0d even0_q    even0_s    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMse0e even0_s    even0_q    vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMse0f even0_s    even0_q    vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMso3a odd3_s     pulse      odd3_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMso3b odd3_s     pulse_b    odd3_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso3c odd3_q     odd3_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMso3d odd3_q     odd3_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso3e odd3_s     odd3_q     vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMso3f odd3_s     odd3_q     vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMso2a odd2_s     pulse      odd2_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMso2b odd2_s     pulse_b    odd2_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso2c odd2_q     odd2_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMso2d odd2_q     odd2_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso2e odd2_s     odd2_q     vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMso2f odd2_s     odd2_q     vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMso1a odd1_s     pulse      odd1_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMso1b odd1_s     pulse_b    odd1_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso1c odd1_q     odd1_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMso1d odd1_q     odd1_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso1e odd1_s     odd1_q     vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMso1f odd1_s     odd1_q     vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMso0a odd0_s     pulse      odd0_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMso0b odd0_s     pulse_b    odd0_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso0c odd0_q     odd0_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMso0d odd0_q     odd0_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMso0e odd0_s     odd0_q     vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMso0f odd0_s     odd0_q     vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl7a leg7_s     pulse      leg7_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl7b leg7_s     pulse_b    leg7_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl7c leg7_even  leg7_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl7d leg7_even  leg7_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl7e leg7_s     leg7_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl7f leg7_s     leg7_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl6a leg6_s     pulse      leg6_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl6b leg6_s     pulse_b    leg6_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl6c leg6_even  leg6_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl6d leg6_even  leg6_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl6e leg6_s     leg6_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl6f leg6_s     leg6_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl5a leg5_s     pulse      leg5_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl5b leg5_s     pulse_b    leg5_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl5c leg5_even  leg5_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl5d leg5_even  leg5_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl5e leg5_s     leg5_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl5f leg5_s     leg5_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl4a leg4_s     pulse      leg4_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl4b leg4_s     pulse_b    leg4_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl4c leg4_even  leg4_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl4d leg4_even  leg4_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl4e leg4_s     leg4_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl4f leg4_s     leg4_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl3a leg3_s     pulse      leg3_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl3b leg3_s     pulse_b    leg3_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl3c leg3_even  leg3_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl3d leg3_even  leg3_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl3e leg3_s     leg3_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl3f leg3_s     leg3_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl2a leg2_s     pulse      leg2_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl2b leg2_s     pulse_b    leg2_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl2c leg2_even  leg2_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl2d leg2_even  leg2_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl2e leg2_s     leg2_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl2f leg2_s     leg2_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl1a leg1_s     pulse      leg1_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl1b leg1_s     pulse_b    leg1_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl1c leg1_even  leg1_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl1d leg1_even  leg1_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl1e leg1_s     leg1_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl1f leg1_s     leg1_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsl0a leg0_s     pulse      leg0_mb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsl0b leg0_s     pulse_b    leg0_mb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl0c leg0_even  leg0_s     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsl0d leg0_even  leg0_s     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsl0e leg0_s     leg0_even  vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsl0f leg0_s     leg0_even  vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsrqa req_s      pulse      req_mb     vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsrqb req_s      pulse_b    req_mb     vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsrqc req_q      req_s      vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsrqd req_q      req_s      vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsrqe req_s      req_q      vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsrqf req_s      req_q      vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+XMsena enable_s   pulse      enable_mb  vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMsenb enable_s   pulse_b    enable_mb  vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsenc enable_q   enable_s   vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMsend enable_q   enable_s   vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMsene enable_s   enable_q   vss        vss  sg13_lv_nmos w=0.15u l=2u
+XMsenf enable_s   enable_q   vdd        vdd  sg13_lv_pmos w=0.15u l=2u
+
+* ------------------------------------------------------------------------------
+* Leg enables, both senses driven
+* ------------------------------------------------------------------------------
+* A held node on a leg's own gates would be kicked by the common node during
+* the second edge, so the legs see inverter outputs only.
+XMi7n  leg7_odd   leg7_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi7p  leg7_odd   leg7_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi6n  leg6_odd   leg6_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi6p  leg6_odd   leg6_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi5n  leg5_odd   leg5_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi5p  leg5_odd   leg5_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi4n  leg4_odd   leg4_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi4p  leg4_odd   leg4_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi3n  leg3_odd   leg3_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi3p  leg3_odd   leg3_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi2n  leg2_odd   leg2_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi2p  leg2_odd   leg2_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi1n  leg1_odd   leg1_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi1p  leg1_odd   leg1_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMi0n  leg0_odd   leg0_even  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi0p  leg0_odd   leg0_even  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Even mux, tap8 tap6 tap4 tap2
 * ------------------------------------------------------------------------------
-* Pseudo-NMOS so that all four inputs take the same path and a code with no
-* bit set leaves the ramp low. Select devices sit at the rail, where the
-* held select nodes see no swing. The ramp capacitor makes every edge slower
-* than the tap spacing, so the legs blend two overlapping ramps.
-XMet0  even_pick  tap8       even_s0    vss  sg13_lv_nmos w=1.2u  l=0.13u      $ 2.5 fF on the tap, strong against the pull-up
-XMes0  even_s0    even3_q    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMet1  even_pick  tap6       even_s1    vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMes1  even_s1    even2_q    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMet2  even_pick  tap4       even_s2    vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMes2  even_s2    even1_q    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMet3  even_pick  tap2       even_s3    vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMes3  even_s3    even0_q    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMepu  even_pick  vss        vdd        vdd  sg13_lv_pmos w=0.4u  l=0.13u      $ low level 0.1 V against one stack
+* Pseudo-NMOS so that all four inputs take the same path. Tap devices sit at
+* the rail and select devices at the pick node, so an unselected stack hides
+* its inner node from the pick node. With the order reversed, the first edge
+* after taps stopped high came 35 ps late from charge left in those nodes.
+* The ramp capacitor makes every edge slower than the tap spacing, so the
+* legs blend two overlapping ramps.
+XMes0  even_pick  even3_q    even_s0    vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMet0  even_s0    tap8       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u      $ 2.5 fF on the tap, strong against the pull-up
+XMes1  even_pick  even2_q    even_s1    vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMet1  even_s1    tap6       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMes2  even_pick  even1_q    even_s2    vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMet2  even_s2    tap4       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMes3  even_pick  even0_q    even_s3    vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMet3  even_s3    tap2       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMepu  even_pick  vss        vdd        vdd  sg13_lv_pmos w=0.32u l=0.13u      $ trips near mid-rail, duty holds over tap edges
 XMerp  even_ramp  even_pick  vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u      $ rising ramp about 250 ps 20-80 %
 XMern  even_ramp  even_pick  vss        vss  sg13_lv_nmos w=1.0u  l=0.13u      $ sets duty, pick node rises late
 XCer   even_ramp  vss        cap_cmim w=5.2u l=5.2u                            $ 40 fF swamps the legs' Miller load
@@ -106,49 +346,98 @@ XCer   even_ramp  vss        cap_cmim w=5.2u l=5.2u                            $
 * ------------------------------------------------------------------------------
 * Odd mux, tap7 tap5 tap3 tap1
 * ------------------------------------------------------------------------------
-XMot0  odd_pick   tap7       odd_s0     vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMos0  odd_s0     odd3_q     vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMot1  odd_pick   tap5       odd_s1     vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMos1  odd_s1     odd2_q     vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMot2  odd_pick   tap3       odd_s2     vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMos2  odd_s2     odd1_q     vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMot3  odd_pick   tap1       odd_s3     vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMos3  odd_s3     odd0_q     vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
-XMopu  odd_pick   vss        vdd        vdd  sg13_lv_pmos w=0.4u  l=0.13u
+XMos0  odd_pick   odd3_q     odd_s0     vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMot0  odd_s0     tap7       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMos1  odd_pick   odd2_q     odd_s1     vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMot1  odd_s1     tap5       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMos2  odd_pick   odd1_q     odd_s2     vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMot2  odd_s2     tap3       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMos3  odd_pick   odd0_q     odd_s3     vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMot3  odd_s3     tap1       vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMopu  odd_pick   vss        vdd        vdd  sg13_lv_pmos w=0.32u l=0.13u
 XMorp  odd_ramp   odd_pick   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
 XMorn  odd_ramp   odd_pick   vss        vss  sg13_lv_nmos w=1.0u  l=0.13u
 XCor   odd_ramp   vss        cap_cmim w=5.2u l=5.2u
 
 * ------------------------------------------------------------------------------
-* Same-level window
+* Clock and pulse
 * ------------------------------------------------------------------------------
-* The latches close on the first pick node to switch, before the common node
-* moves, and open only after the second ramp has passed mid-swing.
-XMvp1  pick_nor   even_pick  vss        vss  sg13_lv_nmos w=0.6u  l=0.13u      $ low threshold, pick nodes rise slowly
-XMvp2  pick_nor   odd_pick   vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
-XMvp3  pick_nor_p even_pick  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMvp4  pick_nor   odd_pick   pick_nor_p vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMvr1  ramp_nor   even_ramp  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMvr2  ramp_nor   odd_ramp   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-XMvr3  ramp_nor_p even_ramp  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMvr4  ramp_nor   odd_ramp   ramp_nor_p vdd  sg13_lv_pmos w=0.6u  l=0.13u
+* The window opens once both selected ramps are past mid-swing, by which
+* time both taps have been high for at least a ramp time. It closes as the
+* first ramp falls back through mid-swing.
+XMw1   window_n   even_ramp  w1         vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMw2   w1         odd_ramp   vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMw3   window_n   even_ramp  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMw4   window_n   odd_ramp   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMw5   window     window_n   vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMw6   window     window_n   vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
 
-XMwn1  apart      even_pick  wn1        vss  sg13_lv_nmos w=0.6u  l=0.13u
-XMwn2  wn1        odd_pick   wn2        vss  sg13_lv_nmos w=0.6u  l=0.13u
-XMwn3  apart      pick_nor   wn2        vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMwn4  wn2        even_ramp  wn3        vss  sg13_lv_nmos w=0.6u  l=0.13u
-XMwn5  wn3        odd_ramp   vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
-XMwn6  wn2        ramp_nor   vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMwp1  wp1        even_pick  vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u      $ fast close on the first pick edge
-XMwp2  wp1        odd_pick   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
-XMwp3  apart      pick_nor   wp1        vdd  sg13_lv_pmos w=1.2u  l=0.13u
-XMwp4  wp2        even_ramp  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMwp5  wp2        odd_ramp   vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMwp6  apart      ramp_nor   wp2        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMws1  same       apart      vss        vss  sg13_lv_nmos w=0.8u  l=0.13u      $ drives sixteen gate NMOS
-XMws2  same       apart      vdd        vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XMwd1  differ     same       vss        vss  sg13_lv_nmos w=0.4u  l=0.13u      $ drives sixteen gate PMOS
-XMwd2  differ     same       vdd        vdd  sg13_lv_pmos w=0.8u  l=0.13u
+* While the gate is closed tap8 clocks the latches instead. A code caught
+* half changed during a jump can select taps that never give a window, and
+* this loads the next code all the same. The output is gated off meanwhile.
+XMt1n  tap8_n     tap8       vss        vss  sg13_lv_nmos w=0.15u l=0.13u      $ one small gate on tap8
+XMt1p  tap8_n     tap8       vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMt2n  tap8_b     tap8_n     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMt2p  tap8_b     tap8_n     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt3   clock_n    window     t3         vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMt4   t3         gate       vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMt5   clock_n    tap8_b     t4         vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMt6   t4         gateb      vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMt7   t5         window     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt8   t5         gate       vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt9   clock_n    tap8_b     t5         vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt10  clock_n    gateb      t5         vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt11  clock      clock_n    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMt12  clock      clock_n    vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+
+* The master latches stay closed while the clock is high and also while the
+* pulse lasts, so the two can never be open together.
+XMw7   mclkb      clock_n    w2         vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMw8   w2         pulse_b    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMw9   mclkb      clock_n    vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u      $ drives eighteen pass gates
+XMw10  mclkb      pulse_b    vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMw11  mclk       mclkb      vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMw12  mclk       mclkb      vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+
+* Pulse delay of two inverters, width of five
+XMp1n  clock_d1   clock      vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMp1p  clock_d1   clock      vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMp2n  clock_d2   clock_d1   vss        vss  sg13_lv_nmos w=0.6u  l=0.13u      $ drives the pulse NAND
+XMp2p  clock_d2   clock_d1   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMp3n  clock_d3   clock_d2   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMp3p  clock_d3   clock_d2   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMp4n  clock_d4   clock_d3   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMp4p  clock_d4   clock_d3   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMp5n  clock_d5   clock_d4   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMp5p  clock_d5   clock_d4   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMp6n  clock_d6   clock_d5   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMp6p  clock_d6   clock_d5   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMp7n  clock_d7   clock_d6   vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMp7p  clock_d7   clock_d6   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+
+* The slave is held while enable is low and the gate still open, so a reset
+* never moves the output before the gate has closed.
+XMh1   keep_n     armed      h1         vss  sg13_lv_nmos w=0.6u  l=0.13u      $ faster than the pulse delay
+XMh2   h1         enable     vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMh3   keep_n     armed      vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMh4   keep_n     enable     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMh5   slave_en   keep_n     h2         vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMh6   h2         gate       vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMh7   slave_en   keep_n     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMh8   slave_en   gate       vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMh9   armed      enable_mb  vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMh10  armed      enable_mb  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+
+* Pulse, NAND of the delayed clock, its inverted end and slave_en. The NAND
+* drives the PMOS pass gates itself, so both halves open within one stage.
+XMq1   pulse_b    clock_d2   q1         vss  sg13_lv_nmos w=3u    l=0.13u ng=2 $ three in series, 8.8 fF of wire and eighteen gates
+XMq2   q1         clock_d7   q2         vss  sg13_lv_nmos w=3u    l=0.13u ng=2
+XMq3   q2         slave_en   vss        vss  sg13_lv_nmos w=3u    l=0.13u ng=2
+XMq4   pulse_b    clock_d2   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMq5   pulse_b    clock_d7   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMq6   pulse_b    slave_en   vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMq7   pulse      pulse_b    vss        vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMq8   pulse      pulse_b    vdd        vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=2 $ 8.8 fF of wire and eighteen gates
 
 * ------------------------------------------------------------------------------
 * Legs
@@ -226,7 +515,6 @@ XMl0e  leg0_po    odd_ramp   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMl0f  mix        leg0_even  leg0_po    vdd  sg13_lv_pmos w=1u    l=0.5u
 XMl0g  mix        leg0_odd   leg0_no    vss  sg13_lv_nmos w=0.3u  l=0.5u
 XMl0h  leg0_no    odd_ramp   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-Cw_mix mix        vss        2f                                                $ wire load estimate
 
 * ------------------------------------------------------------------------------
 * Restoring inverters
@@ -239,10 +527,17 @@ XMr2p  phaseb     phase      vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
 * ------------------------------------------------------------------------------
 * Gate flop, loads enable as phase falls
 * ------------------------------------------------------------------------------
-XMg1   master_p   enable     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+* The gate opens once enable has passed the slave latch, that is once the
+* codes written with it are in place, and closes at the first fall of phase
+* after enable falls.
+XMg1a  master_p   enable     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMg1b  master_p   armed      vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMg1c  master_p   enable_q   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMg2   master     phaseb     master_p   vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMg3   master     phase      master_n   vss  sg13_lv_nmos w=0.15u l=0.13u
-XMg4   master_n   enable     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMg3   master     phase      master_n   vss  sg13_lv_nmos w=0.45u l=0.13u
+XMg4a  master_n   enable     g4         vss  sg13_lv_nmos w=0.45u l=0.13u      $ three in series
+XMg4b  g4         armed      g5         vss  sg13_lv_nmos w=0.45u l=0.13u
+XMg4c  g5         enable_q   vss        vss  sg13_lv_nmos w=0.45u l=0.13u
 XMg5   masterb    master     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
 XMg6   masterb    master     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMg7   master     masterb    vss        vss  sg13_lv_nmos w=0.15u l=1.5u       $ weak keeper, static through a stop
@@ -265,6 +560,67 @@ XMo1   out        phaseb     vss        vss  sg13_lv_nmos w=0.4u  l=0.13u
 XMo2   out        gateb      vss        vss  sg13_lv_nmos w=0.4u  l=0.13u
 XMo3   out_p      gateb      vdd        vdd  sg13_lv_pmos w=1.6u  l=0.13u      $ series pair, drives the buffer input
 XMo4   out        phaseb     out_p      vdd  sg13_lv_pmos w=1.6u  l=0.13u
-Cw_out out        vss        1f                                                $ wire load estimate
+
+* ------------------------------------------------------------------------------
+* Acknowledge
+* ------------------------------------------------------------------------------
+XMa1n  ack_b      req_q      vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMa1p  ack_b      req_q      vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMa2n  ack        ack_b      vss        vss  sg13_lv_nmos w=0.6u  l=0.13u      $ route to the logic's synchroniser
+XMa2p  ack        ack_b      vdd        vdd  sg13_lv_pmos w=1.2u  l=0.13u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* Floorplan sketch: a row of eighteen latch slices at 2.9 um, the row of eight
+* legs at 3 um under it, then the muxes (0.48 um a device), ramps, window and
+* gate. Each load is count x pitch x capacitance per um. Metal1 0.085 fF/um is
+* a 0.16 um wire from the nominal area and perimeter values of the kit's magic
+* extraction rules, Metal2 0.169 and Metal3 0.183 fF/um are from the layer RC
+* table of the kit's librelane configuration.
+Cw_mix     mix        vss        5.4f                                          $ 8 x 3 um M2 x 0.169 + 16 x 1 um M1 x 0.085 = 5.4 fF
+Cw_even_r  even_ramp  vss        4.7f                                          $ 8 x 3 um M2 x 0.169 + 16 x 0.5 um M1 x 0.085 = 4.7 fF
+Cw_odd_r   odd_ramp   vss        4.7f                                          $ 8 x 3 um M2 x 0.169 + 16 x 0.5 um M1 x 0.085 = 4.7 fF
+Cw_even_p  even_pick  vss        0.5f                                          $ 12 x 0.48 um M1 x 0.085 = 0.5 fF
+Cw_odd_p   odd_pick   vss        0.5f                                          $ 12 x 0.48 um M1 x 0.085 = 0.5 fF
+Cw_tap8    tap8       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_tap7    tap7       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_tap6    tap6       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_tap5    tap5       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_tap4    tap4       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_tap3    tap3       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_tap2    tap2       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_tap1    tap1       vss        1.8f                                          $ 1 x 10 um M3 x 0.183 = 1.8 fF
+Cw_mclk    mclk       vss        8.8f                                          $ 18 x 2.9 um M2 x 0.169 = 8.8 fF
+Cw_mclkb   mclkb      vss        8.8f                                          $ 18 x 2.9 um M2 x 0.169 = 8.8 fF
+Cw_pulse   pulse      vss        8.8f                                          $ 18 x 2.9 um M2 x 0.169 = 8.8 fF
+Cw_pulse_b pulse_b    vss        8.8f                                          $ 18 x 2.9 um M2 x 0.169 = 8.8 fF
+Cw_even3   even3_q    vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_even2   even2_q    vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_even1   even1_q    vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_even0   even0_q    vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_odd3    odd3_q     vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_odd2    odd2_q     vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_odd1    odd1_q     vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_odd0    odd0_q     vss        5.3f                                          $ 7 x 2.9 um M2 x 0.169 + 1 x 10 um M3 x 0.183 = 5.3 fF
+Cw_leg7e   leg7_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg7o   leg7_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_leg6e   leg6_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg6o   leg6_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_leg5e   leg5_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg5o   leg5_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_leg4e   leg4_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg4o   leg4_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_leg3e   leg3_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg3o   leg3_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_leg2e   leg2_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg2o   leg2_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_leg1e   leg1_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg1o   leg1_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_leg0e   leg0_even  vss        1.7f                                          $ 1 x 10 um M2 x 0.169 = 1.7 fF
+Cw_leg0o   leg0_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
+Cw_phase   phase      vss        0.7f                                          $ 16 x 0.48 um M1 x 0.085 = 0.7 fF
+Cw_out     out        vss        1.0f                                          $ 1 x 6 um M2 x 0.169 = 1.0 fF
+Cw_ack     ack        vss        3.4f                                          $ 7 x 2.9 um M2 x 0.169 = 3.4 fF
 
 .ends interpolator

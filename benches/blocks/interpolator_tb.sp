@@ -54,6 +54,7 @@ Vleg2    leg2_s   0      0
 Vleg1    leg1_s   0      0
 Vleg0    leg0_s   0      0
 Venable  enable_s 0      {vdd}
+Vreq     req_s    0      0
 Reven3   even3_s  even3  100
 Reven2   even2_s  even2  100
 Reven1   even1_s  even1  100
@@ -71,15 +72,37 @@ Rleg2    leg2_s   leg2   100
 Rleg1    leg1_s   leg1   100
 Rleg0    leg0_s   leg0   100
 Renable  enable_s enable 100
+Rreq     req_s    req    100
+Cack     ack      0      29f                      $ route and the synchroniser flop
 
 * ------------------------------------------------------------------------------
 * Interpolator, buffer and strobe load
 * ------------------------------------------------------------------------------
 Xinterp  tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +        even3 even2 even1 even0 odd3 odd2 odd1 odd0
-+        leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0 enable phase vddi 0 interpolator
++        leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0 req enable phase ack vddi 0 interpolator
 Xbuffer  phase    out    vddb 0  output_buffer
 Cload    out      0      150f                              $ strobe pin and route
+
+* The latches hold a valid code of adjacent taps at the start, as a running
+* interpolator does.
+.ic v(xinterp.even3_s)=0 v(xinterp.even3_q)={vdd} v(xinterp.odd0_s)=0 v(xinterp.odd0_q)={vdd}
++ v(xinterp.even2_s)={vdd} v(xinterp.even2_q)=0
++ v(xinterp.even1_s)={vdd} v(xinterp.even1_q)=0
++ v(xinterp.even0_s)={vdd} v(xinterp.even0_q)=0
++ v(xinterp.odd3_s)={vdd} v(xinterp.odd3_q)=0
++ v(xinterp.odd2_s)={vdd} v(xinterp.odd2_q)=0
++ v(xinterp.odd1_s)={vdd} v(xinterp.odd1_q)=0
++ v(xinterp.req_s)={vdd} v(xinterp.req_q)=0
++ v(xinterp.leg0_s)={vdd} v(xinterp.leg0_even)=0
++ v(xinterp.leg1_s)={vdd} v(xinterp.leg1_even)=0
++ v(xinterp.leg2_s)={vdd} v(xinterp.leg2_even)=0
++ v(xinterp.leg3_s)={vdd} v(xinterp.leg3_even)=0
++ v(xinterp.leg4_s)={vdd} v(xinterp.leg4_even)=0
++ v(xinterp.leg5_s)={vdd} v(xinterp.leg5_even)=0
++ v(xinterp.leg6_s)={vdd} v(xinterp.leg6_even)=0
++ v(xinterp.leg7_s)={vdd} v(xinterp.leg7_even)=0
++ v(xinterp.enable_s)=0 v(xinterp.enable_q)={vdd} v(xinterp.gate)={vdd} v(xinterp.gateb)=0
 
 .control
 set noaskquit
@@ -93,10 +116,11 @@ let settle   = 3*period
 * ------------------------------------------------------------------------------
 * Cases
 * ------------------------------------------------------------------------------
-* A position p = 8k + m is written as its interval k and step m. Even k has its
-* even tap on tap k (tap8 for k = 0) and m legs high on the odd tap. Odd k has m
-* legs low on the even tap k+1. Legs move from leg0 up in both cases, so one
-* step changes one wire, and (k, 8) to (k+1, 0) only reselects the idle mux.
+* A position p = 8k + m is written as its interval k and step m. A leg bit is
+* high on the even mux. Even k has its even tap on tap k (tap8 for k = 0) and
+* m legs low, on the odd tap. Odd k has m legs high, on the even tap k+1. Legs
+* move from leg0 up in both cases, so one step changes one wire, and (k, 8) to
+* (k+1, 0) only reselects the idle mux. req toggles with every code written.
 * Cases 0 to 8 hold one position, 9 and 10 step by one while running, with 16
 * updates spaced 17T/16 so that they land at 16 phases of the period, and 11
 * gates the output while the code jumps. The gate case places enable from plist
@@ -180,14 +204,14 @@ while case lt npos + 3
     let o2 = vsup*(todd eq 5)
     let o1 = vsup*(todd eq 3)
     let o0 = vsup*(todd eq 1)
-    let l7 = vsup*((1-kodd)*(7 lt m) + kodd*(7 ge m))
-    let l6 = vsup*((1-kodd)*(6 lt m) + kodd*(6 ge m))
-    let l5 = vsup*((1-kodd)*(5 lt m) + kodd*(5 ge m))
-    let l4 = vsup*((1-kodd)*(4 lt m) + kodd*(4 ge m))
-    let l3 = vsup*((1-kodd)*(3 lt m) + kodd*(3 ge m))
-    let l2 = vsup*((1-kodd)*(2 lt m) + kodd*(2 ge m))
-    let l1 = vsup*((1-kodd)*(1 lt m) + kodd*(1 ge m))
-    let l0 = vsup*((1-kodd)*(0 lt m) + kodd*(0 ge m))
+    let l7 = vsup*(kodd*(7 lt m) + (1-kodd)*(7 ge m))
+    let l6 = vsup*(kodd*(6 lt m) + (1-kodd)*(6 ge m))
+    let l5 = vsup*(kodd*(5 lt m) + (1-kodd)*(5 ge m))
+    let l4 = vsup*(kodd*(4 lt m) + (1-kodd)*(4 ge m))
+    let l3 = vsup*(kodd*(3 lt m) + (1-kodd)*(3 ge m))
+    let l2 = vsup*(kodd*(2 lt m) + (1-kodd)*(2 ge m))
+    let l1 = vsup*(kodd*(1 lt m) + (1-kodd)*(1 ge m))
+    let l0 = vsup*(kodd*(0 lt m) + (1-kodd)*(0 ge m))
     if s eq 0
       set we3 = "0 $&e3"
       set we2 = "0 $&e2"
@@ -205,6 +229,8 @@ while case lt npos + 3
       set wl2 = "0 $&l2"
       set wl1 = "0 $&l1"
       set wl0 = "0 $&l0"
+      set wrq = "0 0"
+      let prq = 0
     else
       let ta = tfirst + (s-1)*tgap
       let tb = ta + codeedge
@@ -224,6 +250,9 @@ while case lt npos + 3
       set wl2 = "$wl2 $&ta $&pl2 $&tb $&l2"
       set wl1 = "$wl1 $&ta $&pl1 $&tb $&l1"
       set wl0 = "$wl0 $&ta $&pl0 $&tb $&l0"
+      let rq = vsup - prq
+      set wrq = "$wrq $&ta $&prq $&tb $&rq"
+      let prq = rq
     end
     let pe3 = e3
     let pe2 = e2
@@ -259,6 +288,7 @@ while case lt npos + 3
   set wl2 = "$wl2 1 $&l2"
   set wl1 = "$wl1 1 $&l1"
   set wl0 = "$wl0 1 $&l0"
+  set wrq = "$wrq 1 $&prq"
   alter @veven3[pwl] = [ $we3 ]
   alter @veven2[pwl] = [ $we2 ]
   alter @veven1[pwl] = [ $we1 ]
@@ -275,6 +305,7 @@ while case lt npos + 3
   alter @vleg2[pwl]  = [ $wl2 ]
   alter @vleg1[pwl]  = [ $wl1 ]
   alter @vleg0[pwl]  = [ $wl0 ]
+  alter @vreq[pwl]   = [ $wrq ]
 
   * ----------------------------------------------------------------------------
   * Enable, placed on the interpolated signal of the static runs
