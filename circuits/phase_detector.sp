@@ -1,48 +1,61 @@
 * ==============================================================================
 * phase_detector.sp : reset PFD with pulse limit and retimed enable
 * ==============================================================================
-* vbn and vbp are not used. The pulse limit and the overlap are set by rhigh
-* into gate capacitance, whose delay moved less than 5 % over the three corners,
-* while the line biases move with the band and go to the rails when disabled.
+* Wire loads come from a floorplan sketch of the cell, 20 um by 15 um, with the
+* two latches in rows either side of the reset and output columns, and the pump
+* 15 um away. Figures from the kit's extraction rules as in delay_stage: metal2
+* 0.25 fF/um and metal3 0.23 fF/um with neighbours 0.5 um away.
+* The pulse limit and the overlap are set by rhigh into gate capacitance, whose
+* delay moved less than 5 % over the three corners, while the line biases move
+* with the band and go to the rails when disabled. vbn and vbp only bias the
+* tap 8 load at the end of the file.
 .subckt phase_detector ref fb enable up upb dn dnb vbn vbp vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable retiming
 * ------------------------------------------------------------------------------
-* enable low clears both latches at once. A rising enable reaches them only at
-* the next falling edge of ref, so the first pair compared is tap0(n+1) against
-* tap8(n) and never the second edge of a pair already under way.
+* enable low clears both latches at once. A rising enable reaches the up latch
+* at the next falling edge of ref and the down latch only at the rising edge of
+* ref after that. The first pair compared is then tap0(n+1) against tap8(n) for
+* any line delay from T to 2 T, and never the second edge of a pair already
+* under way. A down latch armed with the up latch would take tap8(n-1) first
+* once the line is longer than 1.5 T, and the loop would run to two periods.
 XMe1   arm_en    ref       mid_en    vss  sg13_lv_nmos w=0.3u  l=0.13u
 XMe2   mid_en    enable    vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
 XMe3   arm_en    enable    vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMe4   run       arm_en    vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
 XMe5   top_en    ref       vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u
 XMe6   run       arm_en    top_en    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMe7   arm_dn_en ref       mid_dn_en vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMe8   mid_dn_en run       vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMe9   arm_dn_en run       vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMe10  run_dn    arm_dn_en vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMe11  run_dn    arm_dn_en vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Up latch
 * ------------------------------------------------------------------------------
-XMu1   pre_up    reset     vdd       vdd  sg13_lv_pmos w=0.5u  l=0.13u
-XMu2   arm_up    ref       pre_up    vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ arms while ref is low
-XMu3   arm_up    reset     vss       vss  sg13_lv_nmos w=1u    l=0.13u
-XMu4   hold_up   arm_up    vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
-XMu5   hold_up   ref       eval_up   vss  sg13_lv_nmos w=2u    l=0.13u  $ clock on top keeps arm_up from sagging
-XMu6   eval_up   arm_up    vss       vss  sg13_lv_nmos w=2u    l=0.13u
-XMu7   set_up    hold_up   vdd       vdd  sg13_lv_pmos w=1.8u  l=0.13u
-XMu8   set_up    hold_up   vss       vss  sg13_lv_nmos w=1u    l=0.13u
+XMu1   pre_up    reset     vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ re-arms within 50 ps of the reset's end
+XMu2   arm_up    ref       pre_up    vdd  sg13_lv_pmos w=2u    l=0.13u  $ arms while ref is low
+XMu3   arm_up    reset     vss       vss  sg13_lv_nmos w=2u    l=0.13u  $ fast clear shortens the reset
+XMu4   hold_up   arm_up    vdd       vdd  sg13_lv_pmos w=4u    l=0.13u
+XMu5   hold_up   ref       eval_up   vss  sg13_lv_nmos w=4u    l=0.13u  $ clock on top keeps arm_up from sagging
+XMu6   eval_up   arm_up    vss       vss  sg13_lv_nmos w=4u    l=0.13u
+XMu7   set_up    hold_up   vdd       vdd  sg13_lv_pmos w=3.6u  l=0.13u  $ drives both ramps and the output stack
+XMu8   set_up    hold_up   vss       vss  sg13_lv_nmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Down latch
 * ------------------------------------------------------------------------------
-XMd1   pre_dn    reset     vdd       vdd  sg13_lv_pmos w=0.5u  l=0.13u
-XMd2   arm_dn    fb        pre_dn    vdd  sg13_lv_pmos w=0.5u  l=0.13u
-XMd3   arm_dn    reset     vss       vss  sg13_lv_nmos w=1u    l=0.13u
-XMd4   hold_dn   arm_dn    vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
-XMd5   hold_dn   fb        eval_dn   vss  sg13_lv_nmos w=2u    l=0.13u
-XMd6   eval_dn   arm_dn    vss       vss  sg13_lv_nmos w=2u    l=0.13u
-XMd7   set_dn    hold_dn   vdd       vdd  sg13_lv_pmos w=1.8u  l=0.13u
-XMd8   set_dn    hold_dn   vss       vss  sg13_lv_nmos w=1u    l=0.13u
-XMdl1  vss       fb        vss       vss  sg13_lv_nmos w=0.3u  l=0.13u  $ matches the retiming load on ref
+XMd1   pre_dn    reset_dn  vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
+XMd2   arm_dn    fb        pre_dn    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMd3   arm_dn    reset_dn  vss       vss  sg13_lv_nmos w=2u    l=0.13u
+XMd4   hold_dn   arm_dn    vdd       vdd  sg13_lv_pmos w=4u    l=0.13u
+XMd5   hold_dn   fb        eval_dn   vss  sg13_lv_nmos w=4u    l=0.13u
+XMd6   eval_dn   arm_dn    vss       vss  sg13_lv_nmos w=4u    l=0.13u
+XMd7   set_dn    hold_dn   vdd       vdd  sg13_lv_pmos w=3.6u  l=0.13u
+XMd8   set_dn    hold_dn   vss       vss  sg13_lv_nmos w=2u    l=0.13u
+XMdl1  vss       fb        vss       vss  sg13_lv_nmos w=0.6u  l=0.13u  $ matches the retiming load on ref
 XMdl2  vdd       fb        vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ matches the retiming load on ref
 
 * ------------------------------------------------------------------------------
@@ -50,14 +63,23 @@ XMdl2  vdd       fb        vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ matche
 * ------------------------------------------------------------------------------
 * Each set latch starts two ramps: early, whose delay sets the overlap, and
 * slow, which sets the pulse limit.
-XRau   set_up    early_up  vss            rhigh w=0.5u l=0.75u            $ overlap delay
+XRau   set_up    early_up  vss            rhigh w=0.5u l=0.5u             $ overlap delay, shortest rhigh the rules allow
 XMcau  vss       early_up  vss       vss  sg13_lv_nmos w=0.5u  l=0.5u   $ gate capacitor
 XRbu   set_up    slow_up   vss            rhigh w=0.5u l=7u               $ pulse limit delay
 XMcbu  vss       slow_up   vss       vss  sg13_lv_nmos w=1u    l=0.5u   $ gate capacitor
-XRad   set_dn    early_dn  vss            rhigh w=0.5u l=0.75u
+XRad   set_dn    early_dn  vss            rhigh w=0.5u l=0.5u
 XMcad  vss       early_dn  vss       vss  sg13_lv_nmos w=0.5u  l=0.5u
 XRbd   set_dn    slow_dn   vss            rhigh w=0.5u l=7u
 XMcbd  vss       slow_dn   vss       vss  sg13_lv_nmos w=1u    l=0.5u
+
+* Once a latch has cleared, its early ramp is emptied by an NMOS instead of
+* through rhigh, and XMb5 and XMb6 raise both_b as soon as both sets have
+* fallen. At a line delay of 1.65 T the next ref edge comes 0.35 T after the
+* tap 8 edge that starts the reset, and the up latch must re-arm before it.
+* With the ramps emptied through rhigh the reset lasted about 250 ps, and the
+* detector slipped to the tap8(n) against tap0(n+2) pair.
+XMqu   early_up  hold_up   vss       vss  sg13_lv_nmos w=1u    l=0.13u  $ empties the ramp in about 20 ps
+XMqd   early_dn  hold_dn   vss       vss  sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Both set and latch reset
@@ -66,18 +88,30 @@ XMb1   both_b    early_up  vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ quick 
 XMb2   both_b    early_dn  vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
 XMb3   both_b    early_up  mid_b     vss  sg13_lv_nmos w=3u    l=0.13u  $ drives both kill inputs
 XMb4   mid_b     early_dn  vss       vss  sg13_lv_nmos w=3u    l=0.13u
-XMr1   reset     both_b    vdd       vdd  sg13_lv_pmos w=1.5u  l=0.13u
-XMr2   reset     run       vdd       vdd  sg13_lv_pmos w=1.5u  l=0.13u
-XMr3   reset     both_b    mid_r     vss  sg13_lv_nmos w=1.5u  l=0.13u
-XMr4   mid_r     run       vss       vss  sg13_lv_nmos w=1.5u  l=0.13u
-Cw_both both_b   vss       1f                                             $ wire load estimate, both sides
-Cw_reset reset   vss       1f                                             $ wire load estimate, both latches
+XMb5   both_b    set_up    top_b     vdd  sg13_lv_pmos w=2u    l=0.13u  $ ends the reset once both latches
+XMb6   top_b     set_dn    vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ have cleared
+XMr1   reset     both_b    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u
+XMr2   reset     run       vdd       vdd  sg13_lv_pmos w=3u    l=0.13u
+XMr3   reset     both_b    mid_r     vss  sg13_lv_nmos w=3u    l=0.13u
+XMr4   mid_r     run       vss       vss  sg13_lv_nmos w=3u    l=0.13u
+XMr5   reset_dn  both_b    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u  $ as XMr1 to XMr4, so both resets
+XMr6   reset_dn  run_dn    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u  $ end together in lock
+XMr7   reset_dn  both_b    mid_rd    vss  sg13_lv_nmos w=3u    l=0.13u
+XMr8   mid_rd    run_dn    vss       vss  sg13_lv_nmos w=3u    l=0.13u
+Cw_both both_b   vss       2.5f                                           $ metal2 10 um to both output columns
+Cw_reset reset   vss       1.9f                                           $ metal2 7.5 um through the up latch
+Cw_rdn  reset_dn vss       1.9f                                           $ metal2 7.5 um through the down latch
 
 * ------------------------------------------------------------------------------
 * Up output
 * ------------------------------------------------------------------------------
 * The pulse ends at both_b or at the limit, while the latch keeps its state, so
 * an unpaired edge gives one limited pulse and the latch waits for its partner.
+* The last inverters of up and upb pull down harder than they pull up, so the
+* pair crosses low and the pump's PMOS switches make before they break. dn and
+* dnb are skewed the other way for the NMOS switches. With equal inverters
+* both pairs crossed near mid-rail, the PMOS pair was briefly off, and sp
+* charged and then dumped 0.26 fC a cycle into vctrl at the typical corner.
 XMu9   allow_up  slow_up   vss       vss  sg13_lv_nmos w=1u    l=0.13u
 XMu10  allow_up  slow_up   vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
 XMu11  pulse_upb set_up    vdd       vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ only restores after the kill
@@ -88,12 +122,12 @@ XMu15  n1_up     both_b    n2_up     vss  sg13_lv_nmos w=3u    l=0.13u  $ wide l
 XMu16  n2_up     allow_up  vss       vss  sg13_lv_nmos w=3u    l=0.13u
 XMu17  delay_up  vdd       pulse_upb vss  sg13_lv_nmos w=0.4u  l=0.13u  $ matches the extra inverter on upb
 XMu18  delay_up  vss       pulse_upb vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XMu19  up        delay_up  vdd       vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XMu20  up        delay_up  vss       vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMu19  up        delay_up  vdd       vdd  sg13_lv_pmos w=0.8u  l=0.13u  $ weak rise
+XMu20  up        delay_up  vss       vss  sg13_lv_nmos w=1.2u  l=0.13u  $ strong fall
 XMu21  drive_upb pulse_upb vdd       vdd  sg13_lv_pmos w=0.8u  l=0.13u
 XMu22  drive_upb pulse_upb vss       vss  sg13_lv_nmos w=0.4u  l=0.13u
-XMu23  upb       drive_upb vdd       vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XMu24  upb       drive_upb vss       vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMu23  upb       drive_upb vdd       vdd  sg13_lv_pmos w=0.8u  l=0.13u
+XMu24  upb       drive_upb vss       vss  sg13_lv_nmos w=1.2u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Down output
@@ -108,11 +142,44 @@ XMd17  n1_dn     both_b    n2_dn     vss  sg13_lv_nmos w=3u    l=0.13u
 XMd18  n2_dn     allow_dn  vss       vss  sg13_lv_nmos w=3u    l=0.13u
 XMd19  delay_dn  vdd       pulse_dnb vss  sg13_lv_nmos w=0.4u  l=0.13u
 XMd20  delay_dn  vss       pulse_dnb vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XMd21  dn        delay_dn  vdd       vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XMd22  dn        delay_dn  vss       vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMd21  dn        delay_dn  vdd       vdd  sg13_lv_pmos w=2.4u  l=0.13u  $ strong rise
+XMd22  dn        delay_dn  vss       vss  sg13_lv_nmos w=0.4u  l=0.13u  $ weak fall
 XMd23  drive_dnb pulse_dnb vdd       vdd  sg13_lv_pmos w=0.8u  l=0.13u
 XMd24  drive_dnb pulse_dnb vss       vss  sg13_lv_nmos w=0.4u  l=0.13u
-XMd25  dnb       drive_dnb vdd       vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XMd26  dnb       drive_dnb vss       vss  sg13_lv_nmos w=0.8u  l=0.13u
+XMd25  dnb       drive_dnb vdd       vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd26  dnb       drive_dnb vss       vss  sg13_lv_nmos w=0.4u  l=0.13u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_run  run      vss       1.3f                                           $ metal2 5 um to the reset gate
+Cw_rund run_dn   vss       1.3f                                           $ metal2 5 um to the down reset gate
+Cw_setu set_up   vss       2f                                             $ metal2 8 um to ramps and output stack
+Cw_setd set_dn   vss       2f
+Cw_pu   pulse_upb vss      1.3f                                           $ metal2 5 um to both output paths
+Cw_pd   pulse_dnb vss      1.3f
+Cw_up   up       vss       3.8f                                           $ metal2 15 um to the pump switches
+Cw_upb  upb      vss       3.8f
+Cw_dn   dn       vss       3.8f
+Cw_dnb  dnb      vss       3.8f
+
+* ------------------------------------------------------------------------------
+* Tap 8 load
+* ------------------------------------------------------------------------------
+* tap0 drives the input of stage 1 and tap8 drives none, so without this tap8
+* carries 16.8 um less gate than tap0 (13.1 against 29.9 um) and has the
+* faster edge. The load is 0.93 of the first starved inverter of delay_stage,
+* placed where a ninth stage would sit, and its node carries 0.93 of that
+* inverter's node load, so its Miller charge follows the same swing. Its sizes
+* follow delay_stage.
+XMlps  load_sp   vbp       vdd       vdd  sg13_lv_pmos w=18.6u l=0.18u ng=4  $ 0.93 of the stage starver
+XMlp   load      fb        load_sp   vdd  sg13_lv_pmos w=11.2u l=0.13u ng=3  $ 0.93 of 12 um
+XMln   load      fb        load_sn   vss  sg13_lv_nmos w=5.6u  l=0.13u ng=2  $ 0.93 of 6 um
+XMlns  load_sn   vbn       vss       vss  sg13_lv_nmos w=9.4u  l=0.18u ng=2  $ 0.93 of the stage starver
+* The stage's mid node holds 36 varactor units, the second inverter and
+* 9.6 fF of wire, about 90 fF. Two gate capacitors stand in for 0.93 of it.
+XMlcn  vss       load      vss       vss  sg13_lv_nmos w=6u    l=0.5u        $ about 40 fF above threshold
+XMlcp  vdd       load      vdd       vdd  sg13_lv_pmos w=6u    l=0.5u        $ about 40 fF below vdd less threshold
+Cw_load load     vss       2f                                              $ metal2 8 um x 0.25
 
 .ends phase_detector

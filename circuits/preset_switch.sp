@@ -14,8 +14,11 @@ XMin   presetb preset  vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
 * ------------------------------------------------------------------------------
 * Off-state leakage at 125 C is set by the PMOS drain junction to its n-well,
 * which grows with width and not with length. The PMOS is kept narrow and the
-* NMOS carries the on current.
-XMn    vctrl   preset  vpreset vss  sg13_lv_nmos w=6u    l=0.13u  $ 1 mV settling in 4 ns at slow
+* NMOS carries the on current. The ladder tap behind vpreset is about 32 kohm,
+* so with the 0.95 pF loop capacitor vctrl settles from 0.9 V to within 10 mV
+* of vpreset in 107 to 161 ns and within 1 mV in 165 to 241 ns (fast to slow,
+* from preset high), and a wider switch would not shorten it.
+XMn    vctrl   preset  vpreset vss  sg13_lv_nmos w=6u    l=0.13u  $ well under the ladder's 32 kohm
 XMp    vctrl   presetb vpreset vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ narrow for n-well junction leakage
 
 * ------------------------------------------------------------------------------
@@ -25,5 +28,11 @@ XMp    vctrl   presetb vpreset vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ narrow for n
 * that XMn releases onto vctrl when preset falls. Its gate tunnelling is the
 * largest off-state leakage at the fast corner (about 70 pA at vctrl = 0.3 V).
 XMd    vctrl   presetb vctrl   vss  sg13_lv_nmos w=3u    l=0.13u  $ half of XMn
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_vp  vpreset vss   6.9f                         $ metal3 30 um from the bias mirror's ladder x 0.23
+Cw_pb  presetb vss   1.3f                         $ metal2 5 um to both gates
 
 .ends preset_switch

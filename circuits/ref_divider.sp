@@ -103,4 +103,11 @@ XM6r   y6       rst      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
 XMo1   ref_div  qb6      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ drives a synchroniser input
 XMo2   ref_div  qb6      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
 
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_out ref_div  vss  23f                          $ metal3 100 um to the synchroniser x 0.23, as in delay_stage
+Cw_c1  clk1     vss  1.3f                         $ metal2 5 um into stage 1
+Cw_rst rst      vss  23f                          $ metal3 100 um from the logic
+
 .ends ref_divider

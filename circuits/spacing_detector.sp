@@ -1,124 +1,238 @@
 * ==============================================================================
-* spacing_detector.sp : tap pair duty meter, first-order sigma-delta
+* spacing_detector.sp : rising tap gap meter, first-order sigma-delta
 * ==============================================================================
+* Wire loads come from a floorplan sketch of 45 um by 50 um. The nine tap
+* gates sit in a column at 3 um pitch on the left edge, the tree A and tree B
+* tri-states in two columns beside them with node_a and node_b as metal2
+* spines, the decoder in a fourth column, and the XOR, follower, comparator
+* and latch on the right under the MIM plates of vint and vdump. Figures from
+* the kit's magic extraction rules: metal1 0.16 um wide with neighbours
+* 0.5 um away 0.21 fF/um (85 aF/um to substrate, 65 aF/um a side), metal2
+* 0.2 um wide 0.25 fF/um (73 + 2 x 88 aF/um).
 .subckt spacing_detector tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
 + select2 select1 select0 hk_clk enable det vdd vss
 
 * ------------------------------------------------------------------------------
-* Tap buffers
+* Tap gates
 * ------------------------------------------------------------------------------
-* Every tap drives one inverter of the same size, whatever the select code.
-XMt0p   tapb0    tap0     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ one gate load on the tap
-XMt0n   tapb0    tap0     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt1p   tapb1    tap1     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt1n   tapb1    tap1     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt2p   tapb2    tap2     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt2n   tapb2    tap2     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt3p   tapb3    tap3     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt3n   tapb3    tap3     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt4p   tapb4    tap4     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt4n   tapb4    tap4     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt5p   tapb5    tap5     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt5n   tapb5    tap5     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt6p   tapb6    tap6     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt6n   tapb6    tap6     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt7p   tapb7    tap7     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt7n   tapb7    tap7     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMt8p   tapb8    tap8     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMt8n   tapb8    tap8     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-* tapb0 and tapb8 feed one tree each, the others two. An off gate on each
-* end buffer keeps the pair paths equal for selects 0 and 7.
-XMd0n   tapb0    vss      dummy0   vss  sg13_lv_nmos w=0.3u  l=0.13u   $ stands in for a second tree leaf
-XMd0p   tapb0    vdd      dummy0   vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMd8n   tapb8    vss      dummy8   vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMd8p   tapb8    vdd      dummy8   vdd  sg13_lv_pmos w=0.45u l=0.13u
+* NAND2 of tap and enable, so nothing behind the taps toggles while the
+* detector is off. The tap device sits at the output and the enable device at
+* the rail, where its static gate adds no spread to the edge.
+XMt0p   tapb0    tap0     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  $ wide for matching, 2 um fingers
+XMt0e   tapb0    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ holds tapb high when off
+XMt0n   tapb0    tap0     tapm0    vss  sg13_lv_nmos w=4u    l=0.13u ng=2  $ as the PMOS through the stack
+XMt0s   tapm0    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2  $ twice the tap device, so that one sets the edge
+XMt1p   tapb1    tap1     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt1e   tapb1    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt1n   tapb1    tap1     tapm1    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt1s   tapm1    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMt2p   tapb2    tap2     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt2e   tapb2    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt2n   tapb2    tap2     tapm2    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt2s   tapm2    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMt3p   tapb3    tap3     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt3e   tapb3    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt3n   tapb3    tap3     tapm3    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt3s   tapm3    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMt4p   tapb4    tap4     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt4e   tapb4    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt4n   tapb4    tap4     tapm4    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt4s   tapm4    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMt5p   tapb5    tap5     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt5e   tapb5    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt5n   tapb5    tap5     tapm5    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt5s   tapm5    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMt6p   tapb6    tap6     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt6e   tapb6    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt6n   tapb6    tap6     tapm6    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt6s   tapm6    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMt7p   tapb7    tap7     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt7e   tapb7    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt7n   tapb7    tap7     tapm7    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt7s   tapm7    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMt8p   tapb8    tap8     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMt8e   tapb8    enable     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMt8n   tapb8    tap8     tapm8    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMt8s   tapm8    enable     vss      vss  sg13_lv_nmos w=8u    l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
-* Select drivers
+* Select decoder
 * ------------------------------------------------------------------------------
-XMs0p   selb0    select0  vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMs0n   selb0    select0  vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMs1p   selb1    select1  vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMs1n   selb1    select1  vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMs2p   selb2    select2  vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMs2n   selb2    select2  vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
+* One-hot enables, sel<k> for pair k: tree A on tap k and tree B on tap k+1.
+* Each output drives the enable gates of two legs. At minimum size they took
+* most of half a period to settle at the slow corner, and the first window
+* after a select change read up to 2.8 ps off, so the decoder is four times
+* minimum.
+XMs0p   sb0      select0  vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMs0n   sb0      select0  vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMs1p   sb1      select1  vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMs1n   sb1      select1  vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMs2p   sb2      select2  vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMs2n   sb2      select2  vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd0p0  selb0    sb2        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd0p1  selb0    sb1        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd0p2  selb0    sb0        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd0n0  selb0    sb2        dm0_1    vss  sg13_lv_nmos w=1.8u  l=0.13u  $ stack of three at 1.5x
+XMd0n1  dm0_1    sb1        dm0_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd0n2  dm0_2    sb0        vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd0ip  sel0     selb0    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd0in  sel0     selb0    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd1p0  selb1    sb2        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd1p1  selb1    sb1        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd1p2  selb1    select0    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd1n0  selb1    sb2        dm1_1    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd1n1  dm1_1    sb1        dm1_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd1n2  dm1_2    select0    vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd1ip  sel1     selb1    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd1in  sel1     selb1    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd2p0  selb2    sb2        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd2p1  selb2    select1    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd2p2  selb2    sb0        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd2n0  selb2    sb2        dm2_1    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd2n1  dm2_1    select1    dm2_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd2n2  dm2_2    sb0        vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd2ip  sel2     selb2    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd2in  sel2     selb2    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd3p0  selb3    sb2        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd3p1  selb3    select1    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd3p2  selb3    select0    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd3n0  selb3    sb2        dm3_1    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd3n1  dm3_1    select1    dm3_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd3n2  dm3_2    select0    vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd3ip  sel3     selb3    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd3in  sel3     selb3    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd4p0  selb4    select2    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd4p1  selb4    sb1        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd4p2  selb4    sb0        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd4n0  selb4    select2    dm4_1    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd4n1  dm4_1    sb1        dm4_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd4n2  dm4_2    sb0        vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd4ip  sel4     selb4    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd4in  sel4     selb4    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd5p0  selb5    select2    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd5p1  selb5    sb1        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd5p2  selb5    select0    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd5n0  selb5    select2    dm5_1    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd5n1  dm5_1    sb1        dm5_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd5n2  dm5_2    select0    vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd5ip  sel5     selb5    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd5in  sel5     selb5    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd6p0  selb6    select2    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd6p1  selb6    select1    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd6p2  selb6    sb0        vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd6n0  selb6    select2    dm6_1    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd6n1  dm6_1    select1    dm6_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd6n2  dm6_2    sb0        vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd6ip  sel6     selb6    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd6in  sel6     selb6    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
+XMd7p0  selb7    select2    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd7p1  selb7    select1    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd7p2  selb7    select0    vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XMd7n0  selb7    select2    dm7_1    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd7n1  dm7_1    select1    dm7_2    vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd7n2  dm7_2    select0    vss      vss  sg13_lv_nmos w=1.8u  l=0.13u
+XMd7ip  sel7     selb7    vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
+XMd7in  sel7     selb7    vss      vss  sg13_lv_nmos w=1.2u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Tree A (tap k)
 * ------------------------------------------------------------------------------
-* Both trees are built alike and switched by the same select lines, so
-* tap k and tap k+1 see the same three gates to the XOR.
-XMa10ln tapb0    selb0    a1_0     vss  sg13_lv_nmos w=0.3u  l=0.13u   $ even rise and fall
-XMa10lp tapb0    select0  a1_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa10hn tapb1    select0  a1_0     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa10hp tapb1    selb0    a1_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa11ln tapb2    selb0    a1_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa11lp tapb2    select0  a1_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa11hn tapb3    select0  a1_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa11hp tapb3    selb0    a1_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa12ln tapb4    selb0    a1_2     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa12lp tapb4    select0  a1_2     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa12hn tapb5    select0  a1_2     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa12hp tapb5    selb0    a1_2     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa13ln tapb6    selb0    a1_3     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa13lp tapb6    select0  a1_3     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa13hn tapb7    select0  a1_3     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa13hp tapb7    selb0    a1_3     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa20ln a1_0     selb1    a2_0     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa20lp a1_0     select1  a2_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa20hn a1_1     select1  a2_0     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa20hp a1_1     selb1    a2_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa21ln a1_2     selb1    a2_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa21lp a1_2     select1  a2_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa21hn a1_3     select1  a2_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa21hp a1_3     selb1    a2_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa3ln  a2_0     selb2    a3       vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa3lp  a2_0     select2  a3       vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa3hn  a2_1     select2  a3       vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMa3hp  a2_1     selb2    a3       vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMa4p   edge_a   a3       vdd      vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ restores the edge after three gates
-XMa4n   edge_a   a3       vss      vss  sg13_lv_nmos w=0.4u  l=0.13u
+* Eight tri-states share one node. Each has its data devices at the rails and
+* its enable devices at the node, so the taps of idle pairs cannot couple into
+* it. Both trees are alike, so tap k and tap k+1 take the same path. Their
+* delay spread under mismatch sets the detector's error, so they are wide.
+* The PMOS pair carries the rising edge that is read, and at twice the width
+* of the NMOS it cut the worst pair offset of nine mismatch seeds from 4.2 to
+* 3.2 ps rms.
+XMa0pi  a0_p     tapb0    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4  $ 2 um fingers
+XMa0pe  node_a     selb0    a0_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4  $ drains shared by finger pairs
+XMa0ne  node_a     sel0     a0_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa0ni  a0_n     tapb0    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa1pi  a1_p     tapb1    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa1pe  node_a     selb1    a1_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa1ne  node_a     sel1     a1_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa1ni  a1_n     tapb1    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa2pi  a2_p     tapb2    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa2pe  node_a     selb2    a2_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa2ne  node_a     sel2     a2_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa2ni  a2_n     tapb2    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa3pi  a3_p     tapb3    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa3pe  node_a     selb3    a3_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa3ne  node_a     sel3     a3_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa3ni  a3_n     tapb3    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa4pi  a4_p     tapb4    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa4pe  node_a     selb4    a4_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa4ne  node_a     sel4     a4_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa4ni  a4_n     tapb4    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa5pi  a5_p     tapb5    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa5pe  node_a     selb5    a5_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa5ne  node_a     sel5     a5_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa5ni  a5_n     tapb5    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa6pi  a6_p     tapb6    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa6pe  node_a     selb6    a6_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa6ne  node_a     sel6     a6_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa6ni  a6_n     tapb6    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa7pi  a7_p     tapb7    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa7pe  node_a     selb7    a7_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMa7ne  node_a     sel7     a7_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMa7ni  a7_n     tapb7    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMaop   edge_a   node_a     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u  $ restores the edge for the XOR
+XMaon   edge_a   node_a     vss      vss  sg13_lv_nmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Tree B (tap k+1)
 * ------------------------------------------------------------------------------
-XMb10ln tapb1    selb0    b1_0     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb10lp tapb1    select0  b1_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb10hn tapb2    select0  b1_0     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb10hp tapb2    selb0    b1_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb11ln tapb3    selb0    b1_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb11lp tapb3    select0  b1_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb11hn tapb4    select0  b1_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb11hp tapb4    selb0    b1_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb12ln tapb5    selb0    b1_2     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb12lp tapb5    select0  b1_2     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb12hn tapb6    select0  b1_2     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb12hp tapb6    selb0    b1_2     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb13ln tapb7    selb0    b1_3     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb13lp tapb7    select0  b1_3     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb13hn tapb8    select0  b1_3     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb13hp tapb8    selb0    b1_3     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb20ln b1_0     selb1    b2_0     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb20lp b1_0     select1  b2_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb20hn b1_1     select1  b2_0     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb20hp b1_1     selb1    b2_0     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb21ln b1_2     selb1    b2_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb21lp b1_2     select1  b2_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb21hn b1_3     select1  b2_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb21hp b1_3     selb1    b2_1     vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb3ln  b2_0     selb2    b3       vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb3lp  b2_0     select2  b3       vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb3hn  b2_1     select2  b3       vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMb3hp  b2_1     selb2    b3       vdd  sg13_lv_pmos w=0.45u l=0.13u
-XMb4p   edge_b   b3       vdd      vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XMb4n   edge_b   b3       vss      vss  sg13_lv_nmos w=0.4u  l=0.13u
+XMb0pi  b0_p     tapb1    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb0pe  node_b     selb0    b0_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb0ne  node_b     sel0     b0_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb0ni  b0_n     tapb1    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb1pi  b1_p     tapb2    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb1pe  node_b     selb1    b1_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb1ne  node_b     sel1     b1_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb1ni  b1_n     tapb2    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb2pi  b2_p     tapb3    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb2pe  node_b     selb2    b2_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb2ne  node_b     sel2     b2_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb2ni  b2_n     tapb3    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb3pi  b3_p     tapb4    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb3pe  node_b     selb3    b3_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb3ne  node_b     sel3     b3_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb3ni  b3_n     tapb4    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb4pi  b4_p     tapb5    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb4pe  node_b     selb4    b4_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb4ne  node_b     sel4     b4_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb4ni  b4_n     tapb5    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb5pi  b5_p     tapb6    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb5pe  node_b     selb5    b5_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb5ne  node_b     sel5     b5_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb5ni  b5_n     tapb6    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb6pi  b6_p     tapb7    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb6pe  node_b     selb6    b6_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb6ne  node_b     sel6     b6_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb6ni  b6_n     tapb7    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb7pi  b7_p     tapb8    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb7pe  node_b     selb7    b7_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMb7ne  node_b     sel7     b7_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMb7ni  b7_n     tapb8    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMbop   edge_b   node_b     vdd      vdd  sg13_lv_pmos w=4u    l=0.13u
+XMbon   edge_b   node_b     vss      vss  sg13_lv_nmos w=2u    l=0.13u
+
+* tapb0 feeds only tree A and tapb8 only tree B. A disabled tri-state on each
+* gives them the load of the other taps.
+XMz0pi  z0_p       tapb0    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMz0pe  z0_o       vdd        z0_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMz0ne  z0_o       vss        z0_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMz0ni  z0_n       tapb0    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMz8pi  z8_p       tapb8    vdd      vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMz8pe  z8_o       vdd        z8_p     vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+XMz8ne  z8_o       vss        z8_n     vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMz8ni  z8_n       tapb8    vss      vss  sg13_lv_nmos w=2u    l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * XOR
 * ------------------------------------------------------------------------------
-* xor = NOR(a.b, NOR(a, b)), symmetric in its inputs. Each edge pair goes
-* through one gate on one side and two on the other, and the two sides
-* swap between rising and falling tap edges, so the mean width is nearly kept.
+* xor = NOR(a.b, NOR(a, b)), symmetric in its inputs. edge_a and edge_b are
+* the inverted taps.
 XMx1    nor_s    edge_a   vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ stacked PMOS at twice width
 XMx2    nor_ab   edge_b   nor_s    vdd  sg13_lv_pmos w=1.2u  l=0.13u
 XMx3    nor_ab   edge_a   vss      vss  sg13_lv_nmos w=0.4u  l=0.13u
@@ -133,6 +247,19 @@ XMx10   xor      nor_ab   vss      vss  sg13_lv_nmos w=0.4u  l=0.13u
 * vint up to the dump level.
 XMx11   aoi_t    en_b     vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u
 XMx12   xor      en_b     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* The XOR pulse is passed on only while tap k is high, so the detector reads
+* the rising-edge gap alone. The XOR's falling-gap pulse would add the stage's
+* rise and fall mismatch, which trim must not follow because spacing is judged
+* on rising edges.
+XMr1    a_level  edge_a   vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ one gate, so it leads the XOR
+XMr2    a_level  edge_a   vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMr3    rise_b   xor      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMr4    rise_b   a_level  vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMr5    rise_b   xor      rise_s   vss  sg13_lv_nmos w=0.6u  l=0.13u   $ stack of two at twice width
+XMr6    rise_s   a_level  vss      vss  sg13_lv_nmos w=0.6u  l=0.13u
+XMr7    rise     rise_b   vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMr8    rise     rise_b   vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -153,21 +280,37 @@ XCb     vref     vss      cap_cmim w=7u l=7u                           $ holds v
 * ------------------------------------------------------------------------------
 * Integrator
 * ------------------------------------------------------------------------------
-* Each XOR pulse pulls I from vint, each det cycle returns I/2 for the whole
-* hk_clk period, so the fraction of ones moves by twice the change in XOR
-* duty.
-XCi     vint     vss      cap_cmim w=26u l=26u                         $ 1 pF, 0.15 V per feedback cycle
-* Both currents run all the time and are steered. The dump switches are
-* sized so the steering nodes sit near vint in either state, which keeps the
-* charge shared at each switch edge small and the same for every pair.
-XMi1    steer_x  vref     vss      vss  sg13_lv_nmos w=0.5u  l=1u      $ 1:1 with the reference
-XMi2    vint     xor      steer_x  vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMi3    vdd      xor_b    steer_x  vss  sg13_lv_nmos w=0.3u  l=1u      $ drops about vdd - vint
-XMi4    xor_b    xor      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMi5    xor_b    xor      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMi6    steer_f  pbias    vdd      vdd  sg13_lv_pmos w=1u    l=2u      $ half the reference
+* Each rising-gap pulse pulls I from vint, and each det cycle returns I/4 for
+* the whole hk_clk period, so at T/8 spacing half of the cycles are ones.
+XCi     vint     vss      cap_cmim w=26u l=26u                         $ 1 pF, 40 mV per feedback cycle
+* Both currents run all the time and are steered between vint and vdump,
+* which a follower holds at vint. The steering nodes then sit at vint in
+* either state, so the charge shared at each switch edge does not change
+* with vint.
+XMi1    steer_x  vref     vss      vss  sg13_lv_nmos w=0.5u  l=2u      $ half the reference, long for output resistance
+XMi2    vint     rise     steer_x  vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi3    vdump    rise_n   steer_x  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ as XMi2
+XMi4    rise_n   rise     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ lags rise, so the switches make before break
+XMi5    rise_n   rise     vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMi6    steer_f  pbias    vdd      vdd  sg13_lv_pmos w=0.25u l=2u      $ an eighth of the reference
 XMi7    vint     det_b    steer_f  vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMi8    vss      det      steer_f  vdd  sg13_lv_pmos w=0.3u  l=0.5u    $ drops about vint
+XMi8    vdump    det      steer_f  vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ as XMi7
+
+* ------------------------------------------------------------------------------
+* Follower
+* ------------------------------------------------------------------------------
+* PMOS input pair, because vint sits near mid-supply and an NMOS pair's tail
+* would have no headroom at the low end of its swing. The output supplies the
+* XOR current and takes the feedback current while they are dumped, and the
+* capacitor takes the steps at each switch edge. From 8 uA the follower sat
+* 70 to 80 mV below vint, and the XOR steering node jumped by that much at
+* every pulse.
+XMo1    o_d      vint     o_t      vdd  sg13_lv_pmos w=8u    l=0.5u ng=2  $ 4 um fingers, about 0.45 mS in weak inversion
+XMo2    vdump    vdump    o_t      vdd  sg13_lv_pmos w=8u    l=0.5u ng=2
+XMo3    o_d      o_d      vss      vss  sg13_lv_nmos w=2u    l=1u
+XMo4    vdump    o_d      vss      vss  sg13_lv_nmos w=2u    l=1u
+XMo5    o_t      pbias    vdd      vdd  sg13_lv_pmos w=8u    l=2u ng=2    $ about 32 uA, so the 4 uA it sources moves vdump by under 10 mV
+XCo     vdump    vss      cap_cmim w=20u l=20u                         $ 600 fF, phase margin and 1.5 mV a pulse
 
 * ------------------------------------------------------------------------------
 * Comparator
@@ -201,5 +344,56 @@ XMl7    det_b    enable   vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
 XMl8    det_b    out_high l2       vss  sg13_lv_nmos w=0.4u  l=0.13u
 XMl9    l2       det      l3       vss  sg13_lv_nmos w=0.4u  l=0.13u
 XMl10   l3       enable   vss      vss  sg13_lv_nmos w=0.4u  l=0.13u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_tb0   tapb0    vss  2.5f    $ metal1 12 um across both tree columns x 0.21
+Cw_tb1   tapb1    vss  2.5f
+Cw_tb2   tapb2    vss  2.5f
+Cw_tb3   tapb3    vss  2.5f
+Cw_tb4   tapb4    vss  2.5f
+Cw_tb5   tapb5    vss  2.5f
+Cw_tb6   tapb6    vss  2.5f
+Cw_tb7   tapb7    vss  2.5f
+Cw_tb8   tapb8    vss  2.5f
+Cw_na    node_a   vss  9.0f    $ metal2 spine 27 um and 5 um to the inverter x 0.25 = 8.0, nine stubs 0.1
+Cw_nb    node_b   vss  9.0f
+Cw_s0    sel0     vss  2.5f    $ metal1 12 um from the decoder to both trees x 0.21
+Cw_s1    sel1     vss  2.5f
+Cw_s2    sel2     vss  2.5f
+Cw_s3    sel3     vss  2.5f
+Cw_s4    sel4     vss  2.5f
+Cw_s5    sel5     vss  2.5f
+Cw_s6    sel6     vss  2.5f
+Cw_s7    sel7     vss  2.5f
+Cw_sb0   selb0    vss  2.5f
+Cw_sb1   selb1    vss  2.5f
+Cw_sb2   selb2    vss  2.5f
+Cw_sb3   selb3    vss  2.5f
+Cw_sb4   selb4    vss  2.5f
+Cw_sb5   selb5    vss  2.5f
+Cw_sb6   selb6    vss  2.5f
+Cw_sb7   selb7    vss  2.5f
+Cw_sel0  select0  vss  8.1f    $ metal2 27 um down the decoder and a 5 um pin run x 0.25
+Cw_sel1  select1  vss  8.1f
+Cw_sel2  select2  vss  8.1f
+Cw_sbb0  sb0      vss  6.8f    $ metal2 27 um down the decoder x 0.25
+Cw_sbb1  sb1      vss  6.8f
+Cw_sbb2  sb2      vss  6.8f
+Cw_en    enable   vss  8.0f    $ metal2 27 um along the tap gates and a 5 um pin run x 0.25
+Cw_ea    edge_a   vss  1.7f    $ metal1 8 um to the XOR x 0.21
+Cw_eb    edge_b   vss  1.7f
+Cw_x     xor      vss  1.3f    $ metal1 6 um to the gate and the switches x 0.21
+Cw_al    a_level  vss  1.3f
+Cw_r     rise     vss  1.3f
+Cw_rn    rise_n   vss  1.3f
+Cw_vi    vint     vss  3.8f    $ metal2 15 um to the plate, comparator and follower x 0.25
+Cw_vd    vdump    vss  2.5f    $ metal2 10 um x 0.25
+Cw_vr    vref     vss  5.0f    $ metal2 20 um across the right part x 0.25
+Cw_pb    pbias    vss  5.0f
+Cw_hk    hk_clk   vss  2.5f    $ metal2 10 um from the pin to the comparator x 0.25
+Cw_d     det      vss  2.1f    $ metal1 10 um to the feedback switch and the pin x 0.21
+Cw_db    det_b    vss  2.1f
 
 .ends spacing_detector

@@ -14,7 +14,7 @@ XMc1   clkb     clk      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.13u
 XMc2   clkb     clk      vss      vss  sg13_lv_nmos w=0.8u  l=0.13u  $ low threshold
 XMc3   clki     clkb     vdd      vdd  sg13_lv_pmos w=2.4u  l=0.13u  $ fast rise into 32 clock gates
 XMc4   clki     clkb     vss      vss  sg13_lv_nmos w=0.6u  l=0.13u
-Cw_clk clki     vss      10f                                              $ wire load estimate
+Cw_clk clki     vss      10f                                              $ metal2 40 um along eight flops x 0.25
 
 * ------------------------------------------------------------------------------
 * Flops
@@ -138,5 +138,20 @@ XM1i   qb1      clki     s3_1     vss  sg13_lv_nmos w=0.3u  l=0.13u
 XM1j   s3_1     y1       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
 XM1k   sample1  qb1      vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
 XM1l   sample1  qb1      vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* Each sample runs 100 um in metal3 to its synchroniser in the logic, 0.23 fF/um
+* as in delay_stage.
+Cw_s8  sample8  vss  23f
+Cw_s7  sample7  vss  23f
+Cw_s6  sample6  vss  23f
+Cw_s5  sample5  vss  23f
+Cw_s4  sample4  vss  23f
+Cw_s3  sample3  vss  23f
+Cw_s2  sample2  vss  23f
+Cw_s1  sample1  vss  23f
+Cw_cb  clkb     vss  1.3f                                             $ metal2 5 um
 
 .ends tap_sampler

@@ -78,4 +78,16 @@ XMkp   kick   vctrl  kick   vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ sized on the ki
 XCvl   vlow   vss    cap_cmim w=8u l=8u                         $ 0.1 pF
 XCvh   vhigh  vss    cap_cmim w=8u l=8u                         $ 0.1 pF
 
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* The monitor sits beside the loop capacitor, 30 um from the ladder and 100 um
+* from the logic. Figures as in delay_stage, metal3 0.23 fF/um.
+Cw_vl  vlow   vss    6.9f                                       $ metal3 30 um from the ladder
+Cw_vh  vhigh  vss    6.9f
+Cw_hk  hk_clk vss    23f                                        $ metal3 100 um from the logic
+Cw_lo  low    vss    23f                                        $ metal3 100 um to the synchroniser
+Cw_hi  high   vss    23f
+Cw_kk  kick   vss    1.3f                                       $ metal2 5 um to both dummies
+
 .ends vctrl_monitor
