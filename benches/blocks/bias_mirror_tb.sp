@@ -16,15 +16,13 @@ Renable  enable_s enable  100
 * ------------------------------------------------------------------------------
 * Block
 * ------------------------------------------------------------------------------
-Xbias    enable cp_out amp_out vpreset vlow vhigh vdd 0 bias_mirror
+Xbias    enable amp_out vpreset vlow vhigh vdd 0 bias_mirror
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-Vcp      cp_out   cp_in   0
-XMcpload cp_in    cp_in   0   0  sg13_lv_nmos w=2u l=1u    $ pump ibias diode
 Vamp     amp_out  amp_in  0
-XMampld  amp_in   amp_in  0   0  sg13_lv_nmos w=2u l=1u    $ pump amplifier diode
+XMampld  amp_in   amp_in  0   0  sg13_lv_nmos w=4u l=1u    $ pump amplifier diode
 Cpreset  vpreset  0       5f                              $ preset switch and wire
 Clow     vlow     0       0.1p                            $ monitor tap reservoir
 Chigh    vhigh    0       0.1p                            $ monitor tap reservoir
@@ -38,23 +36,19 @@ set noaskquit
 op
 let supply  = v(vdd)
 set supply  = "$&supply"
-let icp     = i(vcp)*1e6
 let iamp    = i(vamp)*1e6
 let itotal  = -i(vsupply)*1e6
 let iladder = -@n.xbias.xrlow.nr1[ibody]*1e6
 let vp      = v(vpreset)
 let vl      = v(vlow)
 let vh      = v(vhigh)
-let vcp     = v(cp_out)
 let vamp    = v(amp_out)
-echo "op ibias_cp_ua     $&icp"
 echo "op ibias_amp_ua    $&iamp"
 echo "op ladder_ua       $&iladder"
 echo "op supply_ua       $&itotal"
 echo "op vpreset_v       $&vp"
 echo "op vlow_v          $&vl"
 echo "op vhigh_v         $&vh"
-echo "op ibias_cp_node_v  $&vcp"
 echo "op ibias_amp_node_v $&vamp"
 
 * ------------------------------------------------------------------------------
@@ -63,16 +57,13 @@ echo "op ibias_amp_node_v $&vamp"
 alter @vsupply[pwl] = [ 0 0 1u $supply ]
 alter @venable[pwl] = [ 0 0 1u $supply ]
 tran 20p 1.5u
-meas tran ramp_cp  avg i(vcp)  from=1.4u to=1.5u
 meas tran ramp_amp avg i(vamp) from=1.4u to=1.5u
-let target = 0.98*ramp_cp
-meas tran ramp_t98 when i(vcp)=target cross=last
-let ramp_cp  = ramp_cp*1e6
+let target = 0.98*ramp_amp
+meas tran ramp_t98 when i(vamp)=target cross=last
 let ramp_amp = ramp_amp*1e6
 let ramp_t98 = ramp_t98*1e9
-echo "ramp ibias_cp_ua   $&ramp_cp"
 echo "ramp ibias_amp_ua  $&ramp_amp"
-echo "ramp cp_98pct_ns   $&ramp_t98"
+echo "ramp amp_98pct_ns  $&ramp_t98"
 
 * ------------------------------------------------------------------------------
 * Enable rising at 50 ns and falling at 650 ns
@@ -80,34 +71,29 @@ echo "ramp cp_98pct_ns   $&ramp_t98"
 alter @vsupply[pwl] = [ 0 $supply 2u $supply ]
 alter @venable[pwl] = [ 0 0 50n 0 50.05n $supply 650n $supply 650.05n 0 ]
 tran 20p 1u
-meas tran en_cp  avg i(vcp)  from=550n to=650n
 meas tran en_amp avg i(vamp) from=550n to=650n
-let target = 0.98*en_cp
-meas tran en_t98 when i(vcp)=target cross=last from=50n to=650n
+let target = 0.98*en_amp
+meas tran en_t98 when i(vamp)=target cross=last from=50n to=650n
 meas tran en_vp  find v(vpreset) at=650n
 meas tran off_vp  find v(vpreset)  at=1u
 meas tran off_vh  find v(vhigh)    at=1u
-meas tran off_vcp find v(cp_out)   at=1u
-let en_cp   = en_cp*1e6
+meas tran off_vamp find v(amp_out)  at=1u
 let en_amp  = en_amp*1e6
 let en_t98  = (en_t98-50n)*1e9
-echo "enable ibias_cp_ua       $&en_cp"
 echo "enable ibias_amp_ua      $&en_amp"
-echo "enable cp_98pct_ns       $&en_t98"
+echo "enable amp_98pct_ns      $&en_t98"
 echo "enable vpreset_v         $&en_vp"
 echo "disabled vpreset_v       $&off_vp"
 echo "disabled vhigh_v         $&off_vh"
-echo "disabled ibias_cp_node_v $&off_vcp"
+echo "disabled ibias_amp_node_v $&off_vamp"
 
 * ------------------------------------------------------------------------------
 * Operating point with enable low
 * ------------------------------------------------------------------------------
 alter venable dc = 0
 op
-let off_cp  = i(vcp)*1e12
 let off_amp = i(vamp)*1e12
 let off_sup = -i(vsupply)*1e9
-echo "off ibias_cp_pa      $&off_cp"
 echo "off ibias_amp_pa     $&off_amp"
 echo "off supply_na        $&off_sup"
 .endc

@@ -7,11 +7,12 @@
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
-* Ideal sources stand in for bias_mirror here only.
+* An ideal source stands in for bias_mirror here only. The pump's reference
+* is a copy of the line's starving current, so line_bias runs on vctrl.
 Vsupply  vdd       0          {vdd}
 Vrange   range_top 0          {vdd-0.3}
-Ibias    vdd       ibias      20u
 Iamp     vdd       ibias_amp  10u
+Xlbias   vctrl     vbn        vbp  vdd vdd 0 line_bias
 
 * ------------------------------------------------------------------------------
 * Phase detector drive
@@ -32,7 +33,7 @@ Vhold    hold      0          0
 * ------------------------------------------------------------------------------
 * Block and load
 * ------------------------------------------------------------------------------
-Xpump    up upb dn dnb ibias ibias_amp vctrl hold vdd 0 charge_pump
+Xpump    up upb dn dnb vbp ibias_amp vctrl hold vdd 0 charge_pump
 Xfilter  vctrl 0 loop_filter
 
 * vctrl is forced through Rforce, and currents are positive into vctrl. The
@@ -53,9 +54,9 @@ let supply = v(vdd)
 let top    = v(range_top)
 set supply = "$&supply"
 set top    = "$&top"
-let vib    = v(ibias)
+let vvbp   = v(vbp)
 let viamp  = v(ibias_amp)
-echo "op ibias_node_v      $&vib"
+echo "op vbp_node_v        $&vvbp"
 echo "op ibias_amp_node_v  $&viamp"
 
 setplot const
@@ -132,17 +133,21 @@ alter vhold dc = 0
 * ------------------------------------------------------------------------------
 * Net charge per cycle with vctrl forced
 * ------------------------------------------------------------------------------
-* The phase error is the net charge over the 20 uA bias.
-alter vup  dc = 0
-alter vupb dc = $supply
-alter vdn  dc = 0
-alter vdnb dc = $supply
+* The phase error is the net charge over the up current at that vctrl.
 foreach vc 0.3 0.6 $top
   alter vforce dc = $vc
+  alter vup  dc = $supply
+  alter vupb dc = 0
+  alter vdn  dc = 0
+  alter vdnb dc = $supply
+  op
+  let const.up_ua = i(vforce)*1e6
+  alter vup  dc = 0
+  alter vupb dc = $supply
   tran 5p 6.668n
   meas tran qnet integ i(vforce) from=1.667n to=6.668n
   let q_ac  = qnet/3*1e18
-  let phase = qnet/3/20u*1e12
+  let phase = qnet/3/(const.up_ua*1e-6)*1e12
   echo "tran vctrl_v=$vc net_charge_ac_per_cycle=$&q_ac phase_error_ps=$&phase"
 end
 

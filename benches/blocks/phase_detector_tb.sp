@@ -74,30 +74,29 @@ while i <= 6
   let half = 0.5*v(vdd)[0]
 
 * steady pair, cycle 8
+* Each output is timed where it crosses its complement, which is where the
+* pump's switch pair steers. The drivers are skewed for make-before-break, so
+* the half-swing widths of up and dn differ by design.
   let window = first + 6.75*t
-  meas tran up_rise when v(up)=$&half  rise=1 td=$&window
-  meas tran up_fall when v(up)=$&half  fall=1 td=$&window
-  meas tran dn_rise when v(dn)=$&half  rise=1 td=$&window
-  meas tran dn_fall when v(dn)=$&half  fall=1 td=$&window
+  meas tran up_rise when v(up)=v(upb) rise=1 td=$&window
+  meas tran up_fall when v(up)=v(upb) fall=1 td=$&window
+  meas tran dn_rise when v(dn)=v(dnb) rise=1 td=$&window
+  meas tran dn_fall when v(dn)=v(dnb) fall=1 td=$&window
   let up_ps = (up_fall - up_rise)*1e12
   let dn_ps = (dn_fall - dn_rise)*1e12
   echo "up_ps_$label = $&up_ps"
   echo "dn_ps_$label = $&dn_ps"
 
-* net charge time, four cycles
-  let from = first + 5.5*t
-  let to   = first + 9.5*t
-  meas tran up_area integ v(up) from=$&from to=$&to
-  meas tran dn_area integ v(dn) from=$&from to=$&to
-  let net_ps = (up_area - dn_area)/(2*half)/4*1e12
+* net switch time, one cycle
+  let net_ps = up_ps - dn_ps
   echo "net_up_minus_dn_ps_$label = $&net_ps"
 
 * first pair after enable
   let enable_at = first + 2*t + $value*1e-12/2
-  meas tran first_up_rise when v(up)=$&half rise=1 td=$&enable_at
-  meas tran first_up_fall when v(up)=$&half fall=1 td=$&enable_at
-  meas tran first_dn_rise when v(dn)=$&half rise=1 td=$&enable_at
-  meas tran first_dn_fall when v(dn)=$&half fall=1 td=$&enable_at
+  meas tran first_up_rise when v(up)=v(upb) rise=1 td=$&enable_at
+  meas tran first_up_fall when v(up)=v(upb) fall=1 td=$&enable_at
+  meas tran first_dn_rise when v(dn)=v(dnb) rise=1 td=$&enable_at
+  meas tran first_dn_fall when v(dn)=v(dnb) fall=1 td=$&enable_at
   let first_up_ps = (first_up_fall - first_up_rise)*1e12
   let first_dn_ps = (first_dn_fall - first_dn_rise)*1e12
   let first_gap_ps = (first_dn_rise - first_up_rise)*1e12
@@ -149,8 +148,8 @@ while i <= 6
 
 * unpaired fb edge after the reference stops
     let stop_window = first + 5.6*t
-    meas tran stop_dn_rise when v(dns)=$&half rise=1 td=$&stop_window
-    meas tran stop_dn_fall when v(dns)=$&half fall=1 td=$&stop_window
+    meas tran stop_dn_rise when v(dns)=v(dnbs) rise=1 td=$&stop_window
+    meas tran stop_dn_fall when v(dns)=v(dnbs) fall=1 td=$&stop_window
     let stop_dn_ps = (stop_dn_fall - stop_dn_rise)*1e12
     let later = stop_dn_fall + 0.2*t
     meas tran stop_dn_later_max max v(dns) from=$&later to=18n

@@ -3,7 +3,7 @@
 * ==============================================================================
 .include corner.spice
 .include cells.spice
-.param period={1e-6/fref_mhz} vstart=0.4 icp=20u stop=200n
+.param period={1e-6/fref_mhz} vstart=0.4 stop=200n
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -20,7 +20,6 @@ Rlo    low    0      1k
 Rhi    high   logic  1k
 Ven    pdsrc  0      pulse(0 {vdd} {4*period} 100p 100p 1 2)
 Rpden  pdsrc  pd_en  1k
-Ibcp   vdd    ibias_cp  {icp}
 Ibamp  vdd    ibias_amp 10u
 
 * ------------------------------------------------------------------------------
@@ -32,7 +31,7 @@ Xline  tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp low low low low low 
 +      high low low low high low low low high low low low high low low low vdd 0 delay_line
 Xbias  vctrl vbn vbp high vdd 0 line_bias
 Xpfd   tap0 tap8 pd_en up upb dn dnb vbn vbp vdd 0 phase_detector
-Xpump  up upb dn dnb ibias_cp ibias_amp vctrl low vdd 0 charge_pump
+Xpump  up upb dn dnb vbp ibias_amp vctrl low vdd 0 charge_pump
 Xcap   vctrl 0 loop_filter
 Cload0 tap0   0      20f
 Cload8 tap8   0      20f
