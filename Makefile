@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CORNER   ?= typ_1p20V_25C
 FREF     ?= 600
 
-.PHONY: check venv test signoff pending loop swap clean
+.PHONY: check venv test signoff pending loop tuning pfd_pump edge_match crossings swap clean
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -42,6 +42,19 @@ pending:
 # ------------------------------------------------------------------------------
 loop: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --folder build/loop/$(CORNER)_$(FREF) --plot doc/lock_typical.png
+
+tuning: venv
+	$(PYTHON) benches/line.py --folder build/line/tuning --plot doc/tuning.png
+
+pfd_pump: venv
+	$(PYTHON) benches/pfd_pump.py --folder build/pfd_pump
+
+edge_match: venv
+	$(PYTHON) benches/edge_match.py --folder build/edge_match
+
+# Outside CI: each block's shortest bench at the crossings of the corner ranges.
+crossings: venv
+	$(PYTHON) benches/crossings.py --folder build/crossings
 
 swap: venv
 	$(PYTHON) benches/dev/swap.py --corner $(CORNER) --fref $(FREF)

@@ -37,7 +37,10 @@ test is not built yet, its key on the pending list is given.
        and trims to the ends.
      - Misses ``spacing_trimmed``
      - First-order sigma-delta duty meter (``spacing_detector``), count over
-       1024 cycles, mean-of-eight trim rule, rise and fall mismatch budgeted.
+       1024 cycles, mean-of-eight trim rule. The meter reads only the rising
+       gap of the selected pair, because the line's rise and fall mismatch
+       reached 10 ps within one stage under mismatch and a reading of the mean
+       gap trimmed the rising spacing the wrong way.
      - ``spacing_bench``, ``logic_bench`` (clock ratios 1 : 24 and 5 : 82).
    * - DR3
      - After the last reference edge the unpaired tap 8 edge pumps at full
@@ -53,7 +56,9 @@ test is not built yet, its key on the pending list is given.
        pump mismatch costs 15 to 21 ps.
      - Misses ``static_phase_error``
      - Latch detector with 80 to 150 ps overlap, pump currents matched within
-       3 % over the control range.
+       3 % over the control range. The overlap is 112 to 155 ps at fast and
+       typical but 169 to 189 ps at slow, and the match is within 4 % from
+       0.3 to 0.8 V and within 6.6 % at vdd - 0.3 V.
      - ``phase_detector_tb`` and ``charge_pump_tb`` at three corners,
        ``pfd_pump_bench`` (net charge at three vctrl values), loop bench.
    * - DR5
@@ -81,8 +86,10 @@ test is not built yet, its key on the pending list is given.
      - The spread of line gain over band, frequency and passives can push the
        bandwidth above f_ref/10.
      - Misses the bandwidth ceiling
-     - Locked row ``bandwidth_ceiling`` on the model, pump current to follow
-       the band code if the row is missed.
+     - Locked row ``bandwidth_ceiling`` on the model. The pump's reference is
+       a copy of the line's starving current, so the loop gain follows the
+       line's delay over current rather than the band code. The model gives
+       0.051 at typical, 0.037 at slow and 0.078 at fast.
      - ``model_bench``.
 
 2. Findings of the second review
@@ -115,15 +122,16 @@ cut, and its state is given in the last column.
        floating nodes drift up to 94 mV/us at the slow corner with tap 0
        stopped, so the logic must see two ``ref_div`` toggles before it takes
        the reference as returned.
-     - Logic not built yet: ``review_long_loss``.
+     - Logic case ``long_loss_leaks_to_rail`` and ``single_glitch_is_no_return``
+       of the ``logic`` bench.
    * - R2
      - Retiming flops that take no code while ``enable`` is low open the gate
        on the old code and then jump to the restored one, up to 31 % of T.
      - Misses ``shortest_pulse``
      - The interpolator's retiming flops load codes whenever the taps run,
        also while the gate is closed. The gate alone protects the output.
-     - Circuit fixed. The bench case (release onto a different code) is not
-       built yet: ``review_release_code``.
+     - Circuit fixed. The ``interp`` bench releases a reset onto a different
+       code at every point.
    * - R3
      - A fallback to band search jumps the band while the outputs run, and
        the line delay falls by up to a third under a travelling edge.
@@ -131,20 +139,123 @@ cut, and its state is given in the last column.
      - The logic closes both output gates, and waits until they have closed,
        before a band search or a band change of more than one step, and
        reopens them after lock.
-     - Logic not built yet: ``review_band_fallback``.
+     - Logic case ``band_fallback_closes_gates`` of the ``logic`` bench, and
+       the ``interp`` bench's band change with the gates closed.
    * - R4
      - Code steps issued after the reference stops but before the loss is
        seen are applied together when the taps return.
      - Misses ``shortest_pulse``
      - An acknowledge from the retiming flops, so the logic issues the next
        step only after the last one was applied.
-     - Interpolator acknowledge and logic not built yet:
-       ``review_stacked_steps``.
+     - The interpolator's ``ack`` output, the ``interp`` bench's stop during
+       a sweep, and logic case ``strobe_sweep_with_stop``.
    * - R5
      - A schematic line of 2.7 : 1 cannot cover 1.667 to 2.5 ns once
        extracted at 0.45 to 0.8 of its speed.
      - Layout forces a redesign
      - Absolute schematic targets at every corner, shortest delay at most
        750 ps and longest at least 2500 ps, as the project's own line rows.
-     - Line bench not built yet: ``review_line_coverage``. The first-cut line
-       does not meet the 750 ps target.
+     - Recast by item L3 of the next table, with the rows
+       ``line_margin_slow`` and ``line_margin_fast``. The 750 ps target of
+       this first fix was dropped with it, because the varactor gates, not
+       the wires, dominate the stage's load.
+
+3. Review of the first loop
+---------------------------
+
+The first closed loop on transistors locked at the typical corner only. Its
+review gave ten items, each repaired in the blocks or the benches. The table
+gives each item, the repair and the run or test that shows it. Figures are
+from schematic netlists with estimated wire loads. The line figures come from
+the standalone line bench run ``build/line/final2``, the loop figures from the
+loop bench points named, and the model figures from the model bench runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 36 30
+
+   * - Item
+     - Finding
+     - Repair
+     - Shown by
+   * - L1
+     - The line's delay spread 2.6 : 1 from fast to slow at a fixed band and
+       vctrl, so slow 600 MHz and fast 400 MHz could not lock.
+     - ``line_bias`` sums a fixed share from a beta multiplier and a
+       (vctrl - Vth) share set by an rppd resistor in one PMOS diode, so the
+       vctrl share follows the passives. The line covers 807 to 3043 ps at
+       fast, 1044 to 3607 ps at typical and 1346 to 3392 ps at slow, with
+       at least 73 % band overlap.
+     - ``line`` bench rows ``band_reaches_600mhz``, ``band_reaches_400mhz``
+       and ``band_overlap`` at three corners; the ``loop`` bench at all six
+       corner and frequency points.
+   * - L2
+     - Wire loads of 1 and 3 fF were light for nodes that run past 21 to 36
+       varactor gates.
+     - Every block carries labelled wire capacitors estimated from a
+       floorplan sketch, length times 0.25 fF/um (metal2) or 0.23 fF/um
+       (metal3), the figures of the kit's extraction rules. The sum is given
+       beside each capacitor.
+     - Every bench simulates the blocks with these loads. The drawn stage will
+       measure the true figure.
+   * - L3
+     - Review case R5 took a speed factor of rings where wires dominate.
+     - R5 is kept with its own rows. The schematic line's shortest delay at
+       the slow corner is 1346 ps against at most 1400 ps, and its longest at
+       the fast corner 3043 ps against at least 2750 ps. The layout will
+       measure the true ratio.
+     - Own rows ``line_margin_slow`` and ``line_margin_fast`` of the ``line``
+       bench.
+   * - L4
+     - The loop bench's line runs loaded taps 0 and 8 only.
+     - Every line deck loads each tap as ``dll_core`` does, with equivalent
+       copies of the receiving devices (0.5 % of delay and 0.1 % of duty from
+       the whole blocks at typical). The pump's copy on vbp is included.
+     - ``line`` bench, ``tests/test_line.py`` (load lists from
+       ``dll_core``).
+   * - L5
+     - A run printed a lock time while vctrl sat at its rail.
+     - ``lock_ns`` counts only a state settled under the static-error limit
+       with vctrl inside the monitor's window, read from ``vctrl_low`` and
+       ``vctrl_high``. Otherwise the bench prints no lock and fails.
+     - ``tests/test_loop.py`` on the recorded railed case in
+       ``tests/cases/``.
+   * - L6
+     - A slow tail of about 40 ns followed the zero crossing.
+     - With the tracking pump the tail is no longer seen. Its cause in the
+       first loop was not traced. The period-step response has one time
+       constant, with at most 0.8 %
+       overshoot at slow 400 MHz and none at typical 600 MHz. A residue
+       of about 4 ns on vbp remains, and 8.6 % overshoot at fast 400 MHz.
+     - ``loop`` bench ``step_overshoot_pct`` and ``model_error_pct``.
+   * - L7
+     - Static error of 17.6 ps at typical 600 MHz, pump error of 13 ps at the
+       ends of the vctrl range.
+     - Drain-side steering with the dummy held at vctrl, switch sizes set on
+       mismatch samples, and a tap 0 trim load. The loop's static error is
+       6.4 ps at typical 600 MHz, 11.2 ps at slow 400 MHz and 1.7 ps at fast
+       400 MHz.
+     - ``make pfd_pump`` (three seeds a corner) and the ``loop`` bench
+       ``static_error_ps``.
+   * - L8
+     - Ideal switches held the bias nodes for 3 ns because the core's
+       operating point did not converge.
+     - The loop bench powers the core up from zero with the loop capacitor
+       charged and ``bias_enable`` sequenced as the logic does it. No switch
+       or source touches an IP node, and the bench fails if the bias
+       mirror's reference still moves by more than 3 mV before the detector
+       arms.
+     - ``loop`` bench at every point.
+   * - L9
+     - The NMOS starvers carried 1.27 to 1.35 times the PMOS current, and
+       tap 8 was high for 40.4 % of T.
+     - Each bias diode of ``line_bias`` has the source condition of its
+       copies. Tap 8 is high for 49.1 to 50.6 % of T at both ends of vctrl
+       at three corners.
+     - ``line`` bench ``tap8_duty_low_pct`` and ``tap8_duty_high_pct``.
+   * - L10
+     - Tap 0 drove 12.8 um of gate and tap 8 8.0 um.
+     - A ninth-stage dummy inverter on tap 8 in ``phase_detector`` and a trim
+       load on tap 0 in ``ref_buffer``. The detector's offset at lock is
+       +2.4 ps at typical, -4.6 ps at slow and +4.3 ps at fast, at 400 MHz.
+     - ``make edge_match``.

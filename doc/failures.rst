@@ -127,3 +127,264 @@ from vctrl = 0.45 V. The table gives each step.
    ``fast_1p26V_m40C``. The first-cut line covers 1.48 to 3.29 ns at typical,
    2.2 : 1, where the corners need about 3.3 : 1 at each corner. It stays open
    with the line bench.
+
+5. Line over corners
+--------------------
+
+5.1 Line start-up overshoot after bias_enable
+   With the line at band 0, vctrl at vpreset and 600 MHz, the tap 0 to tap 8
+   delay rose to 3.73 ns (2.24 T) about 12 ns after ``bias_enable`` at
+   ``typ_1p20V_25C`` and 3.84 ns at ``slow_1p14V_125C``, and was still falling
+   30 ns later. The beta multiplier of ``line_bias`` (5 uA, 2 um mirrors) took
+   over 30 ns to start, so the fixed share of the starving current lagged the
+   vctrl share. It now runs at 12 uA with 0.5 um mirrors and a 1 : 1 copy.
+   The peak is 2742 ps (1.65 T) at typical, 2983 ps (1.79 T) at slow and
+   2268 ps (no overshoot) at fast, from line transients with the equivalent
+   tap loads. The slow tail left comes from vbp, whose PMOS diode is small
+   against the starver gates. It is not fixed.
+
+5.2 Equivalent tap loads read fast
+   To cut the line bench's CPU time, each block that reads a tap is replaced by
+   copies of its devices on the taps. A first cut that copied only the devices
+   gated by a tap left the spacing detector's sources floating, and the line
+   read 1.1 % fast with the tap 8 duty 1.6 % off. The copies now follow each
+   channel path through every device whose gate is on a rail, a line net or a
+   held input. The residual at typical is 0.5 % of delay and 0.1 % of duty.
+
+5.3 Short windows lost the tap 0 high time
+   Windows of one period and one stage delay hold no whole high pulse of tap 0,
+   and the bench fell back to three-period windows. The high time is now the
+   period less a whole low pulse when no high pulse fits.
+
+5.4 A fault that crashed the bench
+   The first planted line fault cut vctrl from the bias and slowed the line so
+   far that the bench crashed at typical and slow, which proves nothing. The
+   fault is now the beta multiplier's resistor entered 3.7 um long for 37 um.
+   At typical the bench runs to its end with a longest delay of 1601 ps, so
+   ``band_reaches_400mhz`` fails while the other line rows hold.
+
+5.5 Crossing corners
+   At ss, -40 C and 1.14 V the line crawls at vlow (longest delay 10 ns, tap 0
+   swing at vctrl = 0 V of 0.68 V), because the fixed share falls to 7.4 uA.
+   At ff, 125 C and 1.14 V the longest delay is 1842 ps and 400 MHz is missed,
+   because the fixed share rises to 18.6 uA. The cause of that spread has not
+   been traced, and both crossings are listed as open.
+
+6. Spacing detector and bench
+-----------------------------
+
+6.1 Trim made the spacing worse
+   At typical, seed 1, the untrimmed rising error was 3.4 ps, and the trim
+   drove stage 3 to code 0 and stage 6 to code 1 before ``trim_failed``
+   restored the codes. The XOR read the mean of the rising and falling gaps,
+   and the line's rise and fall mismatch reached 10 ps within one stage, far
+   above the 3 ps budget. The detector now passes the XOR pulse only while
+   tap k is high, so it reads the rising gap that the row judges. The feedback
+   current was halved to keep the count near 512 at T/8.
+
+6.2 Follower offset
+   The follower that holds the dump node sat 70 to 80 mV below the integrator,
+   because it ran from about 8 uA and had to source the XOR current. Its tail
+   was raised to about 32 uA, with 600 fF on the dump node.
+
+6.3 Select settling at the slow corner
+   The detector alone read up to 2.8 ps off a planted gap in the first half
+   period after a select change at ``slow_1p14V_125C``. The select decoder was
+   minimum size. At four times minimum the residual is 0.47 ps.
+
+6.4 Detector offsets under mismatch
+   On ideal taps at typical, the worst pair residual over seeds 1 to 4 was 3.9,
+   3.3, 7.6 and 1.6 ps, set by the tree legs and the tap gates. Legs twice as
+   wide or half as wide made it worse. Doubling the leg PMOS alone brought the
+   rms of the worst pair over nine seeds from 4.2 to 3.2 ps. No further fix
+   was found.
+
+6.5 Coarser steps moved the reading
+   A 20 ps largest time step saved a third of the CPU time but moved the
+   detector's nominal residual from 0.46 to 2.3 ps, and dropping the select
+   settle gave 3.0 ps. Both were kept as they were.
+
+6.6 Operating point refused under sign-off
+   With KLU, ngspice warns of a singular matrix at a node that changes from
+   run to run before gmin stepping converges, and the bench took every such
+   warning as a failure. The warning is now excused only when the same output
+   reports that gmin stepping completed.
+
+6.7 Stage 8 uses the whole trim range
+   Stage 8 read +8.7 to +12.6 ps untrimmed in several samples, more than the
+   trim can take off, so ``trim_failed`` was set and the codes returned to 8.
+   With tap 8's dummy load in ``phase_detector`` scaled from 0.93 to 0.60 of a
+   stage input, the same sample read +5.85 ps and trimmed to 6.06 ps. The
+   dummy is not changed yet, and ``spacing_trimmed`` stays open.
+
+6.8 Pair 6 reads slow in the line
+   In two samples the detector read stage 7 about 6 to 7.5 ps slower than its
+   rising edges show, while the detector alone on equal tap edges reads
+   within 0.7 ps. The cause has not been found.
+
+6.9 Equivalent loads missed the tap 8 dummy
+   With every receiving block replaced by equivalent loads, stage 8 read
+   3.7 ps faster than with the blocks placed whole. The ninth-stage dummy in
+   ``phase_detector`` loads its node with two MOS capacitors whose gates sit
+   on that internal node, and the copies follow channels only, so they were
+   left out. The spacing bench places ``phase_detector`` whole and the other
+   blocks as equivalent loads, within 0.33 ps of the whole-block deck at the
+   same CPU time.
+
+6.10 Stage 8 slow without mismatch
+   At typical without mismatch stage 8 is 5.1 ps slow and the trim fails.
+   Taps 1 to 7 carry a stage input, the interpolators and the sampler, while
+   tap 8 carries the detector's own input, its ninth-stage dummy at 0.93 of a
+   stage input and the same sampler, about 6 um more gate in all. Tap 8
+   rises in 131 ps and taps 1 to 7 in 113 to 116 ps. The dummy was sized to
+   match tap 0 for the static error, so both aims cannot be met with the
+   dummy alone. It stays open with ``spacing_trimmed``.
+
+7. Tracking pump and detector
+-----------------------------
+
+7.1 Bandwidth above the ceiling
+   With a fixed 20 uA pump, the model gave ``bandwidth_to_ref`` of 0.14 at
+   typical and 0.5 at fast (400 MHz, band 0), where the kept band locks at
+   low vctrl and the line's gain is steep. The pump's reference is now a copy
+   of the line's whole starving current with one PMOS on ``vbp``, so K times I
+   follows the delay over the current and stays nearly flat over bands,
+   process and temperature. The first cut gave a factor of 0.39 to 0.57 per
+   cycle over bands and frequencies at typical, flat as intended but too high
+   for a 0.46 pF capacitor, which was raised to 1.33 pF.
+
+7.2 Mirrors in triode at low current
+   The tracking current spans about 6 : 1 over vctrl. At 11 uA the
+   resistor-biased cascodes left the bottom mirror devices at 40 to 60 mV, and
+   at 65 uA the PMOS switch, cascode and source shared 0.3 V. Up and down
+   parted by +13 % and -19 % at the ends of the range. The bottom devices were
+   resized against their cascodes, and the match is now within 4 % from 0.3 to
+   0.8 V at all corners.
+
+7.3 Pump at full current with the bias off
+   ``line_bias`` pulls vbp to vss while disabled, so the copy drove 99 uA into
+   vctrl until enable rose. A series PMOS gated from ``ibias_amp``, which
+   carries current only while ``bias_mirror`` runs, now cuts the copy to a
+   few nA.
+
+7.4 Switches at the cascode sources
+   Moving the steering switches to the cascode sources gave +2.1 to +4.8 fC
+   of net charge a cycle at zero offset (-55 to -254 ps). The out-side PMOS
+   cascode, in weak inversion, kept conducting from its source node after each
+   pulse. The switches went back to the drain side with the dummy held at
+   vctrl. Complementary switches were tried as well and moved the error to
+   +71 to +99 ps at 0.3 V, so they were backed out.
+
+7.5 Up current trailed the down current
+   After a vctrl step of 0.1 V the up current trailed the down current by 21 %
+   at 4 ns and 13 % at 9 ns, because it passes one more mirror and the PMOS
+   reference carried 240 um2 of gate. With a tracking reference this lag turns
+   into net charge whenever vctrl moves. The PMOS bottom devices were cut to
+   30/1 um, and the lag is now 13 % at 4 ns and 2 % at 9 ns.
+
+7.6 Detector armed on the launch before
+   With the search keeping a band with T < D < 2 T, the detector armed both
+   latches at a tap 0 falling edge, so above about 1.5 T the first tap 8 edge
+   belonged to the launch before. The detector pumped down and the loop ran to
+   two periods. The down latch now has its own reset, held until the first
+   tap 0 rising edge after the retimed enable.
+
+7.7 Detector slips near two periods
+   After a correct first pair at D = 1.65 T, the reset and re-arm of both
+   latches took about 540 ps at typical, longer than the 0.35 T to the next
+   tap 0 edge, so the detector settled on the wrong pair. The ramps are now
+   emptied as the latch clears and the reset devices were widened. The right
+   pairing holds at 1.65 T at typical and fast. At slow it holds to 1.55 T
+   and slips at 1.65 T, while band 0 at vpreset is 1.66 T at 600 MHz there.
+   It is listed as open.
+
+7.8 Static error above the stretch aim
+   At zero input offset the detector and pump give 13.7 ps at typical,
+   -23.3 ps at slow and 18.6 ps at fast at the ends of the vctrl range, over
+   three mismatch seeds. Switch and compensator sweeps and the fixed share of
+   the pump current did not bring these under 12 ps.
+
+7.9 Overlap at the slow corner
+   The detector's up and down overlap is 169 to 189 ps at slow, above the
+   150 ps of the error budget. The ramp resistor is already at the kit's
+   minimum length.
+
+8. Loop bench
+-------------
+
+8.1 No operating point for the whole core
+   A plain operating point of ``dll_core`` failed in every stepping method,
+   with a singular matrix at floating stack nodes of the varactors and the
+   interpolator's clock node. The loop bench now powers the core up from zero
+   with the loop capacitor charged and ``bias_enable`` sequenced as the logic
+   does it, with no switch or source on an IP node. It fails if the bias
+   mirror's reference still moves by more than 3 mV before the detector arms.
+
+8.2 Pump charge outweighed its current
+   On the first cut of the tracking pump, vctrl fell for ten or more cycles
+   while tap 8 was 150 to 450 ps late, and at 400 MHz the loop settled 195 ps
+   early. The detector's pulses were right and the leakage was a few pA, so
+   the pump's switching charge outweighed its current near the bottom of the
+   vctrl range. This was fixed in the pump (7.4).
+
+8.3 Preset settling
+   vctrl reaches vpreset within 1 mV only after 203 ns at typical, 241 ns at
+   slow and 165 ns at fast. vpreset is a ladder tap of about 32 kohm, and the
+   loop capacitor grew from 0.46 to 1.33 pF. No circuit change was made.
+
+8.4 Coarser time step moved the delay
+   A largest time step of T/60 instead of 20 ps cut the CPU time by 20 % but
+   moved the tap 8 error by 7 to 11 ps with vctrl unchanged. The bench keeps
+   20 ps.
+
+9. Loop model
+-------------
+
+9.1 Line gain read low between vpreset and mid-window
+   The model's line table had vlow and vpreset 20 mV apart and nothing between
+   vpreset and the middle of the window, where the lock points lie and the
+   delay bends most, so ``bandwidth_to_ref`` read 0.138 where a dense table
+   gave 0.164. The grid is now vlow, an eighth and a half of the way from
+   vpreset to vhigh, and vhigh, within 5 % of dense sweeps at typical and fast.
+
+9.2 Slow fits take long windows
+   At vlow in band 7 the slow line's stage delay exceeds the line bench's
+   window allowance, so its sweep falls back to windows three times longer and
+   the model bench's CPU time at slow rose from 176 to 473 s.
+
+9.3 Relock at slow near 600 MHz
+   At ``slow_1p14V_125C`` relock takes 35 to 36 cycles (1.44 us) from 581 to
+   600 MHz. The lock there sits 22 ps short of T, and the stop's unpaired
+   tap 8 pulse leaves the line still short. The detector's down latch needs a
+   line longer than one period when it arms (7.6), so the detector pairs the
+   wrong edges, the line runs short and the sequencer falls back to a band
+   search. It is listed as open.
+
+10. Control logic
+-----------------
+
+10.1 Restart arm with the bias off
+   Arming the detector with the bias off and then enabling the bias passed in
+   the model, which treats the bias start-up as a dead time. On transistors
+   the line's delay overshot as ``line_bias`` started, to 1.995 T at typical
+   and 2.24 T at slow, and the loop ran to two periods. The sequence was taken
+   out of the RTL, and the detector's arm was changed instead (7.6).
+
+11. Interpolator
+----------------
+
+11.1 First edge late after a stop
+   With the tap devices of the pseudo-NMOS mux at the pick node, the first
+   edge after taps stopped high came 35 ps late from charge left in the
+   unselected stacks. The tap devices now sit at the rail and the select
+   devices at the pick node.
+
+11.2 Half-changed codes during a jump
+   A code caught half changed during a jump can select taps that never give a
+   window, so the retiming latches would never load the next code. While the
+   gate is closed, tap 8 now clocks the latches.
+
+11.3 DNL at fast 400 MHz
+   The DNL reaches 0.79 LSB at ``fast_1p26V_m40C`` and 400 MHz, against the
+   stretch row's 0.5 LSB. Ramp capacitors of 50 fF and 20 fF on the common
+   node were tried and reverted.

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py : loop model fitted at a corner, with the RTL around it
+# ==============================================================================
+"""Block runs at the corner, the loop model fitted from them, its bandwidth,
+and the RTL on Icarus closed around the fitted plant for cold start and
+relock from 400 to 600 MHz in 1 MHz steps.
+
+Under signoff the corner comes from SIGNOFF_*; standalone, --corner names it.
+Figures go to stdout as "name = value" and come from the model.
+"""
+
+import argparse
+import dataclasses
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+# This script shares its name with the model package, so the project's root
+# must come before benches/ on the path.
+sys.path[:] = [str(ROOT), str(HERE), str(HERE / "logic")] + [path for path in sys.path if path not in
+                                                            (str(ROOT), str(HERE), str(HERE / "logic"), "")]
+
+import spice_env  # noqa: E402
+from point import Point  # noqa: E402
+
+from model import fit, loop  # noqa: E402
+from model.params import write_sets  # noqa: E402
+
+HK_PERIOD = 40e-9
+FREQUENCIES = [400e6 + step * 1e6 for step in range(201)]
+TYPICAL_FREF = 600e6
+NYQUIST = 0.5
+COLD_CYCLES = 400          # allowed from reset release to the lock flag
+RELOCK_CYCLES = 100        # allowed from the reference's return to the lock flag
+
+
+def bandwidths(params, records):
+    """Worst bandwidth over f_ref, and the bandwidth at 600 MHz in the band the
+    RTL kept there."""
+    worst = loop.worst_bandwidth(params)
+    if worst is None:
+        print("no band holds any period of 400 to 600 MHz inside the monitor's window;"
+              " the worst is taken over the line's whole range", file=sys.stderr)
+        low, high = params.line.vctrl_v[0], params.line.vctrl_v[-1]
+        shifted = dataclasses.replace(params, vlow_v=low, low_offset_v=0.0, vhigh_v=high, high_offset_v=0.0)
+        worst = loop.worst_bandwidth(shifted)
+    if worst is None:
+        raise SystemExit("no band holds any period of 400 to 600 MHz anywhere in the line's range")
+    ratio, band, fref, vctrl = worst
+    factor = loop.loop_factor(params, vctrl, band)
+    if ratio > NYQUIST:
+        print(f"the loop is unstable at band {band}, {fref / 1e6:.0f} MHz (a = {factor:.2f});"
+              f" its bandwidth is printed as half the reference", file=sys.stderr)
+        ratio = NYQUIST
+    print(f"worst bandwidth: band {band} at {fref / 1e6:.0f} MHz, vctrl {vctrl:.3f} V, a = {factor:.3f}",
+          file=sys.stderr)
+
+    record = next(record for record in records if record["fref_hz"] == TYPICAL_FREF)
+    band = record["band"]
+    if band is None:
+        low, high = loop.window(params)
+        band = next((band for band in range(8) if (lambda v: v is not None and low <= v <= high)(
+            loop.lock_vctrl(params, band, 1 / TYPICAL_FREF))), None)
+        print(f"no RTL lock at 600 MHz; the typical bandwidth is taken in band {band},"
+              " the first that holds 600 MHz inside the window", file=sys.stderr)
+    vctrl = loop.lock_vctrl(params, band, 1 / TYPICAL_FREF) if band is not None else None
+    if vctrl is None:
+        print("no band holds 600 MHz; bandwidth_mhz is printed as 0", file=sys.stderr)
+        return ratio, 0.0
+    typical = min(loop.bandwidth_to_ref(loop.loop_factor(params, vctrl, band)), NYQUIST) * TYPICAL_FREF
+    print(f"600 MHz: band {band}, vctrl {vctrl:.3f} V, a = {loop.loop_factor(params, vctrl, band):.3f}",
+          file=sys.stderr)
+    return ratio, typical / 1e6
+
+
+def sweep(point, params, frequencies):
+    """Cold start and relock of the RTL around the plant at each frequency."""
+    from harness import run_module
+
+    sets = point.folder / "model_sets.json"
+    results = point.folder / "model_sweep.json"
+    if results.exists():
+        results.unlink()
+    write_sets(sets, {"nominal": params}, "written by benches/model.py for its own Icarus run")
+    env = {"MODEL_SETS": str(sets), "MODEL_RESULTS": str(results),
+           "MODEL_COLD_CYCLES": str(COLD_CYCLES), "MODEL_RELOCK_CYCLES": str(RELOCK_CYCLES),
+           "MODEL_FREQUENCIES": ",".join(f"{fref:.0f}" for fref in frequencies)}
+    before = os.times()
+    outcome = run_module("model_rtl", point.folder / "rtl", test_dir=HERE, extra_env=env)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    if outcome != {"sweep": True} or not results.is_file():
+        raise SystemExit(f"the RTL sweep did not complete ({outcome}), see {point.folder / 'rtl'}")
+    records = json.loads(results.read_text())
+    if [record["fref_hz"] for record in records] != [float(f"{fref:.0f}") for fref in frequencies]:
+        raise SystemExit("the RTL sweep returned other frequencies than it was given")
+    return records, cpu
+
+
+def worst_time(records, key, limit_cycles, label):
+    """Worst time over the sweep. A point without a lock counts as its whole
+    allowance, so the row fails with that figure."""
+    worst, where, missed = 0.0, None, []
+    for record in records:
+        cycles = record[key]
+        if cycles is None:
+            missed.append(record)
+            cycles = limit_cycles
+        if cycles * HK_PERIOD > worst:
+            worst, where = cycles * HK_PERIOD, record["fref_hz"]
+    if missed:
+        notes = sorted({record["note"] for record in missed})
+        print(f"{label}: none at {len(missed)} of {len(records)} frequencies, from"
+              f" {missed[0]['fref_hz'] / 1e6:.0f} to {missed[-1]['fref_hz'] / 1e6:.0f} MHz, each counted as"
+              f" {limit_cycles * HK_PERIOD * 1e6:.2f} us ({'; '.join(notes)})", file=sys.stderr)
+    print(f"{label}: worst {worst * 1e6:.2f} us at {where / 1e6:.0f} MHz", file=sys.stderr)
+    return worst
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default="typ_1p20V_25C", choices=spice_env.CORNERS)
+    parser.add_argument("--folder")
+    options = parser.parse_args()
+    folder = options.folder or ROOT / "build" / "model" / "bench" / options.corner
+    point = Point(options.corner, fit.FIT_FREF_MHZ, folder)
+    started = time.time()
+
+    run = f"model bench at {point.corner}, schematic block runs at {fit.FIT_FREF_MHZ:.0f} MHz"
+    params = fit.fit(point, run, full=False)
+    print(fit.summary(params), file=sys.stderr)
+    fit_cpu = point.cpu
+
+    records, rtl_cpu = sweep(point, params, FREQUENCIES)
+    events = sum(record["events"] for record in records)
+    if events:
+        print(f"the plant recorded {events} rule breaches of the logic over the sweep", file=sys.stderr)
+
+    ratio, typical = bandwidths(params, records)
+    cold = worst_time(records, "cold_cycles", COLD_CYCLES, "cold lock")
+    relock = worst_time(records, "relock_cycles", RELOCK_CYCLES, "relock")
+
+    print(f"bandwidth_to_ref = {ratio:.5f}")
+    print(f"bandwidth_mhz = {typical:.3f}")
+    print(f"cold_lock_us = {cold * 1e6:.3f}")
+    print(f"relock_us = {relock * 1e6:.3f}")
+    print(f"cpu_s = {fit_cpu + rtl_cpu:.1f}")
+    print(f"block runs {fit_cpu:.1f} s CPU, Icarus {rtl_cpu:.1f} s CPU, wall {time.time() - started:.0f} s",
+          file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
