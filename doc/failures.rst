@@ -360,6 +360,22 @@ from vctrl = 0.45 V. The table gives each step.
    wrong edges, the line runs short and the sequencer falls back to a band
    search. It is listed as open.
 
+9.4 Old parameter sets stopped loading
+   Once the detector's re-arm time became a required field of a parameter
+   set, the sets written before it no longer loaded, and the logic bench
+   stopped on the set file. The sets were fitted again on the final circuits
+   (nominal, typical and fast in full, slow by the model bench's reduced fit).
+   A set without the field is refused with the missing field named.
+
+9.5 Slow spacing reading does not follow the pair width
+   The full fit at ``slow_1p14V_125C`` stopped at the spacing detector
+   reading, whose gain came out at -0.011 against about 2 at typical: the
+   reading barely moved with the pair width. The charge of the rise gate is
+   lost before the integrator at that corner, and ``steer_x`` swings only
+   0.24 to 0.49 V (run ``build/model2/spacing_slow``). The slow set takes the
+   typical spacing gain, offset and trim step in its place, says so in its
+   source, and the set file stays listed until the slow reading is mended.
+
 10. Control logic
 -----------------
 
@@ -369,6 +385,14 @@ from vctrl = 0.45 V. The table gives each step.
    the line's delay overshot as ``line_bias`` started, to 1.995 T at typical
    and 2.24 T at slow, and the loop ran to two periods. The sequence was taken
    out of the RTL, and the detector's arm was changed instead (7.6).
+
+10.2 Trim fault hidden behind a missed row
+   The planted trim-direction slip aims at ``logic_failures``. With the slow
+   600 MHz cases missing, that row fails without the fault, so the sign-off's
+   fault check refused it: a fault can only show on a row that passes
+   without it. The slip stays in and is listed, and a second planted slip,
+   the search flag left out of the reset branch, is caught by the reset test's
+   unknown-output row.
 
 11. Interpolator
 ----------------

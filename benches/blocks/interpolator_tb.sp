@@ -383,37 +383,34 @@ while case lt npos + 3
   * ----------------------------------------------------------------------------
   * Pulses of the running cases
   * ----------------------------------------------------------------------------
-  * A failed measure keeps its old value, so the edge loops stop on the first
-  * time that does not advance. The measure that runs past the last edge
-  * prints an out-of-interval error, which is expected.
+  * The edge loops stop at the last edge of the run, found first with
+  * rise=last and fall=last, so no measure runs past the end of the run.
   if case ge npos
     let nmax = floor((tstop - settle)/period) - 1
+    meas tran tend_r when v(out)=half rise=last
+    meas tran tend_f when v(out)=half fall=last
     let nr   = 0
-    let tlast = 0
     let i = 1
     while i le nmax
       meas tran tx when v(out)=half rise=$&i td=settle
-      if tx le tlast
-        break
-      end
       let rises[nr] = tx
-      let tlast = tx
       let nr = nr + 1
       let i = i + 1
+      if tx ge tend_r
+        break
+      end
     end
     let tfirstrise = rises[0]
     let nf = 0
-    let tlast = 0
     let i = 1
     while i le nmax
       meas tran tx when v(out)=half fall=$&i td=tfirstrise
-      if tx le tlast
-        break
-      end
       let falls[nf] = tx
-      let tlast = tx
       let nf = nf + 1
       let i = i + 1
+      if tx ge tend_f
+        break
+      end
     end
     let minhigh = period
     let minlow  = period

@@ -76,7 +76,7 @@ Cdet   det      0  5f                                  $ synchroniser input and 
 .options method=trap rshunt=1e9
 .control
 set noaskquit
-save v(det) v(xdut.vint) @r.xdut.xci.r1[i] v(hk_clk) v(xdut.xor) @n.xdut.xmi6.nsg13_lv_pmos[ids]
+save v(vdd) v(det) v(xdut.vint) @r.xdut.xci.r1[i] v(hk_clk) v(xdut.xor) @n.xdut.xmi6.nsg13_lv_pmos[ids]
 tran 10p 1.2u
 let hk     = 40e-9
 let guard  = 2e-9

@@ -82,9 +82,11 @@ model bench, standalone, with the detector's re-arm time included (runs under
 | Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.28 | no lock at 590 to 600 MHz | 1.80 |
 | Relock after 2 us, worst (us) | at most 1 | 0.68 | no lock at 590 to 600 MHz | 0.68 |
 
-`model/sets.json` holds the nominal and typical sets from fresh fits on the
-final circuits. The slow and fast sets are not in it yet, because the slow fit
-stopped at the spacing detector reading.
+`model/sets.json` holds the parameter sets that the logic bench uses: full
+fits on the final circuits at nominal, typical and fast, and at slow the
+model bench's reduced fit, in which the typical set's spacing gain, offset and
+trim step stand in, because the slow spacing reading does not follow the pair
+width (listed).
 
 The interpolator bench feeds the taps at the line's measured edge rates
 through a source impedance and steps all 64 positions both ways, with a stop
@@ -124,11 +126,13 @@ sized to match tap 0's load rather than the other taps', and the trim's range
 of about 9 ps cannot take up the rest under mismatch. `spacing_trimmed` is
 missed and listed.
 
-The logic bench closes the RTL's loops around the model in cocotb on Icarus.
-On the sets of the earlier pump it passed 24 of 24 cases with no unknown
-output after reset. On the fitted sets with the detector's re-arm time it
-misses the cold start at 600 MHz slow and the cases that depend on it, as a
-development run showed (18 passed, 6 missed). Those misses stay listed.
+The logic bench closes the RTL's loops around the model in cocotb on Icarus,
+at each of the four sets. The standalone run `build/lead/logic_sets4` passed
+18 of 24 cases with no unknown output after reset. Four cases lose the
+detector's pairing: the cold start, the 2 us loss and the long loss at
+600 MHz slow, and a line that starts 1.9 periods long. Two window cases find no
+set in which the kept band and the band below both settle 4 mV clear of
+`vpreset`. All six stay in as listed misses.
 
 The whole of CI has not been run on these circuits yet. From the standalone
 runs above, the benches take about 140 CPU-s a corner for the line, 840 to
@@ -140,7 +144,7 @@ bench, near 200 CPU-minutes with the faults.
 Every row still missed, and every part not built yet, is listed in
 `signoff/pending` with its reason. `doc/design_review.rst` gives the review
 findings with the runs that cover them, `doc/failures.rst` the design failures
-met, and `doc/tuning.png` and `doc/lock_typical.png` the tuning curves and a
+met, `doc/crossings.rst` the blocks at the crossings of the corner ranges, and `doc/tuning.png` and `doc/lock_typical.png` the tuning curves and a
 lock transient.
 
 ## Design notes
