@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CORNER   ?= typ_1p20V_25C
 FREF     ?= 600
 
-.PHONY: check venv test signoff pending loop tuning pfd_pump edge_match crossings swap clean
+.PHONY: check venv test signoff pending loop tuning pfd_pump edge_match crossings stop_return swap clean
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -55,6 +55,16 @@ edge_match: venv
 # Outside CI: each block's shortest bench at the crossings of the corner ranges.
 crossings: venv
 	$(PYTHON) benches/crossings.py --folder build/crossings
+
+# Outside CI: reference held high and low for 300 ns, three runs at a time.
+STOP_CASES := "typ_1p20V_25C 600 high" "typ_1p20V_25C 600 low" "slow_1p14V_125C 400 high" "slow_1p14V_125C 400 low"
+
+stop_return: venv
+	@mkdir -p build/stop_return
+	@printf '%s\n' $(STOP_CASES) | xargs -P 3 -L 1 sh -c \
+	    'run=build/stop_return/$$0_$$1_$$2; \
+	     $(PYTHON) benches/stop_return.py --corner $$0 --fref $$1 --held $$2 --folder $$run >$$run.txt 2>$$run.log; \
+	     status=$$?; echo "$$0 $$1 MHz held $$2 (exit $$status):"; cat $$run.txt; exit $$status'
 
 swap: venv
 	$(PYTHON) benches/dev/swap.py --corner $(CORNER) --fref $(FREF)

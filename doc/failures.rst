@@ -292,22 +292,75 @@ from vctrl = 0.45 V. The table gives each step.
 7.7 Detector slips near two periods
    After a correct first pair at D = 1.65 T, the reset and re-arm of both
    latches took about 540 ps at typical, longer than the 0.35 T to the next
-   tap 0 edge, so the detector settled on the wrong pair. The ramps are now
-   emptied as the latch clears and the reset devices were widened. The right
-   pairing holds at 1.65 T at typical and fast. At slow it holds to 1.55 T
-   and slips at 1.65 T, while band 0 at vpreset is 1.66 T at 600 MHz there.
-   It is listed as open.
+   tap 0 edge, so the detector settled on the wrong pair. The ramps were then
+   emptied as the latch cleared and the reset devices widened. The right
+   pairing held at 1.65 T at typical and fast, but at slow only to 1.55 T,
+   while band 0 at vpreset is 1.66 T at 600 MHz there. The reset was then
+   redesigned (7.10).
 
 7.8 Static error above the stretch aim
-   At zero input offset the detector and pump give 13.7 ps at typical,
+   At zero input offset the detector and pump gave 13.7 ps at typical,
    -23.3 ps at slow and 18.6 ps at fast at the ends of the vctrl range, over
    three mismatch seeds. Switch and compensator sweeps and the fixed share of
-   the pump current did not bring these under 12 ps.
+   the pump current did not bring these under 12 ps. With the reset of 7.10
+   and the pulse-end PMOS of 7.15 they are +12.0, -18.4 and +13.1 ps
+   (schematic, ``build/detector/pfd_pump_final_*``). Slow is still above
+   12 ps.
 
 7.9 Overlap at the slow corner
-   The detector's up and down overlap is 169 to 189 ps at slow, above the
-   150 ps of the error budget. The ramp resistor is already at the kit's
-   minimum length.
+   The detector's up and down overlap was 169 to 189 ps at slow, above the
+   150 ps of the error budget, with the ramp resistor already at the kit's
+   minimum length. With the reset of 7.10 the overlap is the time from the
+   later set to the clear: 162 to 170 ps at slow, 117 to 123 ps at typical
+   and 84 to 88 ps at fast (same runs). A faster clear or a stronger set
+   pull-down shortened it, but the up latch then re-armed too late and the
+   pairing slipped at 1.75 T (``build/detector/probe_slow_1p14V_125C_n4`` to
+   ``_n6``). It stays listed.
+
+7.10 Re-arm time at the slow corner
+   The resets waited for an rhigh ramp and a NAND of both ramps with 23 um of
+   gate on a 3 um stack, and the release waited for both sets to fall. The
+   re-arm took 570 ps at slow (88 ps to set, 145 ps to both set, 76 ps reset,
+   138 ps clear, 121 ps release), so the pairing held only to 1.55 T. The
+   resets are now taken from the hold nodes, either hold node rising ends
+   them, and each pulse ends as its latch clears. The re-arm is 305, 225 and
+   172 ps at slow, typical and fast, and the pairing holds to 1.75, 1.80 and
+   1.85 T at 600 MHz (schematic, ``build/detector/fitfinal_*`` and
+   ``probe_final3*``). The model bench at slow prints cold lock 1.28 us and
+   relock 0.68 us (model, ``build/detector/model_slow_final``).
+
+7.11 Separate kill ramp after the fast reset
+   The first cut kept the rhigh ramp NAND to end the pulses. With its light
+   load it ended them within 100 ps, up never crossed half supply at zero
+   offset, and the detector gain read 3.7 at slow with a 58 ps offset. The
+   pump bench gave -60 ps at slow. Larger ramp capacitors left the gain above
+   1.9, because the earlier ramp's level moved the kill with the offset. The
+   ramps were removed.
+
+7.12 Pulse limit closed at the next edge
+   The limit ramp drained through 19 kohm, so at 1.75 T the up pulse after a
+   clear was cut to about 140 ps and the net charge turned down. An NMOS on
+   each hold node now empties the ramp as the latch clears
+   (``build/detector/probe_v20`` against ``probe_v24``).
+
+7.13 Precharge too slow for 1.75 T
+   arm_up precharged 80 to 130 ps after the reset through 2 um series PMOS,
+   and at 1.75 T the next ref edge came first. XMu2 and XMd2 were widened to
+   4 um and XMu1 and XMd1 to 6 um, so ref and fb each carry 2 um more gate
+   (``build/detector/probe_pA`` to ``probe_pC``).
+
+7.14 Clear through a NOR at the set inverter
+   Clearing set directly from the reset added a series PMOS to set's pull-up
+   and 8 um of gate to each reset net. Set was 25 to 37 ps later and the
+   re-arm grew to 530 to 630 ps, so this was not adopted
+   (``build/detector/probe_v2``, ``v3``, ``v10``, ``v11``). Upsizing alone gave
+   565 ps (``probe_v1``, ``v8``).
+
+7.15 Static error and the pulse-end PMOS
+   With both pulse-end PMOS at 2.5 um the typical worst error was 16.0 ps.
+   With 2.0 um on the up side it was -11.1 ps, but slow fell to -23.5 ps.
+   2.2 um against 2.5 um evens the corners (``build/detector/pfd_pump_n3*``,
+   ``pfd_pump_pE_*``).
 
 8. Loop bench
 -------------

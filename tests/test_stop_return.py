@@ -1,0 +1,142 @@
+# ==============================================================================
+# test_stop_return.py : stop and return bench measurements
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+import stop_return  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1e-9
+LEVEL = 0.6
+HK = 40e-9
+
+
+def outputs():
+    return measure.read_wrdata(CASES / "stop_outputs.txt", ["cmd", "wrs"])
+
+
+def toggles(name):
+    return np.loadtxt(CASES / name, ndmin=1)
+
+
+# ------------------------------------------------------------------------------
+# Output pulses
+# ------------------------------------------------------------------------------
+
+def test_pulse_widths_of_a_known_wave():
+    waves = outputs()
+    widths = stop_return.pulse_widths(waves["time"], waves["cmd"], LEVEL, 0, 5e-9)
+    assert widths * 1e9 == pytest.approx([0.5, 0.5, 0.5, 0.3, 0.7, 0.5, 0.5], abs=1e-6)
+
+
+@pytest.mark.parametrize("start, expected", [(0.0, 20.0), (1.7e-9, 20.0), (1.9e-9, 30.0), (2.1e-9, 50.0)])
+def test_shortest_pulse_counts_high_and_low_pulses(start, expected):
+    # The 20 % pulse is a low one, so a reading of high pulses alone gives 30 %.
+    waves = outputs()
+    assert stop_return.shortest_pulse(waves, ("cmd", "wrs"), LEVEL, start, 5e-9, PERIOD) == \
+        pytest.approx(expected, abs=1e-3)
+
+
+def test_shortest_pulse_scales_with_the_period():
+    waves = outputs()
+    assert stop_return.shortest_pulse(waves, ("cmd",), LEVEL, 0, 5e-9, 2 * PERIOD) == pytest.approx(15.0, abs=1e-3)
+
+
+def test_too_few_crossings_fail():
+    waves = outputs()
+    with pytest.raises(ValueError, match="crossings"):
+        stop_return.pulse_widths(waves["time"], waves["cmd"], LEVEL, 3.2e-9, 5e-9)
+
+
+def test_garbled_or_missing_record_fails():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "stop_outputs_garbled.txt", ["cmd", "wrs"])
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_wrdata(CASES / "stop_outputs_missing.txt", ["cmd", "wrs"])
+
+
+def test_non_finite_values_fail():
+    waves = outputs()
+    values = waves["cmd"].copy()
+    values[5] = np.nan
+    with pytest.raises(ValueError):
+        stop_return.pulse_widths(waves["time"], values, LEVEL, 0, 5e-9)
+
+
+# ------------------------------------------------------------------------------
+# vctrl excursion
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start, stop, expected", [(1e-9, 9e-9, 0.050), (6e-9, 9e-9, 0.010), (2.5e-9, 4e-9, 0.020)])
+def test_excursion_of_a_known_record(start, stop, expected):
+    record = measure.read_wrdata(CASES / "stop_vctrl.txt", ["vctrl"])
+    assert stop_return.excursion(record["time"], record["vctrl"], 0.600, start, stop) == \
+        pytest.approx(expected, abs=1e-9)
+
+
+def test_excursion_needs_samples():
+    record = measure.read_wrdata(CASES / "stop_vctrl.txt", ["vctrl"])
+    with pytest.raises(ValueError, match="fewer than two"):
+        stop_return.excursion(record["time"], record["vctrl"], 0.6, 20e-9, 30e-9)
+
+
+# ------------------------------------------------------------------------------
+# Control logic timing
+# ------------------------------------------------------------------------------
+
+def test_worst_grid_gates_320_ns_after_the_last_toggle_and_rearms_after_the_second_return_toggle():
+    # ref_div toggles every 80 ns to 1000 ns, stops, and toggles again at 1380 and 1460 ns
+    times = toggles("stop_toggles.txt")
+    grid = stop_return.first_edge(1000e-9)
+    hold, rearm = stop_return.monitor_controls(times, grid, 40)
+    assert hold == pytest.approx(1320e-9, abs=2e-12)
+    assert rearm == pytest.approx(1640e-9, abs=2e-12)
+
+
+def test_hold_alone_before_the_return():
+    times = toggles("stop_toggles.txt")
+    grid = stop_return.first_edge(1000e-9)
+    hold, rearm = stop_return.monitor_controls(times[times <= 1000e-9], grid, 40)
+    assert hold == pytest.approx(1320e-9, abs=2e-12)
+    assert rearm is None
+
+
+def test_return_toggles_outside_the_window_need_a_third():
+    times = toggles("stop_toggles_spread.txt")
+    grid = stop_return.first_edge(1000e-9)
+    hold, rearm = stop_return.monitor_controls(times, grid, 40)
+    assert hold == pytest.approx(1320e-9, abs=2e-12)
+    assert rearm == pytest.approx(1880e-9, abs=2e-12)
+
+
+def test_a_toggle_right_after_an_edge_is_seen_one_period_later():
+    times = toggles("stop_toggles.txt")
+    grid = stop_return.first_edge(1000e-9) - HK / 2
+    hold, _ = stop_return.monitor_controls(times[times <= 1000e-9], grid, 40)
+    assert hold == pytest.approx(1300e-9, abs=2e-12)
+
+
+def test_no_toggles_fail():
+    with pytest.raises(ValueError):
+        stop_return.monitor_controls([], 0.0, 10)
+    with pytest.raises(ValueError):
+        stop_return.monitor_controls([1e-9, np.nan], 0.0, 10)
+
+
+def test_shortest_latency_grid_gates_280_ns_after_the_last_toggle():
+    times = toggles("stop_toggles.txt")
+    hold, rearm = stop_return.monitor_controls(times, stop_return.first_edge(1000e-9, "shortest"), 40)
+    assert hold == pytest.approx(1280e-9, abs=2e-12)
+    assert rearm == pytest.approx(1640e-9, abs=2e-12)
+
+
+def test_unknown_latency_fails():
+    with pytest.raises(ValueError):
+        stop_return.first_edge(1000e-9, "nokit")
