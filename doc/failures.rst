@@ -411,7 +411,9 @@ from vctrl = 0.45 V. The table gives each step.
    tap 8 pulse leaves the line still short. The detector's down latch needs a
    line longer than one period when it arms (7.6), so the detector pairs the
    wrong edges, the line runs short and the sequencer falls back to a band
-   search. It is listed as open.
+   search. With the detector's re-arm of 7.10 the model bench at slow
+   relocks within 0.68 us and cold-locks within 1.28 us over 400 to 600 MHz
+   (model, ``build/detector/model_slow_final``).
 
 9.4 Old parameter sets stopped loading
    Once the detector's re-arm time became a required field of a parameter
@@ -440,12 +442,13 @@ from vctrl = 0.45 V. The table gives each step.
    out of the RTL, and the detector's arm was changed instead (7.6).
 
 10.2 Trim fault hidden behind a missed row
-   The planted trim-direction slip aims at ``logic_failures``. With the slow
-   600 MHz cases missing, that row fails without the fault, so the sign-off's
-   fault check refused it: a fault can only show on a row that passes
-   without it. The slip stays in and is listed, and a second planted slip,
-   the search flag left out of the reset branch, is caught by the reset test's
-   unknown-output row.
+   The planted trim-direction slip aims at ``logic_failures``. With cases of
+   that row missing, it fails without the fault, so the sign-off's fault
+   check refused it: a fault can only show on a row that passes without it.
+   The slip stays in and is listed, and a second planted slip, the search
+   flag left out of the reset branch, is caught by the reset test's
+   unknown-output row. On the sets fitted with the detector of 7.10 three
+   cases still miss (run ``build/lead/logic_sets5``).
 
 11. Interpolator
 ----------------
