@@ -5,10 +5,10 @@
 * two latches in rows either side of the reset and output columns, and the pump
 * 15 um away. Figures from the kit's extraction rules as in delay_stage: metal2
 * 0.25 fF/um and metal3 0.23 fF/um with neighbours 0.5 um away.
-* The pulse limit is set by rhigh into gate capacitance, whose delay moved less
-* than 5 % over the three corners, while the line biases move with the band and
-* go to the rails when disabled. vbn and vbp only bias the tap 8 load at the
-* end of the file.
+* The pulse limit and the overlap are set by rhigh into gate capacitance, whose
+* delay moved less than 5 % over the three corners, while the line biases move
+* with the band and go to the rails when disabled. vbn and vbp only bias the
+* tap 8 load at the end of the file.
 .subckt phase_detector ref fb enable up upb dn dnb vbn vbp vdd vss
 
 * ------------------------------------------------------------------------------
@@ -35,77 +35,78 @@ XMe11  run_dn    arm_dn_en vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u
 * ------------------------------------------------------------------------------
 * Up latch
 * ------------------------------------------------------------------------------
-XMu1   pre_up    reset     vdd       vdd  sg13_lv_pmos w=6u    l=0.13u  $ re-arms about 80 ps after the reset at slow
-XMu2   arm_up    ref       pre_up    vdd  sg13_lv_pmos w=4u    l=0.13u  $ arms while ref is low, 4 um for 1.75 T
-XMu3   arm_up    reset     vss       vss  sg13_lv_nmos w=5u    l=0.13u  $ fast clear shortens the overlap and the reset
-XMu4   hold_up   arm_up    vdd       vdd  sg13_lv_pmos w=8u    l=0.13u  $ also drives both reset gates
+XMu1   pre_up    reset     vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ re-arms within 50 ps of the reset's end
+XMu2   arm_up    ref       pre_up    vdd  sg13_lv_pmos w=2u    l=0.13u  $ arms while ref is low
+XMu3   arm_up    reset     vss       vss  sg13_lv_nmos w=2u    l=0.13u  $ fast clear shortens the reset
+XMu4   hold_up   arm_up    vdd       vdd  sg13_lv_pmos w=4u    l=0.13u
 XMu5   hold_up   ref       eval_up   vss  sg13_lv_nmos w=4u    l=0.13u  $ clock on top keeps arm_up from sagging
 XMu6   eval_up   arm_up    vss       vss  sg13_lv_nmos w=4u    l=0.13u
-XMu7   set_up    hold_up   vdd       vdd  sg13_lv_pmos w=3.6u  l=0.13u  $ drives the ramp and the output stack
-XMu8   set_up    hold_up   vss       vss  sg13_lv_nmos w=3u    l=0.13u  $ its fall ends the pulse
+XMu7   set_up    hold_up   vdd       vdd  sg13_lv_pmos w=3.6u  l=0.13u  $ drives both ramps and the output stack
+XMu8   set_up    hold_up   vss       vss  sg13_lv_nmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Down latch
 * ------------------------------------------------------------------------------
-XMd1   pre_dn    reset_dn  vdd       vdd  sg13_lv_pmos w=6u    l=0.13u
-XMd2   arm_dn    fb        pre_dn    vdd  sg13_lv_pmos w=4u    l=0.13u
-XMd3   arm_dn    reset_dn  vss       vss  sg13_lv_nmos w=5u    l=0.13u
-XMd4   hold_dn   arm_dn    vdd       vdd  sg13_lv_pmos w=8u    l=0.13u
+XMd1   pre_dn    reset_dn  vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
+XMd2   arm_dn    fb        pre_dn    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMd3   arm_dn    reset_dn  vss       vss  sg13_lv_nmos w=2u    l=0.13u
+XMd4   hold_dn   arm_dn    vdd       vdd  sg13_lv_pmos w=4u    l=0.13u
 XMd5   hold_dn   fb        eval_dn   vss  sg13_lv_nmos w=4u    l=0.13u
 XMd6   eval_dn   arm_dn    vss       vss  sg13_lv_nmos w=4u    l=0.13u
 XMd7   set_dn    hold_dn   vdd       vdd  sg13_lv_pmos w=3.6u  l=0.13u
-XMd8   set_dn    hold_dn   vss       vss  sg13_lv_nmos w=3u    l=0.13u
+XMd8   set_dn    hold_dn   vss       vss  sg13_lv_nmos w=2u    l=0.13u
 XMdl1  vss       fb        vss       vss  sg13_lv_nmos w=0.6u  l=0.13u  $ matches the retiming load on ref
 XMdl2  vdd       fb        vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ matches the retiming load on ref
 
 * ------------------------------------------------------------------------------
-* Pulse limit ramps
+* Ramps
 * ------------------------------------------------------------------------------
+* Each set latch starts two ramps: early, whose delay sets the overlap, and
+* slow, which sets the pulse limit.
+XRau   set_up    early_up  vss            rhigh w=0.5u l=0.5u             $ overlap delay, shortest rhigh the rules allow
+XMcau  vss       early_up  vss       vss  sg13_lv_nmos w=0.5u  l=0.5u   $ gate capacitor
 XRbu   set_up    slow_up   vss            rhigh w=0.5u l=7u               $ pulse limit delay
 XMcbu  vss       slow_up   vss       vss  sg13_lv_nmos w=1u    l=0.5u   $ gate capacitor
+XRad   set_dn    early_dn  vss            rhigh w=0.5u l=0.5u
+XMcad  vss       early_dn  vss       vss  sg13_lv_nmos w=0.5u  l=0.5u
 XRbd   set_dn    slow_dn   vss            rhigh w=0.5u l=7u
 XMcbd  vss       slow_dn   vss       vss  sg13_lv_nmos w=1u    l=0.5u
 
-* Once a latch has cleared, its ramp is emptied by an NMOS instead of through
-* rhigh. Drained through rhigh, the ramp still held the limit closed at the
-* next ref edge with the line near 1.75 T, and the up pulse was cut short.
-XMsu   slow_up   hold_up   vss       vss  sg13_lv_nmos w=1u    l=0.13u  $ reopens the limit before the next edge
-XMsd   slow_dn   hold_dn   vss       vss  sg13_lv_nmos w=1u    l=0.13u
+* Once a latch has cleared, its early ramp is emptied by an NMOS instead of
+* through rhigh, and XMb5 and XMb6 raise both_b as soon as both sets have
+* fallen. At a line delay of 1.65 T the next ref edge comes 0.35 T after the
+* tap 8 edge that starts the reset, and the up latch must re-arm before it.
+* With the ramps emptied through rhigh the reset lasted about 250 ps, and the
+* detector slipped to the tap8(n) against tap0(n+2) pair.
+XMqu   early_up  hold_up   vss       vss  sg13_lv_nmos w=1u    l=0.13u  $ empties the ramp in about 20 ps
+XMqd   early_dn  hold_dn   vss       vss  sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Both set and latch reset
 * ------------------------------------------------------------------------------
-* The resets are taken from the hold nodes and rise as soon as both latches
-* have set. The clear that follows ends both output pulses, so the overlap is
-* the time from the later edge's set to the clear, and either hold node rising
-* ends both resets. At a line delay of 1.75 T the next ref edge comes 0.25 T
-* after the tap 8 edge that starts the reset, and the up latch must re-arm
-* before it. With an rhigh ramp ahead of the resets and the release waiting
-* for both sets to fall, the reset took 570 ps at slow, and the detector
-* slipped to the tap8(n) against tap0(n+2) pair above 1.55 T.
-XMr1   top_r     hold_up   vdd       vdd  sg13_lv_pmos w=6u    l=0.13u  $ series pair, so 6 um for a fast rise
-XMr1b  reset     hold_dn   top_r     vdd  sg13_lv_pmos w=6u    l=0.13u
-XMr2   reset     run       vdd       vdd  sg13_lv_pmos w=1u    l=0.13u  $ only holds the reset while disabled
-XMr3   reset     hold_up   mid_r     vss  sg13_lv_nmos w=2u    l=0.13u  $ light load on the hold nodes
-XMr3b  reset     hold_dn   mid_r     vss  sg13_lv_nmos w=2u    l=0.13u
-XMr4   mid_r     run       vss       vss  sg13_lv_nmos w=5u    l=0.13u  $ on in operation, wide to add little
-XMr5   top_rd    hold_up   vdd       vdd  sg13_lv_pmos w=6u    l=0.13u  $ as XMr1 to XMr4, so both resets
-XMr5b  reset_dn  hold_dn   top_rd    vdd  sg13_lv_pmos w=6u    l=0.13u  $ end together in lock
-XMr6   reset_dn  run_dn    vdd       vdd  sg13_lv_pmos w=1u    l=0.13u
-XMr7   reset_dn  hold_up   mid_rd    vss  sg13_lv_nmos w=2u    l=0.13u
-XMr7b  reset_dn  hold_dn   mid_rd    vss  sg13_lv_nmos w=2u    l=0.13u
-XMr8   mid_rd    run_dn    vss       vss  sg13_lv_nmos w=5u    l=0.13u
+XMb1   both_b    early_up  vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ quick release so the latches rearm
+XMb2   both_b    early_dn  vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
+XMb3   both_b    early_up  mid_b     vss  sg13_lv_nmos w=3u    l=0.13u  $ drives both kill inputs
+XMb4   mid_b     early_dn  vss       vss  sg13_lv_nmos w=3u    l=0.13u
+XMb5   both_b    set_up    top_b     vdd  sg13_lv_pmos w=2u    l=0.13u  $ ends the reset once both latches
+XMb6   top_b     set_dn    vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ have cleared
+XMr1   reset     both_b    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u
+XMr2   reset     run       vdd       vdd  sg13_lv_pmos w=3u    l=0.13u
+XMr3   reset     both_b    mid_r     vss  sg13_lv_nmos w=3u    l=0.13u
+XMr4   mid_r     run       vss       vss  sg13_lv_nmos w=3u    l=0.13u
+XMr5   reset_dn  both_b    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u  $ as XMr1 to XMr4, so both resets
+XMr6   reset_dn  run_dn    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u  $ end together in lock
+XMr7   reset_dn  both_b    mid_rd    vss  sg13_lv_nmos w=3u    l=0.13u
+XMr8   mid_rd    run_dn    vss       vss  sg13_lv_nmos w=3u    l=0.13u
+Cw_both both_b   vss       2.5f                                           $ metal2 10 um to both output columns
 Cw_reset reset   vss       1.9f                                           $ metal2 7.5 um through the up latch
 Cw_rdn  reset_dn vss       1.9f                                           $ metal2 7.5 um through the down latch
-Cw_hldu hold_up  vss       1.3f                                           $ metal2 5 um to the reset column
-Cw_hldd hold_dn  vss       1.3f                                           $ metal2 5 um to the reset column
 
 * ------------------------------------------------------------------------------
 * Up output
 * ------------------------------------------------------------------------------
-* The pulse ends as the latch clears or at the limit. At the limit the latch
-* keeps its state, so an unpaired edge gives one limited pulse and the latch
-* waits for its partner.
+* The pulse ends at both_b or at the limit, while the latch keeps its state, so
+* an unpaired edge gives one limited pulse and the latch waits for its partner.
 * The last inverters of up and upb pull down harder than they pull up, so the
 * pair crosses low and the pump's PMOS switches make before they break. dn and
 * dnb are skewed the other way for the NMOS switches. With equal inverters
@@ -113,9 +114,11 @@ Cw_hldd hold_dn  vss       1.3f                                           $ meta
 * charged and then dumped 0.26 fC a cycle into vctrl at the typical corner.
 XMu9   allow_up  slow_up   vss       vss  sg13_lv_nmos w=1u    l=0.13u
 XMu10  allow_up  slow_up   vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
-XMu11  pulse_upb set_up    vdd       vdd  sg13_lv_pmos w=2.2u  l=0.13u  $ under XMd13 to centre the static error
+XMu11  pulse_upb set_up    vdd       vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ only restores after the kill
+XMu12  pulse_upb both_b    vdd       vdd  sg13_lv_pmos w=2.5u  l=0.13u  $ sharp end of the overlap
 XMu13  pulse_upb allow_up  vdd       vdd  sg13_lv_pmos w=1.5u  l=0.13u
-XMu14  pulse_upb set_up    n2_up     vss  sg13_lv_nmos w=3u    l=0.13u
+XMu14  pulse_upb set_up    n1_up     vss  sg13_lv_nmos w=3u    l=0.13u
+XMu15  n1_up     both_b    n2_up     vss  sg13_lv_nmos w=3u    l=0.13u  $ wide lower stack for a fast start
 XMu16  n2_up     allow_up  vss       vss  sg13_lv_nmos w=3u    l=0.13u
 XMu17  delay_up  vdd       pulse_upb vss  sg13_lv_nmos w=0.4u  l=0.13u  $ matches the extra inverter on upb
 XMu18  delay_up  vss       pulse_upb vdd  sg13_lv_pmos w=0.8u  l=0.13u
@@ -131,9 +134,11 @@ XMu24  upb       drive_upb vss       vss  sg13_lv_nmos w=1.2u  l=0.13u
 * ------------------------------------------------------------------------------
 XMd11  allow_dn  slow_dn   vss       vss  sg13_lv_nmos w=1u    l=0.13u
 XMd12  allow_dn  slow_dn   vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
-XMd13  pulse_dnb set_dn    vdd       vdd  sg13_lv_pmos w=2.5u  l=0.13u  $ sharp end of the overlap
+XMd13  pulse_dnb set_dn    vdd       vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMd14  pulse_dnb both_b    vdd       vdd  sg13_lv_pmos w=2.5u  l=0.13u
 XMd15  pulse_dnb allow_dn  vdd       vdd  sg13_lv_pmos w=1.5u  l=0.13u
-XMd16  pulse_dnb set_dn    n2_dn     vss  sg13_lv_nmos w=3u    l=0.13u
+XMd16  pulse_dnb set_dn    n1_dn     vss  sg13_lv_nmos w=3u    l=0.13u
+XMd17  n1_dn     both_b    n2_dn     vss  sg13_lv_nmos w=3u    l=0.13u
 XMd18  n2_dn     allow_dn  vss       vss  sg13_lv_nmos w=3u    l=0.13u
 XMd19  delay_dn  vdd       pulse_dnb vss  sg13_lv_nmos w=0.4u  l=0.13u
 XMd20  delay_dn  vss       pulse_dnb vdd  sg13_lv_pmos w=0.8u  l=0.13u
@@ -149,7 +154,7 @@ XMd26  dnb       drive_dnb vss       vss  sg13_lv_nmos w=0.4u  l=0.13u
 * ------------------------------------------------------------------------------
 Cw_run  run      vss       1.3f                                           $ metal2 5 um to the reset gate
 Cw_rund run_dn   vss       1.3f                                           $ metal2 5 um to the down reset gate
-Cw_setu set_up   vss       2f                                             $ metal2 8 um to the ramp and output stack
+Cw_setu set_up   vss       2f                                             $ metal2 8 um to ramps and output stack
 Cw_setd set_dn   vss       2f
 Cw_pu   pulse_upb vss      1.3f                                           $ metal2 5 um to both output paths
 Cw_pd   pulse_dnb vss      1.3f
@@ -162,7 +167,7 @@ Cw_dnb  dnb      vss       3.8f
 * Tap 8 load
 * ------------------------------------------------------------------------------
 * tap0 drives the input of stage 1 and tap8 drives none, so without this tap8
-* carries 16.8 um less gate than tap0 (15.1 against 31.9 um) and has the
+* carries 16.8 um less gate than tap0 (13.1 against 29.9 um) and has the
 * faster edge. The load is 0.93 of the first starved inverter of delay_stage,
 * placed where a ninth stage would sit, and its node carries 0.93 of that
 * inverter's node load, so its Miller charge follows the same swing. Its sizes

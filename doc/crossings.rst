@@ -75,32 +75,24 @@ Phase detector and pump
 -----------------------
 
 From ``phase_detector_tb``: the overlap (both pulses at zero offset) and the
-pulse limit at 600 MHz. The deck was run again on the redesigned detector,
-whose resets are taken from the latches' hold nodes (runs
-``build/crossings2/CORNER/phase_detector_tb``); the first run's figures are
-in brackets.
+pulse limit at 600 MHz.
 
-===============================  ========  ========  ========  ========
-Figure                           ss -40    ff 125    ss bcs    ff wcs
-===============================  ========  ========  ========  ========
-Overlap (ps)                     144.9     89.9      144.7     77.7
-                                 (169.8)   (104.7)   (118.2)   (125.7)
-Up minus down at 0 ps (ps)       9.4       11.5      13.6      7.9
-                                 (5.6)     (9.5)     (27.0)    (0.9)
-Pulse limit (ps)                 616.7     279.6     327.9     503.5
-                                 (515.6)   (265.3)   (312.9)   (429.8)
-First down pulse after enable    126.3     64.4      115.2     63.1
-(ps)                             (163.8)   (81.3)    (38.5)    (124.8)
-===============================  ========  ========  ========  ========
+===============================  ======  ======  ======  ======
+Figure                           ss -40  ff 125  ss bcs  ff wcs
+===============================  ======  ======  ======  ======
+Overlap (ps)                     169.8   104.7   118.2   125.7
+Up minus down at 0 ps (ps)       5.6     9.5     27.0    0.9
+Pulse limit (ps)                 515.6   265.3   312.9   429.8
+===============================  ======  ======  ======  ======
 
-- ss -40 °C: the pulse limit is 617 ps, 0.37 T at 600 MHz against the T/4 of
-  the design review. The limit is set by rhigh into gate capacitance, and the
-  cold slow gate is the slowest to follow.
-- ff, 125 °C, 1.14 V: the complement ``dnb`` did not cross half supply in the
-  deck's window after a 90 ps down pulse, so the deck's skew measures failed
-  (with the first detector this happened at ss with bcs passives, where the
-  first down pulse was 39 ps). The pump's down switch may see a runt there.
-  Listed as ``crossings_detector_dnb``.
+- ss -40 °C: the pulse limit is 516 ps, 0.31 T at 600 MHz against the T/4 of
+  the design review, and the overlap is 170 ps, above the static error
+  budget's 150 ps, as at the slow corner (listed there as
+  ``detector_overlap_slow``).
+- ss with bcs passives: the first down pulse after enable is 39 ps wide
+  (81 to 164 ps at the other crossings), and the complement ``dnb`` did not
+  cross half supply in the deck's window, so the deck's skew measures failed. The pump's down switch may see a
+  runt there. Listed as ``crossings_detector_ss_bcs``.
 
 Other blocks
 ------------

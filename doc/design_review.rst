@@ -49,8 +49,8 @@ test is not built yet, its key on the pending list is given.
      - One-shot in ``phase_detector`` limits each pulse to T/4 at 600 MHz and
        keeps the latch state; relock checks pattern and window and falls back
        to band search.
-     - ``phase_detector_tb`` (stopped reference), ``stop_return_run``,
-       ``model_bench``.
+     - ``phase_detector_tb`` (stopped reference), ``make stop_return``
+       (section 4), ``model_bench``.
    * - DR4
      - A detector of kit flip-flops overlaps up and down for 290 to 390 ps, so
        pump mismatch costs 15 to 21 ps.
@@ -259,3 +259,72 @@ loop bench points named, and the model figures from the model bench runs named.
        load on tap 0 in ``ref_buffer``. The detector's offset at lock is
        +2.4 ps at typical, -4.6 ps at slow and +4.3 ps at fast, at 400 MHz.
      - ``make edge_match``.
+
+4. Reference stop and return
+----------------------------
+
+``make stop_return`` locks ``dll_core`` on transistors as the loop bench does,
+holds the reference high or low for 300 ns and returns it. ``cp_hold`` and the
+detector gate follow the control logic with the longest detection latency its
+counts allow: the stop begins just after a ``ref_div`` toggle and the
+housekeeping edge just misses that toggle, so the gate comes 320 ns after the
+toggle, 18 to 20 ns after the return. The detector is re-armed at the fifth
+housekeeping edge after the second ``ref_div`` toggle of the returned
+reference. Both interpolators run at fixed codes (command clock at 16, strobe
+at 40) into 150 fF. The figures are from the schematic netlist, runs
+``build/stop_return/CORNER_FREF_LEVEL``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Held
+     - vctrl excursion (mV)
+     - Shortest pulse after return (% of T)
+     - Re-arm after return (ns)
+     - Relock after return (ns)
+     - Final error (ps)
+     - CPU (s)
+   * - typical, 600 MHz
+     - high
+     - 11.0
+     - 49.1
+     - 298
+     - 324
+     - 6.9
+     - 2040
+   * - typical, 600 MHz
+     - low
+     - 11.1
+     - 49.1
+     - 299
+     - 325
+     - 7.0
+     - 2214
+   * - slow, 400 MHz
+     - high
+     - 8.9
+     - 47.4
+     - 340
+     - 376
+     - 10.8
+     - 2183
+   * - slow, 400 MHz
+     - low
+     - 8.8
+     - 47.5
+     - 339
+     - 375
+     - 10.8
+     - 2206
+
+No output pulse is narrower than 47 % of T around the stop or after the
+return, ``vctrl`` moves by at most 11.1 mV, and the loop relocks from the held
+codes. The review expected the gate 120 to 240 ns after the stop; the logic's
+counts give 280 to 320 ns after the last ``ref_div`` toggle, so the detector
+still pairs returned edges for about 19 ns after a 300 ns stop, and the pulse
+limit bounds what it pumps then. No window flag rose, so the preset path of
+the hold state was not exercised. The fast corner and other stop lengths were
+not run. The same four cases on the detector of failure note 7.10, since
+taken back, gave 8.8 to 11.3 mV, 47.4 to 49.1 % and relock in 326 to 378 ns
+(``build/stop_return2``).

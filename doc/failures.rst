@@ -295,27 +295,28 @@ from vctrl = 0.45 V. The table gives each step.
    tap 0 edge, so the detector settled on the wrong pair. The ramps were then
    emptied as the latch cleared and the reset devices widened. The right
    pairing held at 1.65 T at typical and fast, but at slow only to 1.55 T,
-   while band 0 at vpreset is 1.66 T at 600 MHz there. The reset was then
-   redesigned (7.10).
+   while band 0 at vpreset is 1.66 T at 600 MHz there. A redesign of the
+   reset (7.10) was tried and taken back (7.16), so this is listed as open.
 
 7.8 Static error above the stretch aim
    At zero input offset the detector and pump gave 13.7 ps at typical,
    -23.3 ps at slow and 18.6 ps at fast at the ends of the vctrl range, over
    three mismatch seeds. Switch and compensator sweeps and the fixed share of
    the pump current did not bring these under 12 ps. With the reset of 7.10
-   and the pulse-end PMOS of 7.15 they are +12.0, -18.4 and +13.1 ps
-   (schematic, ``build/detector/pfd_pump_final_*``). Slow is still above
-   12 ps.
+   and the pulse-end PMOS of 7.15 they were +12.0, -18.4 and +13.1 ps
+   (schematic, ``build/detector/pfd_pump_final_*``), but that detector was
+   taken back (7.16).
 
 7.9 Overlap at the slow corner
    The detector's up and down overlap was 169 to 189 ps at slow, above the
    150 ps of the error budget, with the ramp resistor already at the kit's
-   minimum length. With the reset of 7.10 the overlap is the time from the
+   minimum length. With the reset of 7.10 the overlap was the time from the
    later set to the clear: 162 to 170 ps at slow, 117 to 123 ps at typical
    and 84 to 88 ps at fast (same runs). A faster clear or a stronger set
    pull-down shortened it, but the up latch then re-armed too late and the
    pairing slipped at 1.75 T (``build/detector/probe_slow_1p14V_125C_n4`` to
-   ``_n6``). It stays listed.
+   ``_n6``). With 7.10 taken back, the overlap is again 169 to 189 ps at
+   slow, and it stays listed.
 
 7.10 Re-arm time at the slow corner
    The resets waited for an rhigh ramp and a NAND of both ramps with 23 um of
@@ -326,8 +327,10 @@ from vctrl = 0.45 V. The table gives each step.
    them, and each pulse ends as its latch clears. The re-arm is 305, 225 and
    172 ps at slow, typical and fast, and the pairing holds to 1.75, 1.80 and
    1.85 T at 600 MHz (schematic, ``build/detector/fitfinal_*`` and
-   ``probe_final3*``). The model bench at slow prints cold lock 1.28 us and
-   relock 0.68 us (model, ``build/detector/model_slow_final``).
+   ``probe_final3*``). The model bench printed cold lock 1.28, 1.24 and
+   1.80 us and relock 0.68 us at slow, typical and fast (model,
+   ``build/detector/model_slow_final``, ``build/lead/model_*``). Taken back
+   (7.16).
 
 7.11 Separate kill ramp after the fast reset
    The first cut kept the rhigh ramp NAND to end the pulses. With its light
@@ -337,13 +340,13 @@ from vctrl = 0.45 V. The table gives each step.
    1.9, because the earlier ramp's level moved the kill with the offset. The
    ramps were removed.
 
-7.12 Pulse limit closed at the next edge
+7.12 Pulse limit closed at the next edge (7.10)
    The limit ramp drained through 19 kohm, so at 1.75 T the up pulse after a
    clear was cut to about 140 ps and the net charge turned down. An NMOS on
    each hold node now empties the ramp as the latch clears
    (``build/detector/probe_v20`` against ``probe_v24``).
 
-7.13 Precharge too slow for 1.75 T
+7.13 Precharge too slow for 1.75 T (7.10)
    arm_up precharged 80 to 130 ps after the reset through 2 um series PMOS,
    and at 1.75 T the next ref edge came first. XMu2 and XMd2 were widened to
    4 um and XMu1 and XMd1 to 6 um, so ref and fb each carry 2 um more gate
@@ -356,11 +359,25 @@ from vctrl = 0.45 V. The table gives each step.
    (``build/detector/probe_v2``, ``v3``, ``v10``, ``v11``). Upsizing alone gave
    565 ps (``probe_v1``, ``v8``).
 
-7.15 Static error and the pulse-end PMOS
+7.15 Static error and the pulse-end PMOS (7.10)
    With both pulse-end PMOS at 2.5 um the typical worst error was 16.0 ps.
    With 2.0 um on the up side it was -11.1 ps, but slow fell to -23.5 ps.
    2.2 um against 2.5 um evens the corners (``build/detector/pfd_pump_n3*``,
    ``pfd_pump_pE_*``).
+
+7.16 Faster detector taken back for the model agreement
+   With the detector of 7.10 the whole CI run locked at all six points, but
+   at fast 400 MHz the loop kept band 4 with vctrl at 0.373 V, near the steep
+   end of the line's curve, and the transistor step response overshot by
+   12 % with almost no correction in the first cycle after the step (-100.5,
+   -93.7, -66.1, -36.0 ps). The model, which has no lag between the pump and
+   the line, reached 10 % in 9.6 ns against 19.4 ns on transistors, and
+   ``model_agreement`` read 101 % against its 20 % (sign-off run of
+   2026-12-22 on a clean clone, ``build/signoff/dll/spec/loop``). The row had
+   been met with the first detector, so the detector was taken back, and the
+   slow cold start and relock stay listed. The next attempt needs the bias
+   path's lag in the model, fitted from a block run, or a lower loop gain
+   near vlow, together with this detector.
 
 8. Loop bench
 -------------
@@ -411,9 +428,8 @@ from vctrl = 0.45 V. The table gives each step.
    tap 8 pulse leaves the line still short. The detector's down latch needs a
    line longer than one period when it arms (7.6), so the detector pairs the
    wrong edges, the line runs short and the sequencer falls back to a band
-   search. With the detector's re-arm of 7.10 the model bench at slow
-   relocks within 0.68 us and cold-locks within 1.28 us over 400 to 600 MHz
-   (model, ``build/detector/model_slow_final``).
+   search. It is listed as open. With the detector of 7.10 the model bench
+   at slow relocked within 0.68 us (7.16 says why it was taken back).
 
 9.4 Old parameter sets stopped loading
    Once the detector's re-arm time became a required field of a parameter
@@ -447,8 +463,8 @@ from vctrl = 0.45 V. The table gives each step.
    check refused it: a fault can only show on a row that passes without it.
    The slip stays in and is listed, and a second planted slip, the search
    flag left out of the reset branch, is caught by the reset test's
-   unknown-output row. On the sets fitted with the detector of 7.10 three
-   cases still miss (run ``build/lead/logic_sets5``).
+   unknown-output row. On sets fitted with the detector of 7.10 three cases
+   missed (run ``build/lead/logic_sets5``), and six on the committed sets.
 
 11. Interpolator
 ----------------
@@ -468,3 +484,30 @@ from vctrl = 0.45 V. The table gives each step.
    The DNL reaches 0.79 LSB at ``fast_1p26V_m40C`` and 400 MHz, against the
    stretch row's 0.5 LSB. Ramp capacitors of 50 fF and 20 fF on the common
    node were tried and reverted.
+
+12. Stop and return run
+-----------------------
+
+12.1 Detector gated after the return
+   With four ``ref_div`` samples and the two-flop synchroniser, the logic
+   gates the detector 7 housekeeping cycles plus up to one more after the
+   last ``ref_div`` toggle, 280 to 320 ns. A 300 ns stop that begins just
+   after a toggle therefore ends about 19 ns before the gate, and the
+   detector pairs the returned edges for that time. The design review
+   assumed 120 to 240 ns. The run passes, because the pulse limit bounds the
+   charge, so nothing was changed (runs ``build/stop_return/*``).
+
+12.2 Step in vctrl at the gate
+   vctrl rises 2.0 to 2.4 mV when ``pd_enable`` falls and ``cp_hold`` rises
+   on the same edge, so the held error was -17 ps at typical 600 MHz and
+   -28 ps at slow 400 MHz. The step is the
+   same whether the gate comes before or after the return. The two signals
+   switch together in the logic, so their shares were not separated.
+
+12.3 Logic timing started at the last toggle
+   The first version of the run's timing of the logic started 12
+   housekeeping edges before the last ``ref_div`` toggle. At 600 MHz typical
+   the loop locked by 155 ns, before the divider toggled regularly, and the
+   timing saw a loss at the toggle itself. It now starts at the first edge
+   after the last toggle, with the counters as they stand just after a
+   toggle.

@@ -72,17 +72,15 @@ printed no model error. Those runs settled for 50 cycles before the step; the
 bench now uses 30 to save CPU time.
 
 The loop model was fitted at each corner from schematic block runs by the
-model bench, standalone, on the detector whose resets come from its latches'
-hold nodes (runs `build/lead/model_typ_1p20V_25C`,
-`build/detector/model_slow_final` and `build/lead/model_fast_1p26V_m40C`).
+model bench, standalone, with the detector's re-arm time included (runs under
+`build/model2/bench/`, and `build/model/final3` for the bandwidth).
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Bandwidth over reference, worst | at most 0.1 | 0.048 | 0.027 | 0.080 |
-| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 13.8 | 5.8 | 19.4 |
-| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.24 | 1.28 | 1.80 |
-| Relock after 2 us, worst (us) | at most 1 | 0.68 | 0.68 | 0.68 |
-| CPU (s) | | 191 | 368 | 228 |
+| Bandwidth over reference, worst | at most 0.1 | 0.051 | 0.037 | 0.078 |
+| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.6 | 7.6 | 18.9 |
+| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.28 | no lock at 590 to 600 MHz | 1.80 |
+| Relock after 2 us, worst (us) | at most 1 | 0.68 | no lock at 590 to 600 MHz | 0.68 |
 
 `model/sets.json` holds the parameter sets that the logic bench uses: full
 fits on the final circuits at nominal, typical and fast, and at slow the
@@ -129,12 +127,12 @@ of about 9 ps cannot take up the rest under mismatch. `spacing_trimmed` is
 missed and listed.
 
 The logic bench closes the RTL's loops around the model in cocotb on Icarus,
-at each of the four sets. The standalone run `build/lead/logic_sets5` passed
-21 of 24 cases with no unknown output after reset. A line that starts
-1.9 periods long loses the detector's pairing and ends near two periods
-without a lock flag. Two window cases find no set in which the kept band and
-the band below both settle 4 mV clear of `vpreset`. All three stay in as
-listed misses.
+at each of the four sets. The standalone run `build/lead/logic_sets4` passed
+18 of 24 cases with no unknown output after reset. Four cases lose the
+detector's pairing: the cold start, the 2 us loss and the long loss at
+600 MHz slow, and a line that starts 1.9 periods long. Two window cases find no
+set in which the kept band and the band below both settle 4 mV clear of
+`vpreset`. All six stay in as listed misses.
 
 The whole of CI has not been run on these circuits yet. From the standalone
 runs above, the benches take about 140 CPU-s a corner for the line, 840 to
