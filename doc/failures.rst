@@ -372,12 +372,15 @@ from vctrl = 0.45 V. The table gives each step.
    12 % with almost no correction in the first cycle after the step (-100.5,
    -93.7, -66.1, -36.0 ps). The model, which has no lag between the pump and
    the line, reached 10 % in 9.6 ns against 19.4 ns on transistors, and
-   ``model_agreement`` read 101 % against its 20 % (sign-off run of
-   2026-12-22 on a clean clone, ``build/signoff/dll/spec/loop``). The row had
-   been met with the first detector, so the detector was taken back, and the
-   slow cold start and relock stay listed. The next attempt needs the bias
-   path's lag in the model, fitted from a block run, or a lower loop gain
-   near vlow, together with this detector.
+   ``model_agreement`` read 101 % against its 20 % (first sign-off run of
+   2026-12-22 on a clean clone). The row had been met with the first
+   detector, so that detector was taken back, and the slow cold start and
+   relock stay listed. With the first detector the loop overshoots by 9.8 %
+   at that point, just inside the 10 % band that the figure times, and the
+   model error is 7.6 % (second sign-off run), so the agreement there is
+   fragile. The next attempt needs the bias path's lag in the model, fitted
+   from a block run, or a lower loop gain near vlow, together with the
+   faster detector.
 
 8. Loop bench
 -------------

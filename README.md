@@ -29,58 +29,60 @@ ref_in ─► ref_buffer ─ tap0 ─► stage 1 ─ tap1 ─► … ─► stag
 
 Every transistor figure is from schematic netlists with estimated wire loads,
 simulated in ngspice. Model figures come from the phase-domain model in
-`model/`, fitted at each corner from schematic block runs. Nothing comes from
-an extracted layout yet. Each table names the runs that made its figures; the
-standalone runs use the same benches as `signoff run`, in their standalone
-mode, and `signoff sim` runs are named as such. The sign-off figures of a
-release are those of `signoff run signoff/dll.toml`, whose report is written
-under `build/signoff/dll/`.
+`model/`, fitted at each corner from schematic block runs inside the bench
+that prints them. Nothing comes from an extracted layout yet. Unless a table
+says otherwise, its figures are from the sign-off run of 2026-12-22, which
+`.ci/run` made on a clean clone of the repository (`signoff run
+signoff/dll.toml`, report under `build/signoff/dll/`, not committed). That run
+ended `SIGNOFF OPEN`: everything that failed is on the pending list. Only a
+last line of `SIGNOFF PASS` is signed off.
 
-The line figures below are from the standalone line bench run `build/line/final2`
-(the run that drew `doc/tuning.png`). `signoff sim` at typical and slow gave
-the same delays within 1 ps.
+### Line
 
 | Figure | Limit | fast | typ | slow |
 |---|---|---|---|---|
-| Shortest line delay (ps) | at most 1666 | 807 | 1044 | 1346 |
-| Longest line delay (ps) | at least 2500 | 3043 | 3607 | 3392 |
-| Least band overlap (%) | at least 10 | 101.6 | 96.1 | 73.3 |
-| Own row: shortest delay at slow (ps) | at most 1400 | | | 1346 |
-| Own row: longest delay at fast (ps) | at least 2750 | 3043 | | |
-| Tap 8 high time at vlow and vhigh (% of T) | | 49.1, 50.6 | 50.6, 49.1 | 50.5, 49.3 |
-| Delay step of one NAND2, one NOR2 varactor (ps) | stretch | 1.10, 1.64 | 1.17, 1.87 | 0.89, 1.75 |
-| Step prediction error, K·ΔC against the line (%) | stretch, 20 | 25.6 | 21.5 | 49.3 |
+| Shortest line delay (ps) | at most 1666 | 808 | 1046 | 1348 |
+| Longest line delay (ps) | at least 2500 | 3047 | 3612 | 3397 |
+| Least band overlap (%) | at least 10 | 101.6 | 96.2 | 73.2 |
+| Own row: shortest delay at slow (ps) | at most 1400 | | | 1348 |
+| Own row: longest delay at fast (ps) | at least 2750 | 3047 | | |
+| Tap 8 high time at vlow and vhigh (% of T) | | 49.2, 50.5 | 50.6, 49.2 | 50.5, 49.3 |
+| Delay step of one NAND2, one NOR2 varactor (ps) | stretch | 1.08, 1.71 | 1.11, 1.81 | 0.85, 1.62 |
+| Step prediction error, K·ΔC against the line (%) | stretch, 20 | 26.3 | 27.3 | 56.0 |
+| CPU (s) | | 120 | 115 | 100 |
 
-The closed loop on transistors was run standalone at every corner and
-frequency. The runs are under `build/loop/` with the names given, all on the
-final pump. `signoff sim` at typical and 600 MHz gave a lock of 50.3 ns, a
-static error of 7.1 ps, 3.83 mW and a model error of 14.9 %.
+`doc/tuning.png` was drawn by the standalone line bench run `build/line/final2`
+on the same circuits, whose delays agree with these within 5 ps.
 
-| Corner, MHz | Lock (ns) | Static error (ps) | Power (mW) | Model error (%) | Run |
-|---|---|---|---|---|---|
-| Limit | 200 | 30 (stretch 12) | 6 at typ, 600 | 20 | |
-| typ, 600 | 46.9 | 6.4 | 3.83 | 17.4 | `g_typ_1p20V_25C_600` |
-| typ, 400 | 37.9 | 0.1 | 2.63 | 7.3 | `g_typ_1p20V_25C_400` |
-| slow, 600 | 86.9 | 17.6 | 3.44 | 9.1 | `f_slow_1p14V_125C_600` |
-| slow, 400 | 57.9 | 10.9 | 2.31 | not printed | `g_slow_1p14V_125C_400` |
-| fast, 600 | 25.3 | 0.5 | 4.41 | 13.2 | `f_fast_1p26V_m40C_600` |
-| fast, 400 | 32.8 | 1.7 | 3.41 | 3.7 | `f_fast_1p26V_m40C_400` |
+### Closed loop on transistors
 
-The slow 400 MHz run stopped in the model fit, whose detector field was being
-added at the time, so its figures were read from the run's record and it
-printed no model error. Those runs settled for 50 cycles before the step; the
-bench now uses 30 to save CPU time.
+`dll_core` whole, from power-up, in the band the search keeps; then, once
+locked, a step of the reference period by 4 % of T (66.7 ps at 600 MHz,
+100 ps at 400 MHz), against the model fitted inside the same bench.
 
-The loop model was fitted at each corner from schematic block runs by the
-model bench, standalone, with the detector's re-arm time included (runs under
-`build/model2/bench/`, and `build/model/final3` for the bandwidth).
+| Corner, MHz | Band | Lock (ns) | Static error (ps) | Power (mW) | Model error (%) | Overshoot (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| Limit | | 200 | 30 (stretch 12) | 6 at typ, 600 | 20 | | |
+| typ, 600 | 0 | 45.3 | 6.2 | 3.83 | 16.8 | 0.0 | 697 |
+| typ, 400 | 0 | 37.9 | 0.0 | 2.63 | 7.3 | 5.3 | 669 |
+| slow, 600 | 0 | 83.6 | 16.1 | 3.44 | 18.1 | 0.0 | 864 |
+| slow, 400 | 0 | 57.9 | 10.9 | 2.31 | 3.6 | 0.0 | 742 |
+| fast, 600 | 0 | 25.3 | 0.5 | 4.41 | 12.9 | 0.0 | 642 |
+| fast, 400 | 4 | 35.4 | 3.7 | 3.41 | 7.6 | 9.8 | 770 |
+
+The model error compares the times to 10 % of the step. At fast 400 MHz the
+transistor loop overshoots by 9.8 %, just inside that 10 % band; a detector
+that overshot by 12 % there read 101 % (failure note 7.16).
+
+### Loop model
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | Bandwidth over reference, worst | at most 0.1 | 0.051 | 0.037 | 0.078 |
 | Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.6 | 7.6 | 18.9 |
-| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.28 | no lock at 590 to 600 MHz | 1.80 |
-| Relock after 2 us, worst (us) | at most 1 | 0.68 | no lock at 590 to 600 MHz | 0.68 |
+| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.28 | no lock at 590 to 600 MHz (16 printed) | 1.80 |
+| Relock after 2 us, worst (us) | at most 1 | 0.68 | no lock at 590 to 600 MHz (4 printed) | 0.68 |
+| CPU (s) | | 189 | 400 | 250 |
 
 `model/sets.json` holds the parameter sets that the logic bench uses: full
 fits on the final circuits at nominal, typical and fast, and at slow the
@@ -88,64 +90,86 @@ model bench's reduced fit, in which the typical set's spacing gain, offset and
 trim step stand in, because the slow spacing reading does not follow the pair
 width (listed).
 
+### Interpolator
+
 The interpolator bench feeds the taps at the line's measured edge rates
 through a source impedance and steps all 64 positions both ways, with a stop
 and return, resets at 16 phases, a release onto a different code and a band
-change behind closed gates. The figures are from standalone runs under
-`build/lead/interp/`, one for each corner and frequency.
+change behind closed gates.
 
 | Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | CPU (s) |
 |---|---|---|---|
 | Limit | at least 40 | stretch, 0.5 | |
-| typ, 600 | 46.46 | 0.234 | 206 |
-| typ, 400 | 45.10 | 0.381 | 242 |
-| slow, 600 | 46.29 | 0.266 | 198 |
-| slow, 400 | 44.33 | 0.195 | 216 |
-| fast, 600 | 45.75 | 0.320 | 209 |
-| fast, 400 | 45.25 | 0.780 | 236 |
+| typ, 600 | 46.46 | 0.234 | 170 |
+| typ, 400 | 45.10 | 0.381 | 192 |
+| slow, 600 | 46.29 | 0.266 | 156 |
+| slow, 400 | 44.33 | 0.195 | 168 |
+| fast, 600 | 45.75 | 0.320 | 197 |
+| fast, 400 | 45.25 | 0.780 | 219 |
+
+### Spacing
 
 The spacing bench places the line and the spacing detector on transistors
 with the kit's mismatch models, reads each pair from the transistor detector,
 and trims by the logic's rule. It simulates the detector for a few cycles a
 pair and derives the 1024-cycle count from the charge of a one, and it
 predicts the passes that move codes from the first reading and reads the last
-passes on transistors. The figures are from standalone runs at typical and
-600 MHz under `build/spacing2/`.
+pass on transistors. Typical corner, 600 MHz, eight fixed-seed samples.
 
-| Seed | Untrimmed error (ps) | Trimmed error (ps) | Trim | CPU (s) |
-|---|---|---|---|---|
-| Limit | stretch | at most 10 | | |
-| none | 5.09 | | failed at stage 8 | 244 |
-| 1 | 12.71 | 12.71 | failed at stage 8 | 201 |
-| 2 | 4.48 | 5.29 | done | 434 |
-| 3 | 6.09 | 6.09 | failed | 286 |
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Untrimmed error (ps) | 12.71 | 4.48 | 6.09 | 4.53 | 4.09 | 8.72 | 10.30 | 6.48 |
+| Trimmed error (ps), limit 10 | 12.71 | 5.29 | 6.09 | 4.53 | 4.09 | 8.72 | 10.30 | 6.48 |
+| Worst stage after trim | 8 | 8 | 6 | 6 | 8 | 5 | 8 | 5 |
+| CPU (s) | 207 | 378 | 240 | 258 | 210 | 204 | 233 | 241 |
 
 Stage 8 is 5.1 ps slow without mismatch, because tap 8 carries about 6 um
-more gate than taps 1 to 7. The detector's ninth-stage dummy on tap 8 was
-sized to match tap 0's load rather than the other taps', and the trim's range
-of about 9 ps cannot take up the rest under mismatch. `spacing_trimmed` is
-missed and listed.
+more gate than taps 1 to 7: the detector's ninth-stage dummy on tap 8 was
+sized to match tap 0's load rather than the other taps'. In seven of the
+eight samples the trim ends with `trim_failed` and the codes left where they
+were; in sample 2 it finished and left 5.29 ps. In a standalone sample
+(`build/lead/spacing_prof`, seed 4) the detector read pair offsets of up to
+about 6 ps that the line did not have. `spacing_trimmed` is missed and
+listed.
+
+### Control logic
 
 The logic bench closes the RTL's loops around the model in cocotb on Icarus,
-at each of the four sets. The standalone run `build/lead/logic_sets4` passed
-18 of 24 cases with no unknown output after reset. Four cases lose the
-detector's pairing: the cold start, the 2 us loss and the long loss at
-600 MHz slow, and a line that starts 1.9 periods long. Two window cases find no
-set in which the kept band and the band below both settle 4 mV clear of
-`vpreset`. All six stay in as listed misses.
+at each of the four sets. It passed 18 of 24 cases with no unknown output
+after reset (58.9 CPU-s). Four cases lose the detector's pairing: the cold
+start, the 2 us loss and the long loss at 600 MHz slow, and a line that starts
+1.9 periods long. Two window cases find no set in which the kept band and the
+band below both settle 4 mV clear of `vpreset`. All six stay in as listed
+misses. Of the two planted logic faults, the reset fault is caught; the trim
+fault aims at the row that already misses and is listed.
 
-The whole of CI has not been run on these circuits yet. From the standalone
-runs above, the benches take about 140 CPU-s a corner for the line, 840 to
-1220 CPU-s a point for the loop (with 50 settled cycles), about 220 CPU-s a
-point for the interpolator, 250 to 470 CPU-s a corner for the model, 200 to
-430 CPU-s a sample for the spacing bench and about 80 CPU-s for the logic
-bench, near 200 CPU-minutes with the faults.
+### CPU time of CI
 
-Every row still missed, and every part not built yet, is listed in
-`signoff/pending` with its reason. `doc/design_review.rst` gives the review
-findings with the runs that cover them, `doc/failures.rst` the design failures
-met, `doc/crossings.rst` the blocks at the crossings of the corner ranges, and `doc/tuning.png` and `doc/lock_typical.png` the tuning curves and a
-lock transient.
+The sign-off run's benches printed 8690 CPU-s, and its four planted faults
+1489 CPU-s, 10179 CPU-s in all, 169.7 CPU-minutes. The Python environment and
+the tests add about 31 CPU-s (measured apart from the run). The run took
+38 minutes of wall time on 8 cores; on two cores it needs at least
+85 minutes.
+
+| Bench | Points | CPU (s) |
+|---|---|---|
+| line | 3 | 336 |
+| loop | 6 | 4383 |
+| interp | 6 | 1102 |
+| model | 3 | 839 |
+| spacing | 8 | 1971 |
+| logic | 1 | 59 |
+| faults (line, two logic, model) | 3 + 1 + 1 + 3 | 1489 |
+
+### Runs outside CI
+
+`doc/design_review.rst` gives the review findings with the runs that cover
+them, among them the stop and return of the reference (section 4),
+`doc/failures.rst` the design failures met, `doc/crossings.rst` the blocks at
+the crossings of the corner ranges, and `doc/tuning.png` and
+`doc/lock_typical.png` the tuning curves and a lock transient. Every row still
+missed, and every part not built yet, is listed in `signoff/pending` with its
+reason.
 
 ## Design notes
 
@@ -188,6 +212,7 @@ outside CI are:
 | `make pfd_pump` | detector and pump at zero offset, with mismatch samples |
 | `make edge_match` | tap 0 and tap 8 edges and the detector's offset at lock |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges |
+| `make stop_return` | the closed loop with the reference held high and low for 300 ns and returned, 600 MHz typical and 400 MHz slow |
 
 The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under
 `$PDK_ROOT`, and the `signoff` command, which judges what the project builds.
