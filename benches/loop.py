@@ -450,20 +450,13 @@ def model_step(point, band, vctrl, step):
 # Closed loop run
 # ------------------------------------------------------------------------------
 
-def closed_loop(point, band, vstart, monitor):
-    """Run dll_core from power-up until it has settled for FINAL_CYCLES, then step
-    the reference period and run on until the error has stayed under 10 % of
-    the step for SETTLED_CYCLES (at most STEP_CYCLES). Returns the record, the
-    time of the first stepped pair, the step, the new period, the lock result
-    and the mean error before the step. Without lock the run ends there."""
+def settle(session, point):
+    """Run from power-up, checked every CHUNK_CYCLES, until the tap 8 error has
+    settled for FINAL_CYCLES or the lock limit is reached. Returns the record,
+    the errors and the lock result."""
     period = point.period
     level = point.vdd / 2
-    chunk = CHUNK_CYCLES * period
     settle_cap = ARM + LOCK_LIMIT + FINAL_CYCLES * period
-    stop_cap = settle_cap + (STEP_CYCLES + SETTLED_CYCLES + 2) * period
-    session = Session(point, "loop", loop_deck(point, band, vstart, stop_cap), PROBES, SIGNALS)
-
-    # settle, checked every CHUNK_CYCLES
     now = ARM + (FINAL_CYCLES + 15) * period
     waves = session.run_to(now, first=True)
     try:
@@ -477,13 +470,35 @@ def closed_loop(point, band, vstart, monitor):
     if fault:
         session.close(check=False)
         raise SystemExit(f"start-up check: {fault}, so the core has not reached its operating point")
+
     while True:
         times, errors = errors_after(waves, level, ARM, period)
-        lock, static, reason = judge_lock(times, errors, _flag_reader(waves, level), ARM)
+        lock, static, reason = judge_lock(times, errors, flag_reader(waves, level), ARM)
         if lock is not None or now >= settle_cap:
-            break
-        now = min(now + chunk, settle_cap)
+            return waves, errors, (lock, static, reason)
+        now = min(now + CHUNK_CYCLES * period, settle_cap)
         waves = session.run_to(now)
+
+
+def flag_reader(waves, level):
+    """Window flags of a record from a given time to its end."""
+    end = waves["time"][-1]
+    return lambda first: window_flags(waves["time"], waves["low"], waves["high"], level, first, end)
+
+
+def closed_loop(point, band, vstart, monitor):
+    """Run dll_core from power-up until it has settled for FINAL_CYCLES, then step
+    the reference period and run on until the error has stayed under 10 % of
+    the step for SETTLED_CYCLES (at most STEP_CYCLES). Returns the record, the
+    time of the first stepped pair, the step, the new period, the lock result
+    and the mean error before the step. Without lock the run ends there."""
+    period = point.period
+    level = point.vdd / 2
+    settle_cap = ARM + LOCK_LIMIT + FINAL_CYCLES * period
+    stop_cap = settle_cap + (STEP_CYCLES + SETTLED_CYCLES + 2) * period
+    session = Session(point, "loop", loop_deck(point, band, vstart, stop_cap), PROBES, SIGNALS)
+
+    waves, errors, (lock, static, reason) = settle(session, point)
     if lock is None:
         session.close()
         return waves, waves["time"][-1], 0.0, period, (lock, static, reason), None
@@ -514,11 +529,6 @@ def closed_loop(point, band, vstart, monitor):
         now += SETTLED_CYCLES * shorter
     session.close()
     return waves, first, step, shorter, (lock, static, reason), held
-
-
-def _flag_reader(waves, level):
-    end = waves["time"][-1]
-    return lambda first: window_flags(waves["time"], waves["low"], waves["high"], level, first, end)
 
 
 # ------------------------------------------------------------------------------

@@ -236,37 +236,6 @@ def alter_pulse(session, name, low, high, start, width):
 # Run
 # ------------------------------------------------------------------------------
 
-def lock(session, point):
-    """Run from power-up as the loop bench does until lock or its limit."""
-    period = point.period
-    level = point.vdd / 2
-    settle_cap = loop.ARM + loop.LOCK_LIMIT + loop.FINAL_CYCLES * period
-    now = loop.ARM + (loop.FINAL_CYCLES + 15) * period
-    waves = session.run_to(now, first=True)
-    try:
-        fault = loop.bias_fault(waves["time"], waves["reference"], point.vdd, loop.ARM)
-    except ValueError as error:
-        session.close(check=False)
-        raise SystemExit(f"start-up check: {error}") from None
-    if fault:
-        session.close(check=False)
-        raise SystemExit(f"start-up check: {fault}, so the core has not reached its operating point")
-    while True:
-        times, errors = loop.errors_after(waves, level, loop.ARM, period)
-        flags = flag_reader(waves, level)
-        settled, static, reason = loop.judge_lock(times, errors, flags, loop.ARM)
-        if settled is not None or now >= settle_cap:
-            break
-        now = min(now + loop.CHUNK_CYCLES * period, settle_cap)
-        waves = session.run_to(now)
-    return waves, settled, static, reason
-
-
-def flag_reader(waves, level):
-    end = waves["time"][-1]
-    return lambda first: loop.window_flags(waves["time"], waves["low"], waves["high"], level, first, end)
-
-
 def stop_and_return(point, band, vstart, held, latency="longest"):
     period = point.period
     level = point.vdd / 2
@@ -276,7 +245,7 @@ def stop_and_return(point, band, vstart, held, latency="longest"):
     result = {}
 
     # lock
-    waves, settled, static, reason = lock(session, point)
+    waves, _, (settled, static, reason) = loop.settle(session, point)
     result["lock"] = settled
     result["lock_static"] = static
     if settled is None:
@@ -366,7 +335,7 @@ def stop_and_return(point, band, vstart, held, latency="longest"):
             times, errors = None, None
             relock, static, reason = None, float("nan"), f"no relock: {error}"
         else:
-            relock, static, reason = loop.judge_lock(times, errors, flag_reader(waves, level), return_at)
+            relock, static, reason = loop.judge_lock(times, errors, loop.flag_reader(waves, level), return_at)
         if relock is not None or now >= cap:
             break
         now = min(now + CHUNK_CYCLES * period, cap)

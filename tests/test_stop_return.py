@@ -91,36 +91,26 @@ def test_excursion_needs_samples():
 # Control logic timing
 # ------------------------------------------------------------------------------
 
-def test_worst_grid_gates_320_ns_after_the_last_toggle_and_rearms_after_the_second_return_toggle():
-    # ref_div toggles every 80 ns to 1000 ns, stops, and toggles again at 1380 and 1460 ns
-    times = toggles("stop_toggles.txt")
-    grid = stop_return.first_edge(1000e-9)
-    hold, rearm = stop_return.monitor_controls(times, grid, 40)
-    assert hold == pytest.approx(1320e-9, abs=2e-12)
-    assert rearm == pytest.approx(1640e-9, abs=2e-12)
-
-
-def test_hold_alone_before_the_return():
-    times = toggles("stop_toggles.txt")
-    grid = stop_return.first_edge(1000e-9)
-    hold, rearm = stop_return.monitor_controls(times[times <= 1000e-9], grid, 40)
-    assert hold == pytest.approx(1320e-9, abs=2e-12)
-    assert rearm is None
-
-
-def test_return_toggles_outside_the_window_need_a_third():
-    times = toggles("stop_toggles_spread.txt")
-    grid = stop_return.first_edge(1000e-9)
-    hold, rearm = stop_return.monitor_controls(times, grid, 40)
-    assert hold == pytest.approx(1320e-9, abs=2e-12)
-    assert rearm == pytest.approx(1880e-9, abs=2e-12)
-
-
-def test_a_toggle_right_after_an_edge_is_seen_one_period_later():
-    times = toggles("stop_toggles.txt")
-    grid = stop_return.first_edge(1000e-9) - HK / 2
-    hold, _ = stop_return.monitor_controls(times[times <= 1000e-9], grid, 40)
-    assert hold == pytest.approx(1300e-9, abs=2e-12)
+# ref_div toggles every 80 ns to 1000 ns and stops. It returns at 1380 and
+# 1460 ns in stop_toggles.txt and with wider gaps in stop_toggles_spread.txt.
+@pytest.mark.parametrize("name, returned, shift, latency, hold, rearm", [
+    ("stop_toggles.txt",        True,  0.0,    "longest",  1320e-9, 1640e-9),
+    ("stop_toggles.txt",        False, 0.0,    "longest",  1320e-9, None),
+    ("stop_toggles_spread.txt", True,  0.0,    "longest",  1320e-9, 1880e-9),
+    ("stop_toggles.txt",        False, HK / 2, "longest",  1300e-9, None),
+    ("stop_toggles.txt",        True,  0.0,    "shortest", 1280e-9, 1640e-9),
+], ids=["worst_grid", "hold_before_return", "spread_return_needs_third", "toggle_after_edge", "shortest_grid"])
+def test_hold_and_rearm(name, returned, shift, latency, hold, rearm):
+    times = toggles(name)
+    if not returned:
+        times = times[times <= 1000e-9]
+    grid = stop_return.first_edge(1000e-9, latency) - shift
+    held, rearmed = stop_return.monitor_controls(times, grid, 40)
+    assert held == pytest.approx(hold, abs=2e-12)
+    if rearm is None:
+        assert rearmed is None
+    else:
+        assert rearmed == pytest.approx(rearm, abs=2e-12)
 
 
 def test_no_toggles_fail():
@@ -128,13 +118,6 @@ def test_no_toggles_fail():
         stop_return.monitor_controls([], 0.0, 10)
     with pytest.raises(ValueError):
         stop_return.monitor_controls([1e-9, np.nan], 0.0, 10)
-
-
-def test_shortest_latency_grid_gates_280_ns_after_the_last_toggle():
-    times = toggles("stop_toggles.txt")
-    hold, rearm = stop_return.monitor_controls(times, stop_return.first_edge(1000e-9, "shortest"), 40)
-    assert hold == pytest.approx(1280e-9, abs=2e-12)
-    assert rearm == pytest.approx(1640e-9, abs=2e-12)
 
 
 def test_unknown_latency_fails():
