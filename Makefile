@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CORNER   ?= typ_1p20V_25C
 FREF     ?= 600
 
-.PHONY: check venv test signoff pending loop tuning pfd_pump edge_match crossings stop_return swap clean
+.PHONY: check venv test gds layout signoff pending loop tuning pfd_pump edge_match crossings stop_return swap clean
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -26,7 +26,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Configurations that are not a limits file, each run whole.
-signoff: venv
+signoff: venv layout
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -36,6 +36,22 @@ signoff: venv
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The picture needs a Python with KLayout's module, which the venv does not hold.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+gds: venv
+	$(PYTHON) layout/delay_stage.py --gds build/layout/delay_stage.gds
+	$(KLAYOUT_PYTHON) layout/delay_stage.py --gds build/layout/delay_stage.gds --png doc/delay_stage_layout.png
+
+# Magic's extraction with each stack of equal fingers merged into one device
+# with m, the netlist that every bench simulates.
+layout: gds
+	signoff extract signoff/delay_stage.toml delay_stage -D merged= --out build/layout/extract --to build/layout/magic
+	$(PYTHON) layout/merge_fingers.py build/layout/magic/delay_stage.spice build/layout/delay_stage.spice
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -68,6 +84,13 @@ stop_return: venv
 
 swap: venv
 	$(PYTHON) benches/dev/swap.py --corner $(CORNER) --fref $(FREF)
+
+# Outside CI: phase noise at the strobe by source, typical corner, 600 MHz,
+# with the typical set of model/sets.json.
+.PHONY: noise
+noise: venv
+	@mkdir -p build/noise
+	$(PYTHON) benches/noise.py --corner typ_1p20V_25C --folder build/noise/typ_1p20V_25C --plot doc/phase_noise.png
 
 clean:
 	rm -rf build

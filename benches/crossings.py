@@ -22,7 +22,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import spice_env  # noqa: E402
-from point import FAILURE, LEAVES  # noqa: E402
+from point import FAILURE, LEAVES, cell_text  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z][\w.{}$&-]*\s*(=|\s)\s*[-+0-9.eE]+.*)$", re.M)
 
@@ -37,7 +37,7 @@ def run_deck(deck, corner, folder):
     """One block deck at one corner; returns (ok, log)."""
     folder.mkdir(parents=True, exist_ok=True)
     spice_env.write(folder, corner)
-    (folder / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
+    (folder / "cells.spice").write_text("\n".join(cell_text(name) for name in LEAVES))
     (folder / deck.name).write_text(deck.read_text())
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr

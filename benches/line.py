@@ -92,6 +92,10 @@ PROBE = 2e-15              # capacitor for the node's delay sensitivity
 STEP_NODE = "tap4"         # out node of stage 4
 STEP_STAGES = slice(3, 5)  # stages 4 and 5
 STEP_BAND = 3
+# A varactor unit outside the drawn stage gets its drv wire as an estimate,
+# 1 um of metal1. The unit's own netlist holds none, since the stage's units
+# are extracted and LVS refuses an ideal capacitor there.
+DRV_WIRE = "0.1f"
 LOADS = "equivalent"       # the bench's own decks
 
 # The pump's amplifier bias enters through an NMOS diode of 4/1 um.
@@ -700,6 +704,7 @@ def capacitance_sweep(point, form, points=121):
             f"Vctl   ctrl   0      {point.vdd * ctrl}",
             "Vnode  node   0      dc 0 ac 1",
             f"Xunit  node   ctrl   vdd 0 {form} units=1",
+            f"Cw_drv xunit.drv 0 {DRV_WIRE}",
             ".control",
             f"let volts = vector({points}) * {point.vdd} / {points - 1}",
             "let cap = volts * 0",
@@ -748,6 +753,8 @@ def steps_at(point, vpreset, windows, period):
         "Rnor   nor_ctrl  nor_gate  1k",
         f"Xnand  {STEP_NODE} nand_gate vdd 0 dcv_nand2 units=1",
         f"Xnor   {STEP_NODE} nor_gate  vdd 0 dcv_nor2 units=1",
+        f"Cw_nand xnand.drv 0 {DRV_WIRE}",
+        f"Cw_nor  xnor.drv  0 {DRV_WIRE}",
     ]
     base, nand, nor = run_windows(point, "steps", windows, extra=extra, tstep=WINDOW_TSTEP, period=period,
                                   loads=LOADS)

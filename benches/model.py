@@ -3,8 +3,9 @@
 # model.py : loop model fitted at a corner, with the RTL around it
 # ==============================================================================
 """Block runs at the corner, the loop model fitted from them, its bandwidth,
-and the RTL on Icarus closed around the fitted plant for cold start and
-relock from 400 to 600 MHz in 1 MHz steps.
+the RTL on Icarus closed around the fitted plant for cold start and relock
+from 400 to 600 MHz in 1 MHz steps, and the random jitter at the strobe at
+600 MHz from the noise runs of benches/noise.py through the model.
 
 Under signoff the corner comes from SIGNOFF_*; standalone, --corner names it.
 Figures go to stdout as "name = value" and come from the model.
@@ -25,6 +26,7 @@ ROOT = HERE.parent
 sys.path[:] = [str(ROOT), str(HERE), str(HERE / "logic")] + [path for path in sys.path if path not in
                                                             (str(ROOT), str(HERE), str(HERE / "logic"), "")]
 
+import noise  # noqa: E402
 import spice_env  # noqa: E402
 from point import Point  # noqa: E402
 
@@ -60,22 +62,30 @@ def bandwidths(params, records):
     print(f"worst bandwidth: band {band} at {fref / 1e6:.0f} MHz, vctrl {vctrl:.3f} V, a = {factor:.3f}",
           file=sys.stderr)
 
+    lock = typical_lock(params, records)
+    if lock is None:
+        print("no band holds 600 MHz; bandwidth_mhz is printed as 0", file=sys.stderr)
+        return ratio, 0.0
+    band, vctrl = lock
+    typical = min(loop.bandwidth_to_ref(loop.loop_factor(params, vctrl, band)), NYQUIST) * TYPICAL_FREF
+    print(f"600 MHz: band {band}, vctrl {vctrl:.3f} V, a = {loop.loop_factor(params, vctrl, band):.3f}",
+          file=sys.stderr)
+    return ratio, typical / 1e6
+
+
+def typical_lock(params, records):
+    """Band and vctrl at 600 MHz: the band the RTL kept there, or else the first
+    band that holds 600 MHz inside the window. None where no band holds it."""
     record = next(record for record in records if record["fref_hz"] == TYPICAL_FREF)
     band = record["band"]
     if band is None:
         low, high = loop.window(params)
         band = next((band for band in range(8) if (lambda v: v is not None and low <= v <= high)(
             loop.lock_vctrl(params, band, 1 / TYPICAL_FREF))), None)
-        print(f"no RTL lock at 600 MHz; the typical bandwidth is taken in band {band},"
+        print(f"no RTL lock at 600 MHz; the typical point is taken in band {band},"
               " the first that holds 600 MHz inside the window", file=sys.stderr)
     vctrl = loop.lock_vctrl(params, band, 1 / TYPICAL_FREF) if band is not None else None
-    if vctrl is None:
-        print("no band holds 600 MHz; bandwidth_mhz is printed as 0", file=sys.stderr)
-        return ratio, 0.0
-    typical = min(loop.bandwidth_to_ref(loop.loop_factor(params, vctrl, band)), NYQUIST) * TYPICAL_FREF
-    print(f"600 MHz: band {band}, vctrl {vctrl:.3f} V, a = {loop.loop_factor(params, vctrl, band):.3f}",
-          file=sys.stderr)
-    return ratio, typical / 1e6
+    return None if vctrl is None else (band, vctrl)
 
 
 def sweep(point, params, frequencies):
@@ -131,7 +141,7 @@ def main():
     point = Point(options.corner, fit.FIT_FREF_MHZ, folder)
     started = time.time()
 
-    run = f"model bench at {point.corner}, schematic block runs at {fit.FIT_FREF_MHZ:.0f} MHz"
+    run = f"model bench at {point.corner}, block runs at {fit.FIT_FREF_MHZ:.0f} MHz"
     params = fit.fit(point, run, full=False)
     print(fit.summary(params), file=sys.stderr)
     fit_cpu = point.cpu
@@ -145,13 +155,30 @@ def main():
     cold = worst_time(records, "cold_cycles", COLD_CYCLES, "cold lock")
     relock = worst_time(records, "relock_cycles", RELOCK_CYCLES, "relock")
 
+    # jitter at the strobe, noise runs at the model's 600 MHz lock point
+    lock = typical_lock(params, records)
+    if lock is None:
+        raise SystemExit("no band holds 600 MHz, so the noise runs have no operating point")
+    band, vctrl = lock
+    factor = loop.loop_factor(params, vctrl, band)
+    jitter = None
+    if 0 < factor < 2:
+        jitter = noise.run(point, params, *lock)
+        noise.report(jitter)
+    else:
+        print(f"the loop is unstable at 600 MHz (a = {factor:.2f}), so the jitter has no bound;"
+              " no noise runs were made and jitter_ps is not printed", file=sys.stderr)
+
     print(f"bandwidth_to_ref = {ratio:.5f}")
     print(f"bandwidth_mhz = {typical:.3f}")
     print(f"cold_lock_us = {cold * 1e6:.3f}")
     print(f"relock_us = {relock * 1e6:.3f}")
-    print(f"cpu_s = {fit_cpu + rtl_cpu:.1f}")
-    print(f"block runs {fit_cpu:.1f} s CPU, Icarus {rtl_cpu:.1f} s CPU, wall {time.time() - started:.0f} s",
-          file=sys.stderr)
+    if jitter is not None:
+        print(f"jitter_ps = {jitter['jitter'] * 1e12:.3f}")
+    print(f"cpu_s = {point.cpu + rtl_cpu:.1f}")
+    noise_cpu = jitter["cpu"] if jitter else 0.0
+    print(f"block runs {fit_cpu:.1f} s CPU, Icarus {rtl_cpu:.1f} s CPU, noise runs {noise_cpu:.1f} s CPU,"
+          f" wall {time.time() - started:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -24,6 +24,8 @@ LEAVES = [
     "tap_sampler", "ref_divider", "spacing_detector", "interpolator", "output_buffer",
 ]
 LEVELS = ["delay_line", "dll_core"]
+# The drawn stage as signoff extracts it, so design runs simulate what sign-off does.
+EXTRACTED = {"delay_stage": ROOT / "build" / "layout" / "delay_stage.spice"}
 
 FAILURE = re.compile(r"^\s*Error|simulation interrupted|Transient solution failed|Timestep too small", re.I | re.M)
 
@@ -51,7 +53,7 @@ class Point:
             spice_env.write(self.folder, corner)
             self.header = self.folder / "corner.spice"
             self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
+            self.netlist.write_text("\n".join(cell_text(name) for name in LEAVES))
             self.standalone = True
         self.folder.mkdir(parents=True, exist_ok=True)
         spice_env.write_init(self.folder)
@@ -78,6 +80,15 @@ class Point:
         if result.returncode != 0 or FAILURE.search(log):
             raise SystemExit(f"ngspice failed on {name}, see {self.folder / (name + '.log')}")
         return log
+
+
+def cell_text(name):
+    """A leaf's netlist: the extraction of a drawn cell, else its schematic."""
+    path = EXTRACTED.get(name, ROOT / "circuits" / f"{name}.sp")
+    if not path.is_file():
+        raise SystemExit(f"{path}: no extracted {name}; run 'make layout' and "
+                         f"'signoff extract signoff/{name}.toml' first")
+    return path.read_text()
 
 
 # ------------------------------------------------------------------------------

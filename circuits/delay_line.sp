@@ -21,4 +21,15 @@ Xs6 tap5 tap6 vbn vbp band6 band5 band4 band3 band2 band1 band0 trim6_3 trim6_2 
 Xs7 tap6 tap7 vbn vbp band6 band5 band4 band3 band2 band1 band0 trim7_3 trim7_2 trim7_1 trim7_0 vdd vss delay_stage
 Xs8 tap7 tap8 vbn vbp band6 band5 band4 band3 band2 band1 band0 trim8_3 trim8_2 trim8_1 trim8_0 vdd vss delay_stage
 
+* Tap runs to the receivers beyond each stage's out pin, a 15 um drop and 20 um
+* of metal3 bus, 35 um x 0.23 fF/um.
+Cw_tap1 tap1 vss 8f
+Cw_tap2 tap2 vss 8f
+Cw_tap3 tap3 vss 8f
+Cw_tap4 tap4 vss 8f
+Cw_tap5 tap5 vss 8f
+Cw_tap6 tap6 vss 8f
+Cw_tap7 tap7 vss 8f
+Cw_tap8 tap8 vss 8f
+
 .ends delay_line

@@ -1,13 +1,20 @@
 * ==============================================================================
 * delay_stage.sp : starved inverter pair with band and trim varactors
 * ==============================================================================
-* Wire loads come from a floorplan sketch of the stage, 24 um long. Each node
-* has its inverter column at one end and its varactor units in two rows on
-* either side of a metal2 spine, 1.0 um a unit (two poly pitches). Figures
-* from the kit's extraction table: metal2 0.2 um wide with neighbours 0.5 um
-* away on both sides 0.25 fF/um (73 aF/um to substrate, 88 aF/um a side),
-* metal3 0.23 fF/um (65 + 2 x 83 aF/um), gate poly stub and metal1 landing
-* 0.1 fF a unit.
+* The stage is drawn (layout/delay_stage.py) and its extracted netlist stands in
+* for this one in every bench, so its wiring is extracted, not estimated. The
+* tap run from out to the receivers lies outside the stage and is estimated
+* where the taps are wired, in delay_line.sp and ref_buffer.sp. The other
+* blocks' estimates use the kit's extraction table: metal2 0.2 um wide with
+* neighbours 0.5 um away on both sides 0.25 fF/um (73 aF/um to substrate,
+* 88 aF/um a side), metal3 0.23 fF/um (65 + 2 x 83 aF/um).
+* The estimates this stage carried (mid 9.6 fF, out 7.9 fF inside the stage,
+* sources 0.5 fF, straps 2.8 to 6 fF) made it slower than drawn. Extracted
+* stage delay over the estimated one, stage bench at the fastest and slowest
+* setting: typ 0.976 and 0.960, slow 0.981 and 0.975, fast 0.962 and 0.946
+* (sign-off run of signoff/delay_stage.toml against the same bench on this
+* netlist with the estimates, build/layout_work/schematic). The drawn mid
+* carries 19.2 fF of wiring, out 9.3 fF.
 .subckt delay_stage in out vbn vbp band6 band5 band4 band3 band2 band1 band0
 + trim3 trim2 trim1 trim0 vdd vss
 
@@ -25,31 +32,6 @@ XMp2s  src2p vbp   vdd   vdd  sg13_lv_pmos w=30u   l=0.13u ng=6  $ as first inve
 XMp2   out   mid   src2p vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 XMn2   out   mid   src2n vss  sg13_lv_nmos w=6u    l=0.13u ng=2
 XMn2s  src2n vbn   vss   vss  sg13_lv_nmos w=15u   l=0.13u ng=3
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_mid   mid   vss  9.6f   $ spine 22 um x 0.25 = 5.5, 36 units x 0.1 = 3.6, switch gate stubs 0.5
-* out also carries the tap run to the receivers, a 15 um drop and 20 um of bus
-* in metal3, 35 um x 0.23 = 8.0 fF.
-Cw_out   out   vss  15.9f  $ spine 15 um and run to next stage 6 um, 21 um x 0.25 = 5.3, 21 units x 0.1 = 2.1, stubs 0.5, tap run 8.0
-Cw_s1p   src1p vss  0.5f   $ metal1 3 um x 0.085 + 0.25 of vias
-Cw_s1n   src1n vss  0.5f
-Cw_s2p   src2p vss  0.5f
-Cw_s2n   src2n vss  0.5f
-Cw_vbn   vbn   vss  5.8f   $ strap share, metal3 24 um x 0.23 = 5.5, drops 0.3
-Cw_vbp   vbp   vss  5.8f
-Cw_b6    band6 vss  6f     $ strap share, metal3 24 um x 0.23 = 5.5, two drops 0.5
-Cw_b5    band5 vss  6f
-Cw_b4    band4 vss  6f
-Cw_b3    band3 vss  6f
-Cw_b2    band2 vss  6f
-Cw_b1    band1 vss  6f
-Cw_b0    band0 vss  6f
-Cw_t3    trim3 vss  2.8f   $ metal3 10 um from the stage pin x 0.23 = 2.3, drops 0.5
-Cw_t2    trim2 vss  2.8f
-Cw_t1    trim1 vss  2.8f
-Cw_t0    trim0 vss  2.8f
 
 * ------------------------------------------------------------------------------
 * Band bank, thermometer, both nodes

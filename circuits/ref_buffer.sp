@@ -11,6 +11,9 @@ Cw_in  drive vss    2f                                      $ metal2 8 um x 0.25
 * Replica trims sit at mid code, where the line's trims start.
 XR     drive tap0   vbn   vbp band6 band5 band4 band3 band2 band1 band0
 +      vdd   vss    vss   vss vdd   vss   delay_stage
+* The drawn stage holds its own wiring up to its out pin. The tap run beyond it,
+* a 15 um drop and 20 um of metal3 bus to the receivers, is estimated here.
+Cw_tap0 tap0 vss   8f                                      $ metal3 35 um x 0.23
 
 * ------------------------------------------------------------------------------
 * Tap 0 load trim

@@ -196,16 +196,21 @@ loop bench points named, and the model figures from the model bench runs named.
        floorplan sketch, length times 0.25 fF/um (metal2) or 0.23 fF/um
        (metal3), the figures of the kit's extraction rules. The sum is given
        beside each capacitor.
-     - Every bench simulates the blocks with these loads. The drawn stage will
-       measure the true figure.
+     - Every bench simulates the blocks with these loads, and the delay stage
+       drawn and extracted. The extracted stage's delay is 0.946 to 0.981 of
+       the estimated one (stage bench at three corners), so the estimates
+       were on the heavy side.
    * - L3
      - Review case R5 took a speed factor of rings where wires dominate.
      - R5 is kept with its own rows. The schematic line's shortest delay at
        the slow corner is 1346 ps against at most 1400 ps, and its longest at
-       the fast corner 3043 ps against at least 2750 ps. The layout will
-       measure the true ratio.
+       the fast corner 3043 ps against at least 2750 ps. With the drawn
+       stage extracted in all nine places the rows are judged again at the
+       line bench, and the drawn stage alone meets 175 ps (160.6 ps at slow)
+       and 343.75 ps (347.9 ps at fast).
      - Own rows ``line_margin_slow`` and ``line_margin_fast`` of the ``line``
-       bench.
+       bench, rows ``stage_fastest`` and ``stage_slowest`` of
+       ``signoff/delay_stage.toml``.
    * - L4
      - The loop bench's line runs loaded taps 0 and 8 only.
      - Every line deck loads each tap as ``dll_core`` does, with equivalent

@@ -514,3 +514,76 @@ from vctrl = 0.45 V. The table gives each step.
    timing saw a loss at the toggle itself. It now starts at the first edge
    after the last toggle, with the counters as they stand just after a
    toggle.
+
+13. Drawn delay stage
+---------------------
+
+13.1 Contacts merged into bars
+   Two varactor rows that contact one shared backbone at different pitches
+   put contacts side by side, which the DRC deck read as bars (Cnt.b and the
+   CntB rules). Every contact row now sits on one 0.34 um lattice.
+
+13.2 Tap contacts and tap implant
+   Tap contacts flush with the activ edge failed Cnt.c, Cnt.g1 and Cnt.g2, and
+   a 0.5 um P+ tap was under the implant's least area (pSD.k). The contacts
+   are inset by 0.07 um and the P+ taps are 0.7 um long.
+
+13.3 Activ step beside a wide finger
+   The step between the 5 um and 4 um PMOS fingers sat in the middle of the
+   S/D row and left the wide finger 0.19 um of S/D (Act.c). The step is now
+   0.11 um from the narrower finger's gate.
+
+13.4 Stage bench read its own netlist
+   The stage bench wrote its cell netlist as ``cells.spice``, the name of
+   the netlist that signoff writes into the same folder, so the deck
+   included itself. It is now ``stage_cells.spice``.
+
+13.5 Unmerged extraction tripled the CPU time
+   Magic writes every finger as a device, 256 in the stage against 80 in the
+   schematic, and the line bench took 342 CPU-s at typical against 115 s.
+   Merging the fingers into ``ng`` devices moved the stage delay by 12 %,
+   because the kit's model treats ``nf`` fingers differently from separate
+   ones. Fingers that share every terminal and size are now merged into one
+   device with ``m`` (``layout/merge_fingers.py``), each node keeping the sum
+   of its junction areas and perimeters. ``m`` on the kit's device gave the
+   same current and capacitance as three separate devices, and the stage
+   delay moved by 0.3 to 0.9 ps. The line bench is back to 116 CPU-s.
+
+13.6 Code straps kicked the biases
+   In the first drawn stage the band0 strap ran 0.48 um from the vbp strap
+   and trim0 beside vbn, each with 4.8 fF of coupling a stage. A band step
+   kicked vbp by about 0.1 V over nine stages, and the line bench read band 1
+   at vlow 280 ps longer than band 2 (3375 against 3095 ps at typical),
+   because its windows follow a band step by less than vbp needs to settle.
+   A trim step kicks vbn in operation in the same way. A vdd strap now lies
+   between band0 and vbp and a vss strap between trim0 and vbn, the coupling
+   from any code strap to a bias is under 0.1 fF, and the bands step evenly
+   again (2958 to 3458 ps at vlow).
+
+14. Noise and jitter
+--------------------
+
+14.1 Kick baseline drift
+   Each stage's edge drifts by about 0.04 ps over the first 20 cycles after
+   the operating point, as the varactors' floating stack nodes settle. With a
+   straight-line baseline a doubled kick read 2.39 times the single one.
+   Every sixth cycle is now left free of kicks and the baseline is
+   interpolated through those cycles (ratio 1.98).
+
+14.2 Kicks sharing a cycle
+   A reference buffer kick in the same cycle as a stage kick mixed the tap 0
+   readings, and stage 1's kicks seemed to move tap 0. The run now places
+   one kick a cycle.
+
+14.3 Kicks in the wrong cycle
+   The kicks were first placed three cycles early, because their times were
+   counted from another cycle than the one where each node's edge was read.
+   They are now counted from cycle 1 of the kick-free run.
+
+14.4 Noise plots read by number
+   An ac analysis between two noise analyses shifted ngspice's plot numbers.
+   The bench reads the noise plot with ``setplot previous``.
+
+14.5 Slow operating point of the whole line
+   The whole line at rest needs about 660 iterations to its operating point,
+   so the bias noise deck runs its one analysis alone.

@@ -60,6 +60,9 @@ SPACING_CYCLES = 6
 # Deck helpers
 # ------------------------------------------------------------------------------
 
+# What the block runs simulate
+NETLIST = "delay stage extracted from its layout, other blocks schematic"
+
 def _deck(point, title, lines):
     return "\n".join([f"* {title}", point.includes(), *lines, ".end"]) + "\n"
 
@@ -69,7 +72,7 @@ def _level(name, value, vdd):
     return [f"V{name} {name}_src 0 {vdd if value else 0}", f"R{name} {name}_src {name} 1k"]
 
 
-def _figures(log, names):
+def figures(log, names):
     """name = value lines printed by echo or meas, each exactly once."""
     values = {}
     for name in names:
@@ -251,7 +254,7 @@ def pump_currents(point, vctrls=None):
     lines += [".endc"]
     log = point.ngspice("pump", _deck(point, "pump currents against vctrl", lines))
     names = [f"{name}_{index}" for name in cases for index in range(len(vctrls))]
-    values = _figures(log, names + ["vpreset", "vlow", "vhigh"])
+    values = figures(log, names + ["vpreset", "vlow", "vhigh"])
     result = {name: np.array([values[f"{name}_{index}"] for index in range(len(vctrls))]) for name in cases}
     result["down"] = -result["down"]
     result.update(vctrl=vctrls, vpreset=values["vpreset"], vlow=values["vlow"], vhigh=values["vhigh"])
@@ -334,7 +337,7 @@ def capacitance(point, vctrl):
         "echo \"conductance = $&loss\"",
         ".endc",
     ]
-    values = _figures(point.ngspice("capacitor", _deck(point, "loop capacitor", lines)),
+    values = figures(point.ngspice("capacitor", _deck(point, "loop capacitor", lines)),
                       ["capacitance", "conductance"])
     if values["capacitance"] <= 0 or values["conductance"] > 0.1 * 2 * math.pi * 1e6 * values["capacitance"]:
         raise SystemExit("the loop filter does not read as a capacitor at 1 MHz")
@@ -357,7 +360,7 @@ def preset_switch(point, vpreset, capacitor):
         lines += [f"alter vforce dc={vpreset + offset:.6f}", "op", f"echo \"preset_{index} = $&i(vforce)\""]
     lines += [".endc"]
     log = point.ngspice("preset", _deck(point, "preset switch and ladder", lines))
-    values = _figures(log, [f"preset_{index}" for index in range(offsets.size)])
+    values = figures(log, [f"preset_{index}" for index in range(offsets.size)])
     # i(vforce) is positive into vctrl, so the switch takes -i(vforce) out of it
     current = -np.array([values[f"preset_{index}"] for index in range(offsets.size)])
     slope, intercept = np.polyfit(offsets, current, 1)
@@ -636,7 +639,7 @@ def spacing_reading(point):
     # the cycles it would take to come down from its operating point
     log = point.ngspice("spacing_op", _deck(point, "spacing detector threshold",
                                             lines + [".control", "op", "echo \"vref = $&v(xwide.vref)\"", ".endc"]))
-    threshold = _figures(log, ["vref"])["vref"]
+    threshold = figures(log, ["vref"])["vref"]
     lines += [f".ic v(xwide.vint)={threshold:.4f} v(xnarrow.vint)={threshold:.4f}",
               f".tran 100p {stop:.5g}", ".control", "run",
               "wrdata spacing.txt v(det_wide) v(xwide.vint) v(det_narrow) v(xnarrow.vint)", ".endc"]
@@ -685,7 +688,7 @@ def near_lock(point, band, vctrl):
     pump = Pump(currents["vctrl"], currents["up"], currents["down"], currents["idle"], currents["hold"])
     line = Line(vctrls, (band,), table, 0.0)
     source = {"corner": point.corner, "run": f"model.fit.near_lock at band {band}, vctrl {vctrl:.3f} V, "
-              f"{point.fref:.0f} MHz", "netlist": "schematic"}
+              f"{point.fref:.0f} MHz", "netlist": NETLIST}
     return NearLock(source, line, pump, shape, capacitance(point, vctrl), point.vdd)
 
 
@@ -730,7 +733,7 @@ def fit(point, run, full=True):
     vpreset, tau = preset_switch(point, currents["vpreset"], capacitor)
     low_offset, high_offset = monitor_offsets(point, currents["vlow"], currents["vhigh"])
     settle = bias_settling(point, middle)
-    source = {"corner": point.corner, "run": run, "netlist": "schematic"}
+    source = {"corner": point.corner, "run": run, "netlist": NETLIST}
     if full:
         step = trim_step(point, currents["vpreset"])
         spacing_gain, spacing_offset = spacing_reading(point)
@@ -822,7 +825,7 @@ def main():
     point = Point(options.corner, options.fref, folder)
     command = "python -m model.fit --corner CORNER [--reduced] --write model/sets.json"
     used = f"python -m model.fit --corner {options.corner}{' --reduced' if options.reduced else ''}"
-    params = fit(point, f"{used} --write model/sets.json, schematic block runs at {options.fref:.0f} MHz",
+    params = fit(point, f"{used} --write model/sets.json, block runs at {options.fref:.0f} MHz",
                  full=not options.reduced)
     print(json.dumps(params.to_dict(), indent=1))
     print(summary(params), file=sys.stderr)

@@ -183,14 +183,14 @@ def test_trim_share_from_the_band_ratio():
 
 def test_figures_reads_each_name_once():
     log = "vpreset = 0.4505\nup_0 = 2.01e-05\nnoise line\n"
-    assert fit._figures(log, ["vpreset", "up_0"]) == {"vpreset": 0.4505, "up_0": 2.01e-05}
+    assert fit.figures(log, ["vpreset", "up_0"]) == {"vpreset": 0.4505, "up_0": 2.01e-05}
 
 
 @pytest.mark.parametrize("log", ["", "vpreset = \n", "vpreset = 1\nvpreset = 2\n", "vpreset = abc\n",
                                  "vpreset = nan\n"])
 def test_figures_refuses(log):
     with pytest.raises(SystemExit):
-        fit._figures(log, ["vpreset"])
+        fit.figures(log, ["vpreset"])
 
 
 # ------------------------------------------------------------------------------

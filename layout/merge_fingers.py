@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# merge_fingers.py : parallel fingers of an extraction as one device
+# ==============================================================================
+"""Merge the MOS fingers of an extracted netlist that share every terminal
+and size into one kit device with m, and keep every other line as it is.
+
+Magic writes each finger as its own device and gives a shared diffusion's
+whole area and perimeter to one of them. The merged device takes the sum of
+each node's areas and perimeters over its fingers, divided by m, so every
+node keeps its junction capacitance and the channel is that of m equal
+fingers. ngspice then evaluates one device where it evaluated m.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)((?:\s+\S+=\S+)*)\s*$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+0-9.eE]+)([fpnum]?)$")
+JUNCTIONS = {"ad": "as", "pd": "ps"}
+
+
+def value(text):
+    found = NUMBER.match(text)
+    if not found:
+        raise ValueError(f"unreadable value {text!r}")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def parse(line):
+    """Name, drain, gate, source, bulk, model and parameters of one device line."""
+    found = DEVICE.match(line)
+    if not found:
+        raise ValueError(f"unreadable device line: {line}")
+    name, drain, gate, source, bulk, model, rest = found.groups()
+    params = dict(item.split("=", 1) for item in rest.split())
+    if "m" in params or "ng" in params or "nf" in params:
+        raise ValueError(f"{name} is already a multiple device")
+    missing = {"w", "l", "ad", "as", "pd", "ps"} - params.keys()
+    if missing:
+        raise ValueError(f"{name} lacks {', '.join(sorted(missing))}")
+    return name, drain, gate, source, bulk, model, params
+
+
+def merge(lines):
+    """Lines of one subcircuit with parallel fingers merged, devices in their
+    first finger's place."""
+    groups, order, out = {}, [], []
+    for line in lines:
+        if not line.startswith(("X", "x")):
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model, params = parse(line)
+        size = tuple(sorted((key, item) for key, item in params.items() if key not in ("ad", "as", "pd", "ps")))
+        key = (model, gate, bulk, tuple(sorted((drain, source))), size)
+        if key not in groups:
+            groups[key] = {"name": name, "count": 0, "area": {}, "perimeter": {}, "nodes": sorted((drain, source))}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][node] = group["area"].get(node, 0.0) + value(params[area])
+            group["perimeter"][node] = group["perimeter"].get(node, 0.0) + value(params[perimeter])
+
+    merged = []
+    for item in out:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        model, gate, bulk, _, size = item
+        group = groups[item]
+        drain, source = group["nodes"]
+        count = group["count"]
+        if drain == source:
+            # both sides on one node: split its sums evenly
+            area = group["area"][drain] / 2
+            perimeter = group["perimeter"][drain] / 2
+            sides = {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+        else:
+            sides = {"ad": group["area"][drain], "as": group["area"][source],
+                     "pd": group["perimeter"][drain], "ps": group["perimeter"][source]}
+        params = " ".join(f"{key}={item}" for key, item in size)
+        junctions = " ".join(f"{key}={sides[key] / count:.6g}" for key in ("ad", "pd", "as", "ps"))
+        multiple = f" m={count}" if count > 1 else ""
+        merged.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {junctions} {params}{multiple}")
+    return merged
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("merged", type=Path)
+    options = parser.parse_args()
+    if not options.extracted.is_file():
+        sys.exit(f"{options.extracted}: no extracted netlist")
+    text = options.extracted.read_text()
+    lines = [line.rstrip() for line in text.splitlines()]
+    if any(line.startswith("+") for line in lines):
+        sys.exit(f"{options.extracted}: continuation lines are not read")
+    try:
+        merged = merge(lines)
+    except ValueError as error:
+        sys.exit(f"{options.extracted}: {error}")
+    before = sum(line.startswith(("X", "x")) for line in lines)
+    after = sum(line.startswith(("X", "x")) for line in merged)
+    header = [f"* generated by layout/merge_fingers.py from {options.extracted}; do not edit",
+              f"* {before} extracted devices merged into {after}"]
+    options.merged.parent.mkdir(parents=True, exist_ok=True)
+    options.merged.write_text("\n".join(header + merged) + "\n")
+    print(f"{before} devices merged into {after}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

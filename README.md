@@ -197,6 +197,21 @@ typical. The other benches place the blocks whole.
 Device junction areas are left to the kit's model cards, which compute them
 from the width and the finger count. Wire loads are labelled capacitors beside
 the devices they load, each estimated from a floorplan sketch of the block.
+The delay stage is the exception: it is drawn, and its extraction replaces
+the schematic in every bench.
+
+The drawn stage (`layout/delay_stage.py`, `doc/delay_stage_layout.png`) is
+30.4 by 11.1 um. Its two starved inverters sit at the ends, and three rows of
+varactor units (the trims on mid, the bands on out, the bands on mid) lie
+between them. `in` and `out` share one metal3 track at the two edges, and the
+biases, band codes and supplies run through as straps, so eight stages abut
+into the line. The trim straps stop inside the stage and are reached from
+metal4 above. A vdd strap separates vbp from the band straps and a vss strap
+separates vbn from the trim straps, because a code step otherwise kicked the
+biases of all nine stages (failure note 13.6). Magic's extraction
+(capacitance only) is simulated with each stack of equal fingers merged into
+one kit device with `m`, each node keeping its junction areas, which brings
+the device count back to the schematic's 80 and the CPU time with it.
 
 ## Use
 
@@ -213,20 +228,25 @@ outside CI are:
 | `make edge_match` | tap 0 and tap 8 edges and the detector's offset at lock |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges |
 | `make stop_return` | the closed loop with the reference held high and low for 300 ns and returned, 600 MHz typical and 400 MHz slow |
+| `make layout` | the delay stage's GDS, `doc/delay_stage_layout.png`, and its extraction with the fingers merged (also part of `make check`) |
+| `make noise` | the noise runs at typical 600 MHz and `doc/phase_noise.png` |
 
 The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under
-`$PDK_ROOT`, and the `signoff` command, which judges what the project builds.
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off. NumPy, SciPy,
-matplotlib, pytest and cocotb are installed from PyPI into the environment.
+`$PDK_ROOT`, a Python with KLayout's module (`$PYTHON_EXE`) for the layout
+picture, and the `signoff` command, which judges what the project builds and
+extracts the drawn stage. Only a last line of `SIGNOFF PASS` from `signoff` is
+signed off. NumPy, SciPy, matplotlib, pytest, cocotb and gdstk are installed
+from PyPI into the environment.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, `delay_line.sp` and `dll_core.sp` connect them |
+| `layout/` | the gdstk script of the delay stage and the finger merge of its extraction |
 | `rtl/` | the control logic in SystemVerilog |
 | `model/` | the phase-domain loop model, its fits and the fitted parameter sets |
 | `benches/` | the command benches, the waveform measurements, block benches in `blocks/`, the logic bench in `logic/`, design tools in `dev/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`dll.toml` for the DLL, `delay_stage.toml` for the drawn stage), the locked limits and the pending list |
 | `tests/` | tests of the benches and the model, inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | design review, design failure notes, plots |
