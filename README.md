@@ -27,32 +27,84 @@ ref_in ─► ref_buffer ─ tap0 ─► stage 1 ─ tap1 ─► … ─► stag
 
 ## Results
 
-Every transistor figure is from schematic netlists with estimated wire loads,
-simulated in ngspice. Model figures come from the phase-domain model in
-`model/`, fitted at each corner from schematic block runs inside the bench
-that prints them. Nothing comes from an extracted layout yet. Unless a table
-says otherwise, its figures are from the sign-off run of 2026-12-22, which
-`.ci/run` made on a clean clone of the repository (`signoff run
-signoff/dll.toml`, report under `build/signoff/dll/`, not committed). That run
-ended `SIGNOFF OPEN`: everything that failed is on the pending list. Only a
-last line of `SIGNOFF PASS` is signed off.
+The delay stage is drawn (`layout/delay_stage.py`) and every transistor bench
+simulates its extraction, capacitance only, in all eight positions of the line
+and in the replica stage of `ref_buffer`. The other blocks are schematic
+netlists with estimated wire loads. Model figures come from the phase-domain
+model in `model/`, fitted at each corner from block runs (on the same netlists)
+inside the bench that prints them. The jitter is an estimate from `.noise` and
+simulated impulse sensitivities through the model: ngspice's devices are silent
+in transient, so no transient run gives random jitter. Unless a table says
+otherwise, its figures are from the sign-off run of 2026-12-22 that `.ci/run`
+made on a clean clone of commit 90c1062 (`signoff run signoff/dll.toml` and
+`signoff run signoff/delay_stage.toml`, reports under `build/signoff/`, not
+committed). `signoff` labels the DLL's rows "on the schematic", though the
+netlist it gives the benches holds the merged extraction of the stage beside
+the other blocks' schematics (`build/signoff/dll/netlists/`). The DLL's run ended `SIGNOFF OPEN`
+(everything that failed is on the pending list) and the drawn stage's run
+`SIGNOFF PASS`. Only a last line of `SIGNOFF PASS` is signed off.
+
+The table below gives each row of the specification with its worst figure and
+where it comes from.
+
+| Row | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| Delay per band covers 400 to 600 MHz: shortest line delay | at most 1666 ps | 1329 ps | slow | extracted line | sign-off, `line` |
+| Delay per band covers 400 to 600 MHz: longest line delay | at least 2500 ps | 2915 ps | fast | extracted line | sign-off, `line` |
+| Adjacent bands overlap | at least 10 % | 73.2 % | slow | extracted line | sign-off, `line` |
+| Cold lock with band search | at most 6 us | 1.96 us | fast | model | sign-off, `model` |
+| Relock after 2 us without reference | at most 1 us | 0.68 us | every corner | model | sign-off, `model` |
+| Static phase error, untrimmed | at most 30 ps | 16.88 ps | slow, 600 MHz | extracted line | sign-off, `loop` |
+| Tap spacing error after trim, mismatch | at most 10 ps | 12.18 ps (missed, listed) | typ, sample 6 | extracted line | sign-off, `spacing` |
+| Shortest output pulse | at least 40 % | 43.53 % | fast, 400 MHz | extracted line | sign-off, `interp` |
+| Added random jitter at the strobe | at most 3 ps rms | 2.54 ps | fast | model, estimate from `.noise` and kicks on the extracted line | sign-off, `model` |
+| Power at 600 MHz, typical | at most 6 mW | 3.79 mW | typ | extracted line | sign-off, `loop` |
+| Lock on transistors | at most 200 ns | 81.9 ns | slow, 600 MHz | extracted line | sign-off, `loop` |
+| Model against transistors on a phase step | at most 20 % | 20.12 % (missed, listed) | fast, 600 MHz | model and extracted line | sign-off, `loop` |
+| Bandwidth over reference | at most 0.1 | 0.077 | fast | model | sign-off, `model` |
+| Logic bench failures | 0 | 3 (missed, listed) | | model and RTL | sign-off, `logic` |
+| Unknown outputs after reset | 0 | 0 | | RTL | sign-off, `logic` |
+| Stage delay, fastest setting | at most 175 ps | 160.6 ps | slow | extracted stage | sign-off, `stage` |
+| Stage delay, slowest setting | at least 343.75 ps | 347.9 ps | fast | extracted stage | sign-off, `stage` |
+| DRC and LVS of the drawn stage | 0 errors, match | 0 errors, 80 devices and 17 ports match | | layout | sign-off of `delay_stage.toml` |
+| Setup and hold slack, routing violations | | not measured (flow not built, listed) | | | |
+
+### Drawn delay stage
+
+The stage is 358.6 um² and carries 133.9 fF of extracted wiring. Its delay,
+alone in a line between the reference buffer and a loading stage, is given
+below with the same bench on the schematic with its former wire estimates.
+The extracted stage is 2 to 5 % faster than the estimate, because the
+estimated mid spine and straps were heavier than drawn.
+
+| Corner | Fastest (ps) | Slowest (ps) | Extracted over estimated, fastest, slowest | CPU (s) |
+|---|---|---|---|---|
+| Limit | at most 175 | at least 343.75 | | |
+| typ | 123.5 | 426.4 | 0.976, 0.960 | 5.0 |
+| slow | 160.6 | 405.1 | 0.981, 0.975 | 4.9 |
+| fast | 93.42 | 347.9 | 0.962, 0.946 | 5.5 |
+
+The schematic figures are from a standalone run of the same bench with the
+estimates (`build/layout_work/schematic`). The planted layout fault, a metal2
+jog of out drawn on the mid track, is caught by LVS.
 
 ### Line
 
 | Figure | Limit | fast | typ | slow |
 |---|---|---|---|---|
-| Shortest line delay (ps) | at most 1666 | 808 | 1046 | 1348 |
-| Longest line delay (ps) | at least 2500 | 3047 | 3612 | 3397 |
-| Least band overlap (%) | at least 10 | 101.6 | 96.2 | 73.2 |
-| Own row: shortest delay at slow (ps) | at most 1400 | | | 1348 |
-| Own row: longest delay at fast (ps) | at least 2750 | 3047 | | |
-| Tap 8 high time at vlow and vhigh (% of T) | | 49.2, 50.5 | 50.6, 49.2 | 50.5, 49.3 |
-| Delay step of one NAND2, one NOR2 varactor (ps) | stretch | 1.08, 1.71 | 1.11, 1.81 | 0.85, 1.62 |
-| Step prediction error, K·ΔC against the line (%) | stretch, 20 | 26.3 | 27.3 | 56.0 |
-| CPU (s) | | 120 | 115 | 100 |
+| Shortest line delay (ps) | at most 1666 | 785.4 | 1021 | 1329 |
+| Longest line delay (ps) | at least 2500 | 2915 | 3458 | 3300 |
+| Least band overlap (%) | at least 10 | 100.1 | 95.8 | 73.2 |
+| Own row: shortest delay at slow (ps) | at most 1400 | | | 1329 |
+| Own row: longest delay at fast (ps) | at least 2750 | 2915 | | |
+| Tap 8 high time at vhigh and vlow (% of T) | | 48.9, 47.6 | 48.7, 48.8 | 49.1, 48.9 |
+| Delay step of one NAND2, one NOR2 varactor (ps) | stretch | 0.92, 1.61 | 1.01, 1.50 | 0.80, 1.41 |
+| Step prediction error, K·ΔC against the line (%) | stretch, 20 | 46.7 | 40.2 | 66.7 |
+| CPU (s) | | 122 | 110 | 101 |
 
-`doc/tuning.png` was drawn by the standalone line bench run `build/line/final2`
-on the same circuits, whose delays agree with these within 5 ps.
+The own rows were set with a margin for the layout's speed ratio, and the
+extracted line still holds them. `doc/tuning.png` was drawn from the schematic
+line before the stage was drawn and has not been redrawn.
 
 ### Closed loop on transistors
 
@@ -63,32 +115,69 @@ locked, a step of the reference period by 4 % of T (66.7 ps at 600 MHz,
 | Corner, MHz | Band | Lock (ns) | Static error (ps) | Power (mW) | Model error (%) | Overshoot (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | Limit | | 200 | 30 (stretch 12) | 6 at typ, 600 | 20 | | |
-| typ, 600 | 0 | 45.3 | 6.2 | 3.83 | 16.8 | 0.0 | 697 |
-| typ, 400 | 0 | 37.9 | 0.0 | 2.63 | 7.3 | 5.3 | 669 |
-| slow, 600 | 0 | 83.6 | 16.1 | 3.44 | 18.1 | 0.0 | 864 |
-| slow, 400 | 0 | 57.9 | 10.9 | 2.31 | 3.6 | 0.0 | 742 |
-| fast, 600 | 0 | 25.3 | 0.5 | 4.41 | 12.9 | 0.0 | 642 |
-| fast, 400 | 4 | 35.4 | 3.7 | 3.41 | 7.6 | 9.8 | 770 |
+| typ, 600 | 0 | 45.3 | 6.85 | 3.79 | 14.0 | 0.0 | 772 |
+| typ, 400 | 0 | 37.9 | 0.10 | 2.61 | 4.7 | 4.4 | 738 |
+| slow, 600 | 0 | 81.9 | 16.88 | 3.43 | 18.2 | 0.0 | 892 |
+| slow, 400 | 0 | 57.8 | 11.94 | 2.31 | 6.2 | 0.0 | 808 |
+| fast, 600 | 0 | 25.3 | 1.57 | 4.34 | 20.1 | 5.0 | 696 |
+| fast, 400 | 6 | 32.8 | 2.58 | 3.55 | 8.0 | 8.8 | 863 |
 
-The model error compares the times to 10 % of the step. At fast 400 MHz the
-transistor loop overshoots by 9.8 %, just inside that 10 % band; a detector
-that overshot by 12 % there read 101 % (failure note 7.16).
+The model error compares the times to 10 % of the step. At fast 600 MHz the
+transistors reach it in 12.36 ns and the model in 15.47 ns, which misses the
+20 % row by 0.12 % and is listed. The model's line gain near lock there reads
+24 % under the gain that the noise bench's charge kicks give.
 
 ### Loop model
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Bandwidth over reference, worst | at most 0.1 | 0.051 | 0.037 | 0.078 |
-| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.6 | 7.6 | 18.9 |
-| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.28 | no lock at 590 to 600 MHz (16 printed) | 1.80 |
-| Relock after 2 us, worst (us) | at most 1 | 0.68 | no lock at 590 to 600 MHz (4 printed) | 0.68 |
-| CPU (s) | | 189 | 400 | 250 |
+| Bandwidth over reference, worst | at most 0.1 | 0.050 | 0.038 | 0.077 |
+| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.8 | 8.6 | 20.5 |
+| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.24 | 1.28 | 1.96 |
+| Relock after 2 us, worst (us) | at most 1 | 0.68 | 0.68 | 0.68 |
+| Jitter at the strobe, estimate (ps rms) | at most 3 | 2.28 | 2.39 | 2.54 |
+| CPU (s) | | 366 | 368 | 401 |
 
-`model/sets.json` holds the parameter sets that the logic bench uses: full
-fits on the final circuits at nominal, typical and fast, and at slow the
-model bench's reduced fit, in which the typical set's spacing gain, offset and
-trim step stand in, because the slow spacing reading does not follow the pair
-width (listed).
+The model is fitted on the extracted line, and its loop gain gives 14.8 MHz
+of bandwidth at typical 600 MHz, so the pump current and the loop capacitor
+were kept. With the extracted line the slow corner now locks at 590 to
+600 MHz, and cold lock and relock are met at every corner. `model/sets.json`
+holds the parameter sets that the logic bench uses, fitted on the extracted
+line: full fits at nominal, typical and fast, and the reduced fit at slow
+(listed).
+
+### Jitter
+
+The noise runs of the model bench kick 20 charges a node over one cycle on
+stage 1's mid and out, read the edge shift at tap 2, take each node's noise
+current from `.noise` with the node held at its voltage at each kick's phase,
+and fit flicker and thermal parts. The bias chain's noise on vbn and vbp moves
+all nine stages together. The loop's discrete transfer functions high-pass
+the line and bias noise at tap 8 and shape the pump's, and the strobe is taken
+at the worst of its 64 positions (tap 8 at every corner). The table gives each
+source's share at that position, in ps rms from 10 kHz to 300 MHz, from
+standalone runs of the model bench (`build/lead/model_*`, the same code as the
+sign-off run). Those runs read 0.04 to 0.29 ps higher than the sign-off run,
+which has not been traced.
+
+| Source | typ | slow | fast |
+|---|---|---|---|
+| Line, thermal | 0.39 | 0.40 | 0.41 |
+| Line, flicker | 0.06 | 0.06 | 0.06 |
+| Bias chain (vbn, vbp) | 2.21 | 1.44 | 2.72 |
+| Pump and vctrl | 0.25 | 0.17 | 0.26 |
+| Reference buffer | 0.16 | 0.16 | 0.17 |
+| Interpolator and buffer | 1.11 | 1.91 | 0.60 |
+| Total, standalone | 2.52 | 2.44 | 2.83 |
+| Total, sign-off run | 2.28 | 2.39 | 2.54 |
+
+The bias chain, not the line's flicker noise, sets the jitter. Its share is
+above the 1.2 ps that the plan gave the vctrl path with its bias, and the
+total keeps 0.17 ps of margin at fast in the standalone run. The interpolator,
+its buffer and the reference buffer's input inverter were not kicked; their
+shares come from each node's slew, scaled by the kicked-to-slew ratio of the
+line's nodes, and are meant to overestimate. `doc/phase_noise.png` shows the
+phase noise by source at typical 600 MHz (`make noise`, 2.54 ps).
 
 ### Interpolator
 
@@ -100,12 +189,12 @@ change behind closed gates.
 | Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | CPU (s) |
 |---|---|---|---|
 | Limit | at least 40 | stretch, 0.5 | |
-| typ, 600 | 46.46 | 0.234 | 170 |
-| typ, 400 | 45.10 | 0.381 | 192 |
-| slow, 600 | 46.29 | 0.266 | 156 |
-| slow, 400 | 44.33 | 0.195 | 168 |
-| fast, 600 | 45.75 | 0.320 | 197 |
-| fast, 400 | 45.25 | 0.780 | 219 |
+| typ, 600 | 46.63 | 0.237 | 176 |
+| typ, 400 | 44.99 | 0.379 | 205 |
+| slow, 600 | 46.35 | 0.268 | 158 |
+| slow, 400 | 44.37 | 0.196 | 179 |
+| fast, 600 | 45.58 | 0.337 | 202 |
+| fast, 400 | 43.53 | 0.808 | 230 |
 
 ### Spacing
 
@@ -118,48 +207,47 @@ pass on transistors. Typical corner, 600 MHz, eight fixed-seed samples.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Untrimmed error (ps) | 12.71 | 4.48 | 6.09 | 4.53 | 4.09 | 8.72 | 10.30 | 6.48 |
-| Trimmed error (ps), limit 10 | 12.71 | 5.29 | 6.09 | 4.53 | 4.09 | 8.72 | 10.30 | 6.48 |
-| Worst stage after trim | 8 | 8 | 6 | 6 | 8 | 5 | 8 | 5 |
-| CPU (s) | 207 | 378 | 240 | 258 | 210 | 204 | 233 | 241 |
+| Untrimmed error (ps) | 10.46 | 7.41 | 10.96 | 6.95 | 9.98 | 12.18 | 10.55 | 8.89 |
+| Trimmed error (ps), limit 10 | 10.46 | 7.41 | 10.96 | 6.95 | 9.98 | 12.18 | 10.55 | 8.89 |
+| Worst stage after trim | 8 | 8 | 8 | 4 | 8 | 8 | 8 | 5 |
 
-Stage 8 is 5.1 ps slow without mismatch, because tap 8 carries about 6 um
-more gate than taps 1 to 7: the detector's ninth-stage dummy on tap 8 was
-sized to match tap 0's load rather than the other taps'. In seven of the
-eight samples the trim ends with `trim_failed` and the codes left where they
-were; in sample 2 it finished and left 5.29 ps. In a standalone sample
-(`build/lead/spacing_prof`, seed 4) the detector read pair offsets of up to
-about 6 ps that the line did not have. `spacing_trimmed` is missed and
-listed.
+In every sample the trim ends with `trim_failed` and the codes left where
+they were. Stage 8 is the worst in six samples, because tap 8 carries about
+6 um more gate than taps 1 to 7 (the detector's ninth-stage dummy on tap 8
+matches tap 0's load rather than the other taps'). `spacing_trimmed` is
+missed and listed.
 
 ### Control logic
 
 The logic bench closes the RTL's loops around the model in cocotb on Icarus,
-at each of the four sets. It passed 18 of 24 cases with no unknown output
-after reset (58.9 CPU-s). Four cases lose the detector's pairing: the cold
-start, the 2 us loss and the long loss at 600 MHz slow, and a line that starts
-1.9 periods long. Two window cases find no set in which the kept band and the
-band below both settle 4 mV clear of `vpreset`. All six stay in as listed
-misses. Of the two planted logic faults, the reset fault is caught; the trim
-fault aims at the row that already misses and is listed.
+at each of the four sets fitted on the extracted line. It passed 21 of 24
+cases with no unknown output after reset (70.8 CPU-s). A line that starts
+1.9 periods long loses the detector's pairing, and two window cases find no
+set in which the kept band and the band below both settle 4 mV clear of
+`vpreset`. The three stay in as listed misses. Of the two planted logic
+faults, the reset fault is caught; the trim fault aims at the row that already
+misses and is listed.
 
 ### CPU time of CI
 
-The sign-off run's benches printed 8690 CPU-s, and its four planted faults
-1489 CPU-s, 10179 CPU-s in all, 169.7 CPU-minutes. The Python environment and
-the tests add about 31 CPU-s (measured apart from the run). The run took
-38 minutes of wall time on 8 cores; on two cores it needs at least
-85 minutes.
+The sign-off run's benches printed 9701 CPU-s and its four planted faults of
+the DLL 1296 CPU-s, 183.3 CPU-minutes in all; the drawn stage's configuration
+adds 15 CPU-s of benches, and its DRC, LVS and extraction take seconds. For
+the whole of `.ci/run`, with the environment, the tests, the layout and
+signoff's own work, the shell's `time` gave 185.3 minutes of user and
+1.0 minutes of system time. The run took 33.5 minutes of wall time on
+8 cores; on two cores it needs at least 93 minutes.
 
 | Bench | Points | CPU (s) |
 |---|---|---|
-| line | 3 | 336 |
-| loop | 6 | 4383 |
-| interp | 6 | 1102 |
-| model | 3 | 839 |
-| spacing | 8 | 1971 |
-| logic | 1 | 59 |
-| faults (line, two logic, model) | 3 + 1 + 1 + 3 | 1489 |
+| line | 3 | 333 |
+| loop | 6 | 4769 |
+| interp | 6 | 1148 |
+| model (with the noise runs) | 3 | 1135 |
+| spacing | 8 | 2245 |
+| logic | 1 | 71 |
+| faults (line, two logic, model) | 3 + 1 + 1 + 3 | 1296 |
+| stage (`delay_stage.toml`) | 3 | 15 |
 
 ### Runs outside CI
 
