@@ -21,7 +21,6 @@ simulated sensitivities and device noise.
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -73,7 +72,6 @@ EDGE = line.EDGE
 # Cells flattened into the deck, so their inner nodes can be kicked and held.
 # A cell with parameters stays an instance.
 LEVEL_FILES = [ROOT / "circuits" / "delay_line.sp"]
-FAILED = re.compile(r"^\s*Error|simulation interrupted|Transient solution failed|Timestep too small", re.I | re.M)
 
 
 # ------------------------------------------------------------------------------

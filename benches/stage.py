@@ -36,7 +36,7 @@ sys.path.insert(0, str(HERE))
 import line  # noqa: E402
 import measure  # noqa: E402
 import spice_env  # noqa: E402
-from point import LEAVES, Point, band_code, levels  # noqa: E402
+from point import LEAVES, Point, band_code, cell_text, levels  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -61,7 +61,7 @@ def cells_file(point):
     around it. ngspice keeps the first definition, so the stage comes first."""
     path = point.folder / "stage_cells.spice"
     parts = [f".include {point.netlist}"]
-    parts += [(ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES if name != "delay_stage"]
+    parts += [cell_text(name) for name in LEAVES if name != "delay_stage"]
     path.write_text("\n".join(parts) + "\n")
     return path
 
