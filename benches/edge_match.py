@@ -4,7 +4,7 @@
 # ==============================================================================
 """Reference buffer, line and detector at the reference period, every tap loaded
 as in dll_core and the detector's outputs loaded by the pump, with vctrl from
-a source at four points about the lock point of the band the search keeps.
+a source at four points about the lock point of the first band that holds the period.
 Per corner and frequency it prints the detector's equivalent input offset
 (the tap 8 error at which the pump sees equal up and down pulses, between
 the two windows that bracket it) and the 20 to 80 % edges of tap 0 and
@@ -100,15 +100,18 @@ def offset_at_balance(errors, differences):
 # Runs
 # ------------------------------------------------------------------------------
 
-def lock_point(point, band):
-    """vctrl where the band's delay equals the period, from a sweep, with the
-    inverse of the delay taken as straight in vctrl between sweep points."""
-    delays = np.array(line.delay_sweep(point, [band], list(SWEEP), name="edge_sweep")[band])
-    if not np.all(np.diff(delays) < 0):
-        raise SystemExit(f"the delay of band {band} does not fall with vctrl: {delays}")
-    if not delays[-1] <= point.period <= delays[0]:
-        raise SystemExit(f"band {band} does not reach one period between {SWEEP[0]} and {SWEEP[-1]} V")
-    return float(np.interp(1 / point.period, 1 / delays, np.array(SWEEP)))
+def lock_point(point):
+    """First band whose delay reaches the period inside SWEEP, and the vctrl
+    where it does, from one sweep of every band, with the inverse of the delay
+    taken as straight in vctrl between sweep points. None where no band does."""
+    table = line.delay_sweep(point, range(8), list(SWEEP), name="edge_sweep")
+    for band, delays in table.items():
+        delays = np.array(delays)
+        if not np.all(np.diff(delays) < 0):
+            raise SystemExit(f"the delay of band {band} does not fall with vctrl: {delays}")
+        if delays[-1] <= point.period <= delays[0]:
+            return band, float(np.interp(1 / point.period, 1 / delays, np.array(SWEEP)))
+    return None
 
 
 def edge_run(point, band, vlock, added=()):
@@ -116,7 +119,7 @@ def edge_run(point, band, vlock, added=()):
     added deck lines (design runs of tap loads)."""
     windows = line.plan([(band, vlock + span) for span in SPANS], period=point.period)
     extra = [
-        "Xmirr  logic ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
+        "Xmirr  logic 0 0 0 ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
         "Xpump  load_up load_upb load_dn load_dnb vbp ibias_amp vctrl 0 vdd 0 charge_pump",
         *added,
     ]
@@ -170,14 +173,13 @@ def main():
     for corner in options.corner:
         for fref in options.fref:
             point = Point(corner, fref, Path(options.folder) / f"{corner}_{fref:.0f}")
-            entries = line.run_windows(point, "search", line.plan([(band, 0.0) for band in range(8)]),
-                                       preset=True)
-            band = line.search(point.period, [entry["delay"] for entry in entries])
-            if band is None:
-                print(f"{corner:18s} {fref:4.0f}  no band reaches one period at vpreset", flush=True)
+            found = lock_point(point)
+            if found is None:
+                print(f"{corner:18s} {fref:4.0f}  no band reaches one period from {SWEEP[0]} to {SWEEP[-1]} V",
+                      flush=True)
                 cpu += point.cpu
                 continue
-            vlock = lock_point(point, band)
+            band, vlock = found
             rows = edge_run(point, band, vlock)
             rows.sort(key=lambda row: row["error"])
             try:

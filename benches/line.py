@@ -23,14 +23,12 @@ band_overlap_pct
     S(n + 1) that of band n + 1 at vhigh, the overlap is L(n) - S(n + 1) over
     the mean of the two, in percent (negative for a gap). The figure is the
     least over n = 0 to 6.
-margin_low_<f>mhz_pct, margin_high_<f>mhz_pct, kept_band_<f>mhz
-    The band search keeps the first band whose delay at vpreset reaches T.
-    The low margin is L - T and the high margin T - S of the kept band, in
-    percent of T. Where no band reaches T both print (D - T) / T of band 7 at
-    vpreset, which is negative.
-gain_<f>mhz_ps_per_v
-    Line gain -dD/dvctrl at the lock point of the kept band, from the
-    quadratic through its three delays.
+preset<c>_v, preset<c>_delay_ps, preset_step_pct
+    The bias mirror's preset tap at code c and the band 0 line delay there,
+    and the largest delay step between adjacent codes, in percent. The
+    sequencer arms the loop at the first code whose tap pattern shows the
+    line between 0.8 and 1.33 periods, so the steps must stay well under
+    that window's 1.67 : 1.
 tap8_duty_low_pct, tap8_duty_high_pct
     Share of T that tap 8 is high, for a 50 % input through 50 ohm, at vlow
     and vhigh, worst band for the distance from 50 %. T is taken equal to the
@@ -42,7 +40,7 @@ tap0_swing_at_0v_v
 dcv_step_nand_ps, dcv_step_nor_ps
     Change of the line delay when one extra unit of each form, placed on the
     out node of stage 4 (tap 4), is switched to its high capacitance state,
-    at band 3 and vpreset, read from stages 4 and 5.
+    at band 3 and the preset tap of code 7, read from stages 4 and 5.
 step_prediction_error_pct
     Magnitude of the error of K times dC for the kept form (NAND2) against
     its measured step. dC is the difference of the swing-averaged
@@ -70,14 +68,15 @@ sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
 import spice_env  # noqa: E402
-from point import Point, band_code, levels  # noqa: E402
+from point import Point, band_code, figure, levels  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 BANDS = 8
 TRIM_START = 8
-FREQUENCIES = (400, 500, 600)
+PRESET_BITS = 3
+PRESET_CODES = 8
 EDGE = 60e-12              # reference edges, 0 to 100 %
 SOURCE_OHMS = 50
 PERIOD = 2.0e-9            # input period, its half-wave passes the slowest stage whole
@@ -403,20 +402,23 @@ def deck_loads(point, loads):
 # The detector's and sampler's latches together left the operating point
 # without a solution. 1 Gohm from every node to ground settles it and leaks
 # 1 nA at most, against microamps in every bias branch.
-def line_deck(point, windows, trims=None, preset=False, extra=(), period=PERIOD, record="line.txt",
+def line_deck(point, windows, trims=None, preset=None, extra=(), period=PERIOD, record="line.txt",
               options="", loads=True, tstep=TSTEP):
     """Deck of the reference buffer, line, line_bias and deck_loads() over
     windows from plan(): the band code and vctrl step with the windows.
 
     trims is a list of eight codes, stage 1 first (all TRIM_START if None).
-    With preset=True vctrl comes from vpreset through the real preset switch
-    and bias mirror onto the loop filter, and the windows' vctrl is unused.
-    extra lines are added as they are."""
+    With preset a code of 0 to 7, vctrl comes from that preset tap through the
+    real bias mirror and preset switch onto the loop filter, and the windows'
+    vctrl is unused. extra lines are added as they are."""
     trims = list(trims) if trims is not None else [TRIM_START] * 8
     if len(trims) != 8 or not all(0 <= code <= 15 for code in trims):
         raise SystemExit(f"trims must be eight codes of 0 to 15, not {trims}")
-    if preset:
-        control = ["Xmirr  logic ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
+    if preset is not None:
+        if isinstance(preset, bool) or preset not in range(PRESET_CODES):
+            raise SystemExit(f"preset must be a code of 0 to {PRESET_CODES - 1}, not {preset!r}")
+        control = [*levels("preset_code", PRESET_BITS, preset),
+                   f"Xmirr  logic {preset_pins()} ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
                    PUMP_INPUT,
                    "Xpre   vctrl vpreset logic vdd 0 preset_switch",
                    "Xcap   vctrl 0 loop_filter"]
@@ -518,7 +520,7 @@ def window_figures(time, taps, level, start, stop, period):
     return {"delay": delay, "stages": rises, "falls": falls, "duty": 0.5 + high / delay}
 
 
-def run_windows(point, name, windows, trims=None, extra=(), options="", preset=False, loads=True, tstep=TSTEP,
+def run_windows(point, name, windows, trims=None, extra=(), options="", preset=None, loads=True, tstep=TSTEP,
                 period=PERIOD):
     """Run a line deck over windows from plan() and return per window the
     delay (tap 0 to tap 8), the eight rising stage delays, the eight falling
@@ -538,20 +540,35 @@ def run_windows(point, name, windows, trims=None, extra=(), options="", preset=F
     return results
 
 
-def line_delay(point, band, trims=None, vctrl=None, name=None):
+def line_delay(point, band, trims=None, vctrl=None, name=None, code=None):
     """Delay from tap 0 to tap 8 and the eight stage delays (seconds) at a band
-    and trims, with vctrl from a source, or with vctrl=None from vpreset
-    through the preset switch and bias mirror. Returns a dict of delay,
-    stages (rising, stage 1 first), falls, duty and vctrl."""
+    and trims, with vctrl from a source, or with a preset code instead from
+    that preset tap through the bias mirror and preset switch. Returns a dict
+    of delay, stages (rising, stage 1 first), falls, duty and vctrl."""
+    if (vctrl is None) == (code is None):
+        raise SystemExit("line_delay takes either vctrl or a preset code")
     windows = plan([(band, 0.0 if vctrl is None else vctrl)])
-    name = name or f"line_b{band}_" + ("preset" if vctrl is None else f"{vctrl:.3f}")
-    return run_windows(point, name, windows, trims, preset=vctrl is None)[0]
+    name = name or f"line_b{band}_" + (f"code{code}" if vctrl is None else f"{vctrl:.3f}")
+    return run_windows(point, name, windows, trims, preset=code)[0]
 
 
 def slow_plan(points):
     """plan() for a line far slower than designed: SLOW_FACTOR times the
     input period, stage delay and first wait."""
     return plan(points, SLOW_FACTOR * PERIOD, SLOW_FACTOR * STAGE_LONGEST, SLOW_FACTOR * START)
+
+
+def run_order(point, order, trims=None, name="sweep", loads=True, tstep=TSTEP):
+    """Window results of run_windows for each (band, vctrl) of order, in one
+    transient. A line far slower than designed (a fault, or a corner outside
+    the ranges) still gets its figures, from a slower input and longer windows."""
+    try:
+        return run_windows(point, name, plan(order), trims, loads=loads, tstep=tstep)
+    except ValueError as error:
+        print(f"{name}: {error}, run again with {SLOW_FACTOR}x longer windows", file=sys.stderr)
+        period = SLOW_FACTOR * PERIOD
+        return run_windows(point, name + "_slow", slow_plan(order), trims, period=period, loads=loads,
+                           tstep=SLOW_FACTOR * tstep)
 
 
 def sweep_entries(point, bands, vctrls, trims=None, name="sweep", loads=True, tstep=TSTEP):
@@ -564,15 +581,7 @@ def sweep_entries(point, bands, vctrls, trims=None, name="sweep", loads=True, ts
     for index, vctrl in enumerate(vctrls):
         run = bands if index % 2 == 0 else bands[::-1]
         order += [(band, vctrl) for band in run]
-    try:
-        results = run_windows(point, name, plan(order), trims, loads=loads, tstep=tstep)
-    except ValueError as error:
-        # A line far slower than designed (a fault, or a corner outside the
-        # ranges) still gets its figures, from a slower input and longer windows.
-        print(f"{name}: {error}, run again with {SLOW_FACTOR}x longer windows", file=sys.stderr)
-        period = SLOW_FACTOR * PERIOD
-        results = run_windows(point, name + "_slow", slow_plan(order), trims, period=period, loads=loads,
-                              tstep=SLOW_FACTOR * tstep)
+    results = run_order(point, order, trims, name, loads, tstep)
     table = {band: [None] * len(vctrls) for band in bands}
     for (band, vctrl), entry in zip(order, results):
         table[band][vctrls.index(vctrl)] = entry
@@ -591,29 +600,34 @@ def delay_sweep(point, bands, vctrls, trims=None, name="sweep"):
 # ------------------------------------------------------------------------------
 
 def thresholds(point):
-    """vpreset, vlow and vhigh of the bias mirror at the corner, loaded as in dll_core."""
+    """vlow, vhigh and the eight preset taps (code 0 first) of the bias mirror at
+    the corner, loaded as in dll_core."""
     deck = [
         "* bias mirror thresholds",
         point.includes(),
         f"Vdd    vdd    0      {point.vdd}",
-        "Xmirr  vdd ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
+        *[f"Vcode{bit} preset_code{bit} 0 0" for bit in range(PRESET_BITS)],
+        f"Xmirr  vdd {preset_pins()} ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
         PUMP_INPUT,
         ".control",
-        "op",
-        "print v(vpreset) v(vlow) v(vhigh)",
-        ".endc",
-        ".end",
     ]
+    for code in range(PRESET_CODES):
+        deck += [f"alter vcode{bit} dc={point.vdd * ((code >> bit) & 1)}" for bit in range(PRESET_BITS)]
+        deck += ["op", f'echo "preset{code} = $&v(vpreset)"']
+    deck += ['echo "vlow = $&v(vlow)"', 'echo "vhigh = $&v(vhigh)"', ".endc", ".end"]
     log = point.ngspice("thresholds", "\n".join(deck) + "\n")
-    found = {}
-    for name in ("vpreset", "vlow", "vhigh"):
-        match = re.findall(rf"^v\({name}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-        if len(match) != 1:
-            raise SystemExit(f"no single value of {name} in the threshold run")
-        found[name] = float(match[0])
-    if not 0.3 - 1e-3 <= found["vlow"] < found["vpreset"] < found["vhigh"] <= point.vdd - 0.3 + 1e-3:
+    found = {name: figure(log, name) for name in ("vlow", "vhigh")}
+    found["preset"] = [figure(log, f"preset{code}") for code in range(PRESET_CODES)]
+    ladder = [found["vhigh"], *found["preset"], found["vlow"]]
+    if not (0.3 - 1e-3 <= found["vlow"] and found["vhigh"] <= point.vdd - 0.3 + 1e-3
+            and all(upper > lower for upper, lower in zip(ladder, ladder[1:]))):
         raise SystemExit(f"thresholds out of order or outside the pump's range: {found}")
     return found
+
+
+def preset_pins():
+    """The bias mirror's preset code pins, MSB first."""
+    return " ".join(f"preset_code{bit}" for bit in range(PRESET_BITS - 1, -1, -1))
 
 
 # ------------------------------------------------------------------------------
@@ -639,35 +653,14 @@ def worst_duty(shares):
     return float(shares[np.argmax(np.abs(shares - 0.5))] * 100)
 
 
-def search(period, presets):
-    """Band the search keeps: the first whose delay at vpreset reaches period, or None."""
-    presets = np.asarray(presets, float)
-    if presets.size == 0 or not np.all(np.isfinite(presets)):
-        raise ValueError("need a finite delay at vpreset for every band")
-    reached = np.flatnonzero(presets >= period)
-    return int(reached[0]) if reached.size else None
-
-
-def margins(period, low, preset, high):
-    """Kept band and its margins (percent of period) to its long and short ends."""
-    band = search(period, preset)
-    if band is None:
-        shortfall = 100 * (preset[-1] - period) / period
-        return None, shortfall, shortfall
-    return band, 100 * (low[band] - period) / period, 100 * (period - high[band]) / period
-
-
-def lock_gain(period, volts, delays):
-    """-dD/dvctrl (s/V) where the quadratic through three (vctrl, delay) points
-    meets period, or at the nearest end when it does not."""
-    volts, delays = np.asarray(volts, float), np.asarray(delays, float)
-    if volts.size != 3 or delays.size != 3 or len(set(volts)) != 3:
-        raise ValueError("need three delays at three distinct vctrl values")
-    fit = np.polyfit(volts, delays, 2)
-    grid = np.linspace(volts.min(), volts.max(), 401)
-    curve = np.polyval(fit, grid)
-    at = grid[int(np.argmin(np.abs(curve - period)))]
-    return float(-np.polyval(np.polyder(fit), at))
+def largest_step(delays):
+    """Largest delay ratio between adjacent preset codes, less one, in percent."""
+    delays = np.asarray(delays, float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise ValueError("need at least two positive, finite delays")
+    if not np.all(np.diff(delays) > 0):
+        raise ValueError("the delay must rise from each preset code to the next")
+    return float(100 * np.max(delays[1:] / delays[:-1] - 1))
 
 
 def swing_average(volts, capacitance, vdd):
@@ -729,17 +722,17 @@ def capacitance_sweep(point, form, points=121):
     return curves
 
 
-def varactor_steps(point, vpreset):
+def varactor_steps(point, vctrl):
     """Line delay steps of one extra NAND2 and one NOR2 unit on STEP_NODE, and
-    the node's delay sensitivity to a PROBE capacitor, at STEP_BAND and vpreset."""
+    the node's delay sensitivity to a PROBE capacitor, at STEP_BAND and vctrl."""
     try:
-        return steps_at(point, vpreset, plan([(STEP_BAND, vpreset)] * 3), PERIOD)
+        return steps_at(point, vctrl, plan([(STEP_BAND, vctrl)] * 3), PERIOD)
     except ValueError as error:
         print(f"steps: {error}, run again with {SLOW_FACTOR}x longer windows", file=sys.stderr)
-        return steps_at(point, vpreset, slow_plan([(STEP_BAND, vpreset)] * 3), SLOW_FACTOR * PERIOD)
+        return steps_at(point, vctrl, slow_plan([(STEP_BAND, vctrl)] * 3), SLOW_FACTOR * PERIOD)
 
 
-def steps_at(point, vpreset, windows, period):
+def steps_at(point, vctrl, windows, period):
     """varactor_steps over the given three windows and input period."""
     for window in windows[1:]:
         window["settle"] = BAND_SETTLE
@@ -810,38 +803,34 @@ def replica_swing(point):
 def bench(point):
     """All figures at the point's corner, as name and value pairs."""
     levels_v = thresholds(point)
-    volts = [levels_v["vhigh"], levels_v["vpreset"], levels_v["vlow"]]
-    table = sweep_entries(point, range(BANDS), volts[::-1], name="bands", loads=LOADS, tstep=WINDOW_TSTEP)
-    table = {band: entries[::-1] for band, entries in table.items()}
-    high = [table[band][0]["delay"] for band in range(BANDS)]
-    preset = [table[band][1]["delay"] for band in range(BANDS)]
-    low = [table[band][2]["delay"] for band in range(BANDS)]
+    presets = levels_v["preset"]
+    bands = list(range(BANDS))
+    order = ([(band, levels_v["vhigh"]) for band in bands[::-1]] + [(0, volts) for volts in presets]
+             + [(band, levels_v["vlow"]) for band in bands])
+    entries = run_order(point, order, name="bands", loads=LOADS, tstep=WINDOW_TSTEP)
+    high = [entry["delay"] for entry in entries[:BANDS]][::-1]
+    coded = [entry["delay"] for entry in entries[BANDS:BANDS + PRESET_CODES]]
+    low = [entry["delay"] for entry in entries[BANDS + PRESET_CODES:]]
 
     figures = {
-        "vlow_v": levels_v["vlow"], "vpreset_v": levels_v["vpreset"], "vhigh_v": levels_v["vhigh"],
+        "vlow_v": levels_v["vlow"], "vhigh_v": levels_v["vhigh"],
         "shortest_delay_ps": min(high) * 1e12,
         "longest_delay_ps": max(low) * 1e12,
         "band_overlap_pct": band_overlap(low, high),
     }
-    for band in range(BANDS):
+    for band in bands:
         figures[f"band{band}_high_ps"] = high[band] * 1e12
-        figures[f"band{band}_preset_ps"] = preset[band] * 1e12
         figures[f"band{band}_low_ps"] = low[band] * 1e12
-    for mhz in FREQUENCIES:
-        period = 1e-6 / mhz
-        kept, margin_low, margin_high = margins(period, low, preset, high)
-        figures[f"kept_band_{mhz}mhz"] = float(-1 if kept is None else kept)
-        figures[f"margin_low_{mhz}mhz_pct"] = margin_low
-        figures[f"margin_high_{mhz}mhz_pct"] = margin_high
-        if kept is not None:
-            gain = lock_gain(period, volts, [high[kept], preset[kept], low[kept]])
-            figures[f"gain_{mhz}mhz_ps_per_v"] = gain * 1e12
-    figures["tap8_duty_high_pct"] = worst_duty([table[band][0]["duty"] for band in range(BANDS)])
-    figures["tap8_duty_low_pct"] = worst_duty([table[band][2]["duty"] for band in range(BANDS)])
+    for code, (volts, delay) in enumerate(zip(presets, coded)):
+        figures[f"preset{code}_v"] = volts
+        figures[f"preset{code}_delay_ps"] = delay * 1e12
+    figures["preset_step_pct"] = largest_step(coded)
+    figures["tap8_duty_high_pct"] = worst_duty([entries[BANDS - 1 - band]["duty"] for band in bands])
+    figures["tap8_duty_low_pct"] = worst_duty([entries[BANDS + PRESET_CODES + band]["duty"] for band in bands])
 
     figures["tap0_swing_at_0v_v"] = replica_swing(point)
 
-    step_nand, step_nor, sensitivity = varactor_steps(point, levels_v["vpreset"])
+    step_nand, step_nor, sensitivity = varactor_steps(point, presets[-1])
     nand = capacitance_sweep(point, "dcv_nand2")
     nor = capacitance_sweep(point, "dcv_nor2")
     figures["dcv_step_nand_ps"] = step_nand * 1e12
@@ -851,7 +840,9 @@ def bench(point):
     figures["node_sensitivity_ps_per_ff"] = sensitivity * 1e-3
     figures["step_prediction_error_pct"] = prediction_error(sensitivity, nand[1] - nand[0], step_nand)
     figures["cpu_s"] = point.cpu
-    return figures, table, volts
+    curves = {band: ([levels_v["vhigh"], levels_v["vlow"]], [high[band], low[band]]) for band in bands}
+    curves[0] = ([levels_v["vhigh"], *presets, levels_v["vlow"]], [high[0], *coded, low[0]])
+    return figures, curves
 
 
 def print_figures(figures):
@@ -861,21 +852,22 @@ def print_figures(figures):
 
 def plot(path, runs):
     """Delay against vctrl for every band at each corner of runs, a list of
-    (corner, volts, table) from bench(), as one small PNG."""
+    (corner, curves) from bench(), as one small PNG. Band 0 carries the
+    preset taps between its ends."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, len(runs), figsize=(9, 3.2), sharey=True, dpi=80)
-    for axis, (corner, volts, table) in zip(axes, runs):
-        for band, entries in table.items():
-            axis.plot(volts, [entry["delay"] * 1e9 for entry in entries], marker=".", label=f"band {band}")
+    for axis, (corner, curves) in zip(axes, runs):
+        for band, (volts, delays) in curves.items():
+            axis.plot(volts, [delay * 1e9 for delay in delays], marker=".", label=f"band {band}")
         axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("vctrl at vlow, vpreset and vhigh (V)")
+        axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("tap 0 to tap 8 delay (ns)")
     axes[-1].legend(fontsize=6, ncol=2)
-    figure.suptitle("Schematic line with equivalent tap loads, from benches/line.py --plot", fontsize=9)
+    figure.suptitle("Line with the drawn stage extracted, equivalent tap loads, benches/line.py --plot", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -890,10 +882,10 @@ def main():
         runs = []
         for corner in CORNERS_PLOTTED:
             point = Point(corner, None, Path(args.folder) / corner)
-            figures, table, volts = bench(point)
+            figures, curves = bench(point)
             print(f"* {corner}")
             print_figures(figures)
-            runs.append((corner, volts, table))
+            runs.append((corner, curves))
         plot(args.plot, runs)
         return
     if args.corner:
@@ -903,7 +895,7 @@ def main():
     else:
         parser.error("--corner is needed outside signoff")
     try:
-        figures, _, _ = bench(point)
+        figures, _ = bench(point)
     except ValueError as error:
         raise SystemExit(f"line bench: {error}") from None
     print_figures(figures)

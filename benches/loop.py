@@ -1,19 +1,38 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py : closed DLL loop on transistors from a preset error
+# loop.py : closed DLL loop on transistors from the sequencer's arm
 # ==============================================================================
-"""dll_core on transistors, closed, from power-up with a preset phase error.
+"""dll_core on transistors, closed, from the sequencer's arm.
+
+The block runs at the corner fit the loop model (model.fit, reduced as in the
+model bench, with its detector runs and benches/pairing.py at the bench's
+frequency), and the RTL on Icarus closed around the fitted plant gives the
+band and preset code at which the sequencer arms in a cold start
+(benches/model_rtl.py arm_point). dll_core then runs on transistors in that
+band and code as the sequencer leaves it: preset high through the bias
+start-up, with vctrl and the loop capacitor's inner plate at the code's
+measured preset level, preset released on an hk_clk edge, and pd_enable high
+and cp_hold low on the next. Once locked, the reference period is stepped.
 
 Under signoff the corner comes from SIGNOFF_* and the figures go to stdout as
-"name = value". Standalone, --corner and --fref choose the point, --band
-forces a band (design runs only) and --plot writes the lock transient.
+"name = value". Standalone, --corner and --fref choose the point and --plot
+writes the lock transient.
 
+band, preset_code
+    Where the RTL around the plant armed the detector.
+start_delay_t
+    Line delay of the first pair the detector compared after arming, in
+    periods: the tap 8 rising edge that started the first down pulse, back to
+    the tap 0 edge that launched it, on the transistor waveforms.
+pairing_low_t, pairing_high_t
+    Ends of the detector's first-pair range at the corner and frequency, in
+    periods, from benches/pairing.py inside the fit.
 lock_ns
     Time from arming to the first error after which every error stays within
     5 ps of the final one. It counts only when that final error is inside the
     static error limit and vctrl_low and vctrl_high stay low from then on.
     Otherwise the run's length from arming is printed, with the reason on
-    stderr.
+    stderr. When the RTL never arms, the cold start's allowance is printed.
 static_error_ps
     Magnitude of the mean tap 8 to tap 0 rising-edge error over the 30
     cycles before the step.
@@ -29,10 +48,9 @@ model_error_pct
 step_overshoot_pct
     Largest excursion of the step response past zero, in percent of its
     first error.
-start_error_pct
-    First error after arming, in percent of the period.
 cpu_s
-    CPU seconds of every ngspice run of the point.
+    CPU seconds of every ngspice run of the point, the fit's and the
+    first-pair runs' among them, and of the Icarus run.
 """
 
 import argparse
@@ -51,7 +69,6 @@ for folder in (HERE, ROOT):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-import line  # noqa: E402
 import measure  # noqa: E402
 import spice_env  # noqa: E402
 from point import FAILURE, Point, band_code, levels  # noqa: E402
@@ -59,11 +76,6 @@ from point import FAILURE, Point, band_code, levels  # noqa: E402
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
-BANDS = 8
-START_ERROR = 0.20        # preset line delay aimed at, above one period, share of T
-MIN_START_ERROR = 0.10
-MAX_START_ERROR = 0.30
-PROBE_STEP = 0.06         # line run away from vpreset for the start voltage
 LOCK_BAND = 5e-12         # lock: within 5 ps of the final error
 STATIC_LIMIT = 30e-12     # the specification's static phase error
 LOCK_LIMIT = 200e-9       # the lock rows' limit; a run not settled by then has failed
@@ -79,22 +91,31 @@ CHUNK_CYCLES = 5          # the run is checked every 5 cycles
 TSTEP = 20e-12
 EDGE = 60e-12             # reference edges, 0 to 100 %
 
-# Power-up sequence as the logic runs it: bias first, then the detector once
-# the bias has settled. The run starts from zero (uic) with only the loop
-# capacitor charged, because a DC solution of the whole core needed gmin
-# stepping and failed without an initial vctrl. The bias mirror's start-up
-# devices bring every bias up, and nothing is held from outside. preset stays
-# open, because vctrl starts from the capacitor's charge at the preset error.
-# The first error differs from START_ERROR by several percent of T, because
-# the supply step couples 10 to 20 mV into vctrl and line_bias is still settling
-# when the detector arms (up to 30 ns at the fast corner).
-BIAS_ON = 0.2e-9
-ARM = 15e-9
+# Arm sequence as the sequencer runs it: bias_enable and preset high
+# together, preset released on an hk_clk rising edge, pd_enable high and
+# cp_hold low on the next. The run starts from zero (uic) with vctrl and the
+# capacitor's inner plate at the code's measured preset level. A DC solution
+# of the whole core failed with KLU and took 119 CPU-s without.
+HK_PERIOD = 40e-9
+LOGIC_DELAY = 200e-12     # the logic's outputs change after the hk_clk edge
+LOGIC_EDGE = 100e-12
+RELEASE = 10e-9           # hk_clk edge at which preset falls
+ARM = RELEASE + HK_PERIOD + LOGIC_DELAY
 
-# The monitor's latches power up in either state. The housekeeping clock's
-# first rising edge comes once the window thresholds have settled, so both
-# flags hold real decisions from 30 ns on.
-HK_FIRST = 10e-9
+# The sequencer holds preset for ten hk_clk cycles and more before it
+# releases it, which the run cannot afford (about 4 CPU-s a ns). Under uic
+# every gate starts with no charge (the PSP models' internal gate nodes take
+# no .ic), so the start-up drew 32 mV out of vctrl within 5 ns (typical, code
+# 2); with the fit's 53 ns time constant of the preset switch and ladder, an
+# estimated 95 ns more would bring it back within 5 mV. A switch from a
+# source at the code's measured level therefore also holds vctrl until
+# HOLD_END, standing in for the preset's long hold, and opens before preset
+# falls, so that the release itself is the preset switch's alone.
+HOLD_OHMS = 100
+HOLD_END = RELEASE - 1e-9
+# vctrl at release must lie this close to the code's level, or the run has
+# not started where the sequencer leaves it
+START_TOLERANCE = 5e-3
 
 # The kit's cap_cmim has a series resistor, so its inner plate node is preset too.
 CAP_PLATE = "xdut.xcap.xcloop.1"
@@ -110,6 +131,14 @@ PAUSE = re.compile(r"condition met: stop[^\n]*\n(?:[^\n]*\n){0,3}?[^\n]*simulati
 SIGNALS = ["tap0", "tap8", "vctrl", "supply", "cmd", "wrs", "low", "high", "reference", "vbn", "vbp"]
 PROBES = ("v(xdut.tap0) v(xdut.tap8) v(xdut.vctrl) i(vdd) v(cmd_clk) v(wr_strobe) "
           "v(vctrl_low) v(vctrl_high) v(xdut.xmirr.gate_p) v(xdut.vbn) v(xdut.vbp)")
+# Written once after the first stretch, for the first pair, so that the
+# record rewritten from the start at every stretch keeps to what lock needs.
+START_SIGNALS = ["tap0", "tap2", "tap4", "tap6", "tap8", "vctrl", "up", "upb", "dn", "dnb", "enable"]
+START_PROBES = ("v(xdut.tap0) v(xdut.tap2) v(xdut.tap4) v(xdut.tap6) v(xdut.tap8) v(xdut.vctrl) "
+                "v(xdut.up) v(xdut.upb) v(xdut.dn) v(xdut.dnb) v(pd_enable)")
+
+# First pair: a detector pulse starts within this share of T after its edge
+PAIR_LATENCY = 0.25
 
 # Start-up check: when the detector arms, the bias mirror's PMOS diode must
 # conduct and its gate must have nearly stopped moving, or the run has not
@@ -121,82 +150,48 @@ BIAS_HEADROOM = 0.3
 
 
 # ------------------------------------------------------------------------------
-# Line runs
+# Arm point
 # ------------------------------------------------------------------------------
 
-def line_delay(point, band, vctrl=None):
-    """Tap 0 to tap 8 rising delay and vctrl of a line run through benches/line.py,
-    every tap loaded as in dll_core: at vctrl from a source, or with vctrl=None
-    at vpreset through the preset switch."""
-    entry = line.line_delay(point, band, vctrl=vctrl)
-    return entry["delay"], entry["vctrl"]
+def model_modules():
+    """model.fit and benches/model_rtl.py. benches/model.py shares the
+    package's name, so the project root goes first on the path."""
+    if str(ROOT) in sys.path:
+        sys.path.remove(str(ROOT))
+    sys.path.insert(0, str(ROOT))
+    import model_rtl
+    from model import fit as model_fit
+    return model_fit, model_rtl
 
 
-def search(point):
-    """Band search at vpreset: one line run with the bands stepped up from band 0,
-    stopped at the first band whose delay reaches T. Returns the kept band, the
-    delays read and vpreset; with no band reaching T, band 7 is kept and the
-    loop runs to show what it reaches."""
-    windows = line.plan([(band, 0.0) for band in range(BANDS)])
-    deck = line.line_deck(point, windows, preset=True, record="search.txt")
-    # the run is driven from here, so the deck's own control block goes
-    deck = re.sub(r"^\.control.*?^\.endc\n", "", deck, flags=re.M | re.S)
-    taps = [f"tap{k}" for k in range(9)]
-    session = Session(point, "search", deck, " ".join(f"v({tap})" for tap in taps) + " v(vctrl)", taps + ["vctrl"])
-    delays, vpreset, kept = [], [], None
-    for band, window in enumerate(windows):
-        waves = session.run_to(window["stop"], first=band == 0)
-        start = window["start"] + window["settle"]
-        try:
-            figures = line.window_figures(waves["time"], [waves[tap] for tap in taps], point.vdd / 2,
-                                          start, window["stop"], line.PERIOD)
-        except ValueError as error:
-            session.close(check=False)
-            raise SystemExit(f"band {band} at vpreset: {error}") from None
-        inside = waves["time"] >= start
-        delays.append(figures["delay"])
-        vpreset.append(float(np.mean(waves["vctrl"][inside])))
-        print(f"band {band}: {figures['delay'] * 1e12:.0f} ps at vpreset {vpreset[-1]:.3f} V", file=sys.stderr)
-        if figures["delay"] >= point.period:
-            kept = band
-            break
-    session.close()
-    if kept is None:
-        print(f"no band reaches one period at vpreset ({point.period * 1e12:.0f} ps), band 7 kept",
-              file=sys.stderr)
-        kept = BANDS - 1
-    return kept, delays, float(np.mean(vpreset))
+def children_cpu():
+    now = os.times()
+    return now.children_user + now.children_system
 
 
-def start_voltage(point, band, preset_delay, vpreset):
-    """vctrl for a line delay START_ERROR above one period. vpreset serves when
-    the kept band's error there lies within START_ERROR to MAX_START_ERROR;
-    otherwise one line run PROBE_STEP towards the target, and the delay is
-    taken as hyperbolic in vctrl through both points."""
-    if (1 + START_ERROR) * point.period <= preset_delay <= (1 + MAX_START_ERROR) * point.period:
-        return vpreset
-    target = point.period * (1 + START_ERROR)
-    toward = -1 if preset_delay < target else 1
-    probe = min(max(vpreset + toward * PROBE_STEP, 0.3), point.vdd - 0.3)
-    delay, probe = line_delay(point, band, probe)
-    print(f"band {band}: {delay * 1e12:.0f} ps at vctrl {probe:.3f} V", file=sys.stderr)
+def arm_point(point):
+    """Block runs and model fit at the point, and where the RTL around the
+    fitted plant arms the detector in a cold start. Returns the fitted set and
+    the arm of model_rtl.arm_point (band and preset_code None when it never
+    arms). Every ngspice run of the fit, the first-pair runs among them, and
+    the Icarus run count into point.cpu."""
+    model_fit, model_rtl = model_modules()
+    before, counted = children_cpu(), point.cpu
+    params = model_fit.fit(point, f"benches/loop.py at {point.corner}, block runs at {point.fref:.0f} MHz",
+                           full=False)
+    print(model_fit.summary(params), file=sys.stderr)
     try:
-        vstart = hyperbolic_voltage((vpreset, preset_delay), (probe, delay), target)
-    except ValueError as error:
-        raise SystemExit(f"band {band}: {error}") from None
-    return min(max(vstart, 0.3), point.vdd - 0.3)
-
-
-def hyperbolic_voltage(first, second, target):
-    """vctrl at which D = A / (vctrl - v0), through two (vctrl, delay) points,
-    reaches target. A straight line through points 60 mV apart missed the aimed
-    delay by 150 ps at 600 MHz, because the delay bends towards low vctrl."""
-    (v1, d1), (v2, d2) = first, second
-    if not (v2 - v1) * (d2 - d1) < 0:
-        raise ValueError(f"the line delay does not fall as vctrl rises ({d1 * 1e12:.0f} ps at {v1:.3f} V, "
-                         f"{d2 * 1e12:.0f} ps at {v2:.3f} V)")
-    v0 = (d1 * v1 - d2 * v2) / (d1 - d2)
-    return v0 + d1 * (v1 - v0) / target
+        arm = model_rtl.arm_point(params, point.fref * 1e6, point.folder / "arm")
+    except RuntimeError as error:
+        raise SystemExit(f"arm point: {error}") from None
+    point.cpu = counted + children_cpu() - before
+    missing = [key for key in ("band", "preset_code", "start_delay_t", "locked") if key not in arm]
+    if missing:
+        raise SystemExit(f"arm point: the RTL run returned no {', '.join(missing)}")
+    for key, count in (("band", 8), ("preset_code", len(params.preset_v))):
+        if arm[key] is not None and arm[key] not in range(count):
+            raise SystemExit(f"arm point: {key} {arm[key]!r} is not one of 0 to {count - 1}")
+    return params, arm
 
 
 # ------------------------------------------------------------------------------
@@ -208,45 +203,61 @@ def reference(point, delay, period):
     return [0, point.vdd, delay, EDGE, EDGE, period / 2 - EDGE, period]
 
 
-def loop_deck(point, band, vstart, stop):
+def ramp(before, after, at):
+    """PWL of a logic output that moves from before to after at `at`."""
+    return f"pwl(0 {before:.6g} {at:.6e} {before:.6g} {at + LOGIC_EDGE:.6e} {after:.6g})"
+
+
+def loop_deck(point, band, code, vstart, stop):
+    """dll_core with the sequencer's arm at band and preset code: vctrl and the
+    capacitor's plate at vstart and held there through HOLD_OHMS until
+    HOLD_END, preset high until RELEASE and the detector armed at ARM."""
     vdd = point.vdd
-    pins = ["vdd 0", "ref_in hk_clk bias_enable preset pd_enable cp_hold det_enable div_rst",
-            "det_select2 det_select1 det_select0",
+    pins = ["vdd 0", "ref_in hk_clk bias_enable preset preset_code2 preset_code1 preset_code0",
+            "pd_enable cp_hold det_enable div_rst", "det_select2 det_select1 det_select0",
             " ".join(f"band{bit}" for bit in range(6, -1, -1)),
             " ".join(f"trim{k}_{bit}" for k in range(1, 9) for bit in range(3, -1, -1))]
-    controls = levels("det_select", 3, 0) + levels("band", 7, band_code(band))
+    controls = levels("preset_code", 3, code) + levels("det_select", 3, 0) + levels("band", 7, band_code(band))
     controls += [line_ for k in range(1, 9) for line_ in levels(f"trim{k}_", 4, 0b1000)]
-    controls += [f"R{name} {name} 0 1k" for name in ("preset", "cp_hold", "det_enable", "div_rst")]
-    for prefix, code in (("cmd_", CMD_CODE), ("wrs_", WRS_CODE)):
+    controls += [f"R{name} {name} 0 1k" for name in ("det_enable", "div_rst")]
+    for prefix, position in (("cmd_", CMD_CODE), ("wrs_", WRS_CODE)):
         pins.append(" ".join(f"{prefix}{field}{bit}" for field, width in (("even", 4), ("odd", 4), ("leg", 8))
                              for bit in range(width - 1, -1, -1)) + f" {prefix}enable")
-        controls += levels(prefix + "even", 4, code["even"]) + levels(prefix + "odd", 4, code["odd"])
-        controls += levels(prefix + "leg", 8, code["leg"])
+        controls += levels(prefix + "even", 4, position["even"]) + levels(prefix + "odd", 4, position["odd"])
+        controls += levels(prefix + "leg", 8, position["leg"])
         controls += [f"R{prefix}enable {prefix}enable logic 1k", f"R{prefix}req {prefix}req 0 1k"]
     pins += ["cmd_req wrs_req", "cmd_clk wr_strobe", "cmd_ack wrs_ack",
              " ".join(f"sample{k}" for k in range(8, 0, -1)), "det ref_div vctrl_low vctrl_high"]
     pulse = " ".join(f"{value:.6g}" for value in reference(point, point.period / 2, point.period))
     # KLU runs this deck about a fifth faster than the default solver; it runs no .noise
     deck = [
-        f"* dll_core closed loop, band {band}",
+        f"* dll_core closed loop, band {band}, preset code {code}",
         point.includes(),
         f"Vdd    vdd    0      {vdd}",
         f"Vlogic logic  0      {vdd}",
         f"Vref   refsrc 0      pulse({pulse})",
         "Rref   refsrc ref_in 50",
-        f"Vhk    hksrc  0      pulse(0 {vdd} {HK_FIRST} 200p 200p 19.8n 40n)",
+        f"Vhk    hksrc  0      pulse(0 {vdd} {RELEASE:.6e} 200p 200p {HK_PERIOD / 2 - 200e-12:.6e} {HK_PERIOD:.6e})",
         "Rhk    hksrc  hk_clk 100",
-        f"Vbe    besrc  0      pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 100e-12} {vdd})",
+        f"Vbe    besrc  0      {vdd}",
         "Rbe    besrc  bias_enable 1k",
-        f"Vpd    pdsrc  0      pwl(0 0 {ARM} 0 {ARM + 100e-12} {vdd})",
+        f"Vpre   presrc 0      {ramp(vdd, 0, RELEASE + LOGIC_DELAY)}",
+        "Rpre   presrc preset 1k",
+        f"Vpd    pdsrc  0      {ramp(0, vdd, ARM)}",
         "Rpd    pdsrc  pd_enable 1k",
+        f"Vcph   cphsrc 0      {ramp(vdd, 0, ARM)}",
+        "Rcp_hold cphsrc cp_hold 1k",
+        f"Vhold  holdsrc 0     {vstart:.6f}",
+        f"Vholdc holdctl 0     {ramp(vdd, 0, HOLD_END)}",
+        "Shold  holdsrc xdut.vctrl holdctl 0 held",
+        f".model held sw vt={vdd / 2:.4g} vh=0.1 ron={HOLD_OHMS} roff=1e12",
         *controls,
         "Xdut   " + "\n+      ".join(pins) + " dll_core",
         "Ccmd   cmd_clk   0    150f",
         "Cwrs   wr_strobe 0    150f",
         "Cack1  cmd_ack   0    2f",
         "Cack2  wrs_ack   0    2f",
-        f".ic v(xdut.vctrl)={vstart:.5f} v({CAP_PLATE})={vstart:.5f}",
+        f".ic v(xdut.vctrl)={vstart:.6f} v({CAP_PLATE})={vstart:.6f}",
         ".options method=trap klu",
         f".tran {TSTEP:.4e} {stop:.4e} uic",
         ".end",
@@ -297,17 +308,21 @@ class Session:
 
     def run_to(self, stop, first=False):
         """Simulate up to stop (seconds) and write the record so far."""
-        self.command("delete all", f"stop when time > {stop:.6e}", "run" if first else "resume",
-                     f"wrdata {self.name}.txt {self.probes}")
-        try:
-            waves = measure.read_wrdata(self.point.folder / f"{self.name}.txt", self.signals)
-        except ValueError as error:
-            self.close(check=False)
-            raise SystemExit(str(error)) from None
+        self.command("delete all", f"stop when time > {stop:.6e}", "run" if first else "resume")
+        waves = self.record(self.name, self.probes, self.signals)
         if waves["time"][-1] < stop - 1e-12:
             self.close(check=False)
             raise SystemExit(f"{self.name} stopped at {waves['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
         return waves
+
+    def record(self, name, probes, signals):
+        """Write probes from the start of the run to name.txt and read them back."""
+        self.command(f"wrdata {name}.txt {probes}")
+        try:
+            return measure.read_wrdata(self.point.folder / f"{name}.txt", signals)
+        except ValueError as error:
+            self.close(check=False)
+            raise SystemExit(str(error)) from None
 
     def close(self, check=True):
         if self.process.poll() is None:
@@ -433,11 +448,7 @@ def time_to_tenth(response, period):
 
 def model_step(point, band, vctrl, step):
     """The same step through the loop model fitted at this corner from block runs."""
-    # benches/model.py shares the package's name, so the project root goes first
-    if str(ROOT) in sys.path:
-        sys.path.remove(str(ROOT))
-    sys.path.insert(0, str(ROOT))
-    from model import fit as model_fit
+    model_fit, _ = model_modules()
     from model import loop as model_loop
 
     params = model_fit.near_lock(point, band, vctrl)
@@ -447,18 +458,108 @@ def model_step(point, band, vctrl, step):
 
 
 # ------------------------------------------------------------------------------
+# First pair after arming
+# ------------------------------------------------------------------------------
+
+def latest_before(edges, time, period, label):
+    """The latest edge at or before time, which must lie within a period of it."""
+    index = int(np.searchsorted(edges, time, side="right")) - 1
+    if index < 0 or time - edges[index] > period:
+        raise ValueError(f"no {label} rising edge within a period before {time * 1e9:.3f} ns")
+    return float(edges[index])
+
+
+def pulses(time, signal, complement, after):
+    """Start and end of each pulse of a differential pump drive after a time:
+    signal rising through its complement, and the next fall."""
+    difference = np.asarray(signal, dtype=float) - np.asarray(complement, dtype=float)
+    rises = measure.edges(time, difference, 0.0)
+    falls = measure.edges(time, difference, 0.0, rising=False)
+    found = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if later.size:
+            found.append((float(rise), float(later[0])))
+    return found
+
+
+def first_pair(waves, level, period):
+    """The first pair the detector compares after pd_enable rises.
+
+    The first up and down pulses after the enable start at the pair's tap 0
+    and tap 8 edges, the latest rising edge of each before its pulse. The tap 8
+    edge is traced back through taps 6, 4 and 2 to the tap 0 edge that
+    launched it, which holds while two stages take less than a period.
+    Returns None when no up or no down pulse follows the enable, else a dict
+    of the edge times ref, fb and launch, delay_t ((fb - launch) / T), offset
+    (as in benches/pairing.py: 0 for tap0(n+1) against tap8(n), -1 for
+    tap8(n+1), +1 for tap8(n-1)), latency (the later pulse's start after its
+    edge, in periods), up_s and down_s (the two pulse widths) and vctrl_v
+    (the move of vctrl across the pair)."""
+    time = waves["time"]
+    risen = measure.edges(time, waves["enable"], level)
+    if risen.size == 0:
+        raise ValueError("pd_enable never rises")
+    enable = float(risen[0])
+    ups = pulses(time, waves["up"], waves["upb"], enable)
+    downs = pulses(time, waves["dn"], waves["dnb"], enable)
+    if not ups or not downs:
+        return None
+    (up_start, up_end), (down_start, down_end) = ups[0], downs[0]
+    taps = {name: measure.edges(time, waves[name], level) for name in ("tap0", "tap2", "tap4", "tap6", "tap8")}
+    ref = latest_before(taps["tap0"], up_start, period, "tap 0")
+    fb = latest_before(taps["tap8"], down_start, period, "tap 8")
+    edge = fb
+    for name, label in (("tap6", "tap 6"), ("tap4", "tap 4"), ("tap2", "tap 2"), ("tap0", "tap 0")):
+        edge = latest_before(taps[name], edge, period, label)
+    launch = edge
+    cycles = (ref - launch) / period
+    if abs(cycles - round(cycles)) > 0.25:
+        raise ValueError(f"the pair's tap 0 edge lies {cycles:.2f} periods after the launching one, "
+                         "off the tap 0 grid")
+    before = min(up_start, down_start) - 0.05 * period
+    after = max(up_end, down_end) + 0.05 * period
+    if after > time[-1]:
+        raise ValueError("the first pair runs past the end of the record")
+    moved = float(np.interp(after, time, waves["vctrl"]) - np.interp(before, time, waves["vctrl"]))
+    return {"enable": enable, "ref": ref, "fb": fb, "launch": launch, "delay_t": (fb - launch) / period,
+            "offset": int(round(cycles)) - 1, "latency": max(up_start - ref, down_start - fb) / period,
+            "up_s": up_end - up_start, "down_s": down_end - down_start, "vctrl_v": moved}
+
+
+def describe_pair(pair, period):
+    """The first pair in words, for the log."""
+    if pair is None:
+        return "the detector compared no pair after arming (no up or no down pulse)"
+    names = {0: "tap0(n+1) against tap8(n), right", -1: "tap0(n) against the tap8(n) it launched",
+             1: "tap0(n+2) against tap8(n)"}
+    kind = names.get(pair["offset"], f"{pair['offset']:+d} periods off the right pair")
+    toward = "up (vctrl rises, the line shortens)" if pair["up_s"] > pair["down_s"] else \
+        "down (vctrl falls, the line lengthens)"
+    text = (f"first pair at {pair['ref'] * 1e9:.3f} ns: line delay {pair['delay_t']:.3f} T, {kind}; "
+            f"up {pair['up_s'] * 1e12:.0f} ps, down {pair['down_s'] * 1e12:.0f} ps, pump {toward}, "
+            f"vctrl moved {pair['vctrl_v'] * 1e3:+.2f} mV")
+    if pair["latency"] > PAIR_LATENCY:
+        text += f"; a pulse started {pair['latency']:.2f} T after its edge, from a partly armed latch"
+    return text
+
+
+# ------------------------------------------------------------------------------
 # Closed loop run
 # ------------------------------------------------------------------------------
 
-def settle(session, point):
+def settle(session, point, vstart):
     """Run from power-up, checked every CHUNK_CYCLES, until the tap 8 error has
     settled for FINAL_CYCLES or the lock limit is reached. Returns the record,
-    the errors and the lock result."""
+    the errors, the lock result and the START_PROBES record of the first
+    stretch. vctrl at release must lie within START_TOLERANCE of vstart and
+    the bias must have settled at arming."""
     period = point.period
     level = point.vdd / 2
     settle_cap = ARM + LOCK_LIMIT + FINAL_CYCLES * period
     now = ARM + (FINAL_CYCLES + 15) * period
     waves = session.run_to(now, first=True)
+    start = session.record("start", START_PROBES, START_SIGNALS)
     try:
         moved = {name: drift(waves["time"], waves[name], ARM) for name in ("reference", "vbn", "vbp")}
         fault = bias_fault(waves["time"], waves["reference"], point.vdd, ARM)
@@ -470,12 +571,20 @@ def settle(session, point):
     if fault:
         session.close(check=False)
         raise SystemExit(f"start-up check: {fault}, so the core has not reached its operating point")
+    released = float(np.interp(RELEASE + LOGIC_DELAY, waves["time"], waves["vctrl"]))
+    armed = float(np.interp(ARM, waves["time"], waves["vctrl"]))
+    print(f"vctrl {released:.4f} V at release and {armed:.4f} V at arming, the code's level {vstart:.4f} V",
+          file=sys.stderr)
+    if abs(released - vstart) > START_TOLERANCE:
+        session.close(check=False)
+        raise SystemExit(f"start-up check: vctrl at release lies {(released - vstart) * 1e3:+.1f} mV from the "
+                         f"code's level, more than {START_TOLERANCE * 1e3:.0f} mV")
 
     while True:
         times, errors = errors_after(waves, level, ARM, period)
         lock, static, reason = judge_lock(times, errors, flag_reader(waves, level), ARM)
         if lock is not None or now >= settle_cap:
-            return waves, errors, (lock, static, reason)
+            return waves, errors, (lock, static, reason), start
         now = min(now + CHUNK_CYCLES * period, settle_cap)
         waves = session.run_to(now)
 
@@ -486,22 +595,23 @@ def flag_reader(waves, level):
     return lambda first: window_flags(waves["time"], waves["low"], waves["high"], level, first, end)
 
 
-def closed_loop(point, band, vstart, monitor):
+def closed_loop(point, band, code, vstart, monitor):
     """Run dll_core from power-up until it has settled for FINAL_CYCLES, then step
     the reference period and run on until the error has stayed under 10 % of
     the step for SETTLED_CYCLES (at most STEP_CYCLES). Returns the record, the
-    time of the first stepped pair, the step, the new period, the lock result
-    and the mean error before the step. Without lock the run ends there."""
+    time of the first stepped pair, the step, the new period, the lock result,
+    the mean error before the step and the record of the first stretch for
+    the first pair. Without lock the run ends at the lock limit."""
     period = point.period
     level = point.vdd / 2
     settle_cap = ARM + LOCK_LIMIT + FINAL_CYCLES * period
     stop_cap = settle_cap + (STEP_CYCLES + SETTLED_CYCLES + 2) * period
-    session = Session(point, "loop", loop_deck(point, band, vstart, stop_cap), PROBES, SIGNALS)
+    session = Session(point, "loop", loop_deck(point, band, code, vstart, stop_cap), PROBES, SIGNALS)
 
-    waves, errors, (lock, static, reason) = settle(session, point)
+    waves, errors, (lock, static, reason), start = settle(session, point, vstart)
     if lock is None:
         session.close()
-        return waves, waves["time"][-1], 0.0, period, (lock, static, reason), None
+        return waves, waves["time"][-1], 0.0, period, (lock, static, reason), None, start
 
     # The new period starts after a falling edge of the reference, which
     # launches tap 0, so every pair from the next one on starts late by the
@@ -528,7 +638,7 @@ def closed_loop(point, band, vstart, monitor):
             break
         now += SETTLED_CYCLES * shorter
     session.close()
-    return waves, first, step, shorter, (lock, static, reason), held
+    return waves, first, step, shorter, (lock, static, reason), held, start
 
 
 # ------------------------------------------------------------------------------
@@ -549,7 +659,7 @@ def plot(path, point, times, errors, waves, step_at):
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (ns)")
     lower.grid(True, alpha=0.3)
-    upper.set_title(f"loop bench, dll_core schematic, {point.corner}, {point.fref:.0f} MHz, "
+    upper.set_title(f"loop bench, dll_core with the stage extracted, {point.corner}, {point.fref:.0f} MHz, "
                     f"period step at the grey line", fontsize=8)
     figure_.tight_layout()
     figure_.savefig(path)
@@ -564,24 +674,45 @@ def main():
     parser.add_argument("--corner", default="typ_1p20V_25C", choices=spice_env.CORNERS)
     parser.add_argument("--fref", type=float, default=600.0)
     parser.add_argument("--folder", default=str(ROOT / "build" / "loop" / "run"))
-    parser.add_argument("--band", type=int, choices=range(BANDS), help="force a band (design runs)")
     parser.add_argument("--plot", help="PNG of the lock transient")
     options = parser.parse_args()
     point = Point(options.corner, options.fref, options.folder)
     started = time.time()
 
-    # band and operating points from line runs
-    thresholds = line.thresholds(point)
-    monitor = (thresholds["vlow"], thresholds["vhigh"])
-    band, presets, vpreset = search(point)
-    if options.band is not None and "SIGNOFF_DIR" not in os.environ:
-        band = options.band
-    preset_delay = presets[band] if band < len(presets) else line_delay(point, band)[0]
-    vstart = start_voltage(point, band, preset_delay, vpreset)
+    # model fit and the sequencer's arm
+    params, arm = arm_point(point)
+    shape = params.detector
+    if abs(shape.pairing_fref_hz - point.fref * 1e6) > 1.0:
+        raise SystemExit(f"the fit's first-pair runs are at {shape.pairing_fref_hz / 1e6:.1f} MHz, "
+                         f"not {point.fref:.1f} MHz")
+    if arm["band"] is None or arm["preset_code"] is None:
+        _, model_rtl = model_modules()
+        allowance = model_rtl.COLD_CYCLES * HK_PERIOD
+        print(f"the RTL around the plant did not arm the detector within {model_rtl.COLD_CYCLES} hk_clk "
+              f"cycles, so dll_core has no arm to start from; lock_ns is printed as that allowance",
+              file=sys.stderr)
+        print(f"pairing_low_t = {shape.pairing_low_t:.4f}")
+        print(f"pairing_high_t = {shape.pairing_high_t:.4f}")
+        print(f"lock_ns = {allowance * 1e9:.2f}")
+        print("model_error_pct = 100.00")
+        print(f"cpu_s = {point.cpu:.1f}")
+        return
+    band, code = arm["band"], arm["preset_code"]
+    vstart = params.preset_v[code]
+    model_start = "no pair" if arm["start_delay_t"] is None else f"its first pair at {arm['start_delay_t']:.3f} T"
+    print(f"RTL arm: band {band}, preset code {code} at {vstart:.4f} V; in the model {model_start}, "
+          f"{'locked' if arm['locked'] else 'no lock'}", file=sys.stderr)
 
     # closed loop
-    waves, step_at, step, period, (lock, static, reason), held = closed_loop(point, band, vstart, monitor)
+    monitor = (params.vlow_v, params.vhigh_v)
+    waves, step_at, step, period, (lock, static, reason), held, start = \
+        closed_loop(point, band, code, vstart, monitor)
     level = point.vdd / 2
+    try:
+        pair = first_pair(start, level, point.period)
+    except ValueError as error:
+        raise SystemExit(f"first pair: {error}") from None
+    print(describe_pair(pair, point.period), file=sys.stderr)
     times, errors = errors_after(waves, level, ARM, point.period)
     settled = step_at - ARM if lock is None else None
     window = (step_at - FINAL_CYCLES * point.period, step_at) if lock is not None else \
@@ -590,10 +721,6 @@ def main():
     for name in ("cmd", "wrs"):
         if len(measure.edges(waves["time"], waves[name], level)) < FINAL_CYCLES:
             raise SystemExit(f"output {name} is not toggling")
-    start_error = errors[0] / point.period
-    if abs(start_error) < MIN_START_ERROR:
-        print(f"the first error after arming is {start_error:.1%} of the period, under {MIN_START_ERROR:.0%}",
-              file=sys.stderr)
 
     # step, transistors against the model
     inside = (waves["time"] > window[0]) & (waves["time"] < window[1])
@@ -614,10 +741,14 @@ def main():
         print("no step response without lock, model_error_pct is printed as 100", file=sys.stderr)
 
     print(f"band = {band}")
-    print(f"vpreset_v = {vpreset:.4f}")
+    print(f"preset_code = {code}")
     print(f"vstart_v = {vstart:.4f}")
     print(f"vlock_v = {vsettled:.4f}")
-    print(f"start_error_pct = {start_error * 100:.2f}")
+    if pair is not None:
+        print(f"start_delay_t = {pair['delay_t']:.4f}")
+        print(f"start_pair_offset = {pair['offset']}")
+    print(f"pairing_low_t = {shape.pairing_low_t:.4f}")
+    print(f"pairing_high_t = {shape.pairing_high_t:.4f}")
     print(f"lock_ns = {(lock if lock is not None else settled) * 1e9:.2f}")
     print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")

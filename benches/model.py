@@ -5,7 +5,9 @@
 """Block runs at the corner, the loop model fitted from them, its bandwidth,
 the RTL on Icarus closed around the fitted plant for cold start and relock
 from 400 to 600 MHz in 1 MHz steps, and the random jitter at the strobe at
-600 MHz from the noise runs of benches/noise.py through the model.
+600 MHz from the noise runs of benches/noise.py through the model. The
+detector's first-pair range comes from benches/pairing.py at 600 MHz, and
+the log gives where each arm placed the first pair against it.
 
 Under signoff the corner comes from SIGNOFF_*; standalone, --corner names it.
 Figures go to stdout as "name = value" and come from the model.
@@ -13,11 +15,12 @@ Figures go to stdout as "name = value" and come from the model.
 
 import argparse
 import dataclasses
-import json
 import os
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -28,10 +31,10 @@ sys.path[:] = [str(ROOT), str(HERE), str(HERE / "logic")] + [path for path in sy
 
 import noise  # noqa: E402
 import spice_env  # noqa: E402
+from model_rtl import run_sweep  # noqa: E402
 from point import Point  # noqa: E402
 
 from model import fit, loop  # noqa: E402
-from model.params import write_sets  # noqa: E402
 
 HK_PERIOD = 40e-9
 FREQUENCIES = [400e6 + step * 1e6 for step in range(201)]
@@ -90,26 +93,46 @@ def typical_lock(params, records):
 
 def sweep(point, params, frequencies):
     """Cold start and relock of the RTL around the plant at each frequency."""
-    from harness import run_module
-
-    sets = point.folder / "model_sets.json"
-    results = point.folder / "model_sweep.json"
-    if results.exists():
-        results.unlink()
-    write_sets(sets, {"nominal": params}, "written by benches/model.py for its own Icarus run")
-    env = {"MODEL_SETS": str(sets), "MODEL_RESULTS": str(results),
-           "MODEL_COLD_CYCLES": str(COLD_CYCLES), "MODEL_RELOCK_CYCLES": str(RELOCK_CYCLES),
-           "MODEL_FREQUENCIES": ",".join(f"{fref:.0f}" for fref in frequencies)}
     before = os.times()
-    outcome = run_module("model_rtl", point.folder / "rtl", test_dir=HERE, extra_env=env)
+    try:
+        records = run_sweep(params, frequencies, point.folder, COLD_CYCLES, RELOCK_CYCLES)
+    except RuntimeError as error:
+        raise SystemExit(str(error)) from None
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    if outcome != {"sweep": True} or not results.is_file():
-        raise SystemExit(f"the RTL sweep did not complete ({outcome}), see {point.folder / 'rtl'}")
-    records = json.loads(results.read_text())
-    if [record["fref_hz"] for record in records] != [float(f"{fref:.0f}") for fref in frequencies]:
-        raise SystemExit("the RTL sweep returned other frequencies than it was given")
     return records, cpu
+
+
+def arm_margins(params, records, key):
+    """Where the first pair of each arm (key "arm" or "rearm") lay in periods,
+    and its least distance to the first-pair range at its frequency. Returns
+    (lowest start, highest start, least margin, frequency of the least
+    margin), or None when no arm compared a pair."""
+    found = []
+    for record in records:
+        arm = record[key]
+        if arm is None or arm["start_delay_t"] is None:
+            continue
+        fref = record["fref_hz"]
+        low, high = (end * fref for end in loop.pairing_range(params, fref))
+        start = arm["start_delay_t"]
+        found.append((start, min(start - low, high - start), fref))
+    if not found:
+        return None
+    starts = np.array([item[0] for item in found])
+    least = min(found, key=lambda item: item[1])
+    return float(starts.min()), float(starts.max()), least[1], least[2]
+
+
+def report_arms(params, records):
+    for key, label in (("arm", "cold start"), ("rearm", "relock")):
+        found = arm_margins(params, records, key)
+        if found is None:
+            print(f"{label}: no arm compared a pair", file=sys.stderr)
+            continue
+        lowest, highest, margin, fref = found
+        print(f"{label}: first pair at {lowest:.3f} to {highest:.3f} T, least margin to the first-pair range"
+              f" {margin:+.3f} T at {fref / 1e6:.0f} MHz", file=sys.stderr)
 
 
 def worst_time(records, key, limit_cycles, label):
@@ -150,6 +173,7 @@ def main():
     events = sum(record["events"] for record in records)
     if events:
         print(f"the plant recorded {events} rule breaches of the logic over the sweep", file=sys.stderr)
+    report_arms(params, records)
 
     ratio, typical = bandwidths(params, records)
     cold = worst_time(records, "cold_cycles", COLD_CYCLES, "cold lock")
@@ -173,6 +197,8 @@ def main():
     print(f"bandwidth_mhz = {typical:.3f}")
     print(f"cold_lock_us = {cold * 1e6:.3f}")
     print(f"relock_us = {relock * 1e6:.3f}")
+    print(f"pairing_low_t = {params.detector.pairing_low_t:.4f}")
+    print(f"pairing_high_t = {params.detector.pairing_high_t:.4f}")
     if jitter is not None:
         print(f"jitter_ps = {jitter['jitter'] * 1e12:.3f}")
     print(f"cpu_s = {point.cpu + rtl_cpu:.1f}")

@@ -3,12 +3,14 @@
 # pfd_pump.py : detector and pump at zero input offset
 # ==============================================================================
 """Phase detector and charge pump driven by two identical edges, with vctrl
-held by a source at 0.3 V, vpreset and vdd - 0.3 V. The pump's reference comes
-from a line_bias on the same vctrl, as in dll_core. Per corner, frequency and
-mismatch sample it prints the pump currents, the up and down widths and their
-overlap where each output crosses its complement (where the pump's switch pair
-steers), the net charge into vctrl per cycle and the phase error that charge
-is worth, then the worst error of each corner.
+held by a source at 0.3 V, vpreset and vdd - 0.3 V. The bias mirror sits at
+preset code 3, the middle of its ladder, so vpreset is about 0.5 V at 1.2 V.
+The pump's reference comes from a line_bias on the same vctrl, as in
+dll_core. Per corner, frequency and mismatch sample it prints the pump
+currents, the up and down widths and their overlap where each output crosses
+its complement (where the pump's switch pair steers), the net charge into
+vctrl per cycle and the phase error that charge is worth, then the worst
+error of each corner.
 
     build/venv/bin/python benches/pfd_pump.py [--corner C ...] [--fref F ...] [--samples N]
 
@@ -36,6 +38,7 @@ SOURCE_OHMS = 100
 SETTLE_CYCLES = 8       # net charge within 0.01 fC of its final value
 COUNT_CYCLES = 4        # cycles the net charge is taken over
 RANGE_MARGIN = 0.3      # pump output range, from each rail
+PRESET_CODE = 3
 
 
 # ------------------------------------------------------------------------------
@@ -67,12 +70,14 @@ def mismatch_header(point, seed):
 
 def common(point):
     """Supply, bias mirror, line bias and loop capacitor, with vctrl from a source."""
+    code = [f"Rcode{bit} code{bit} {'vdd' if (PRESET_CODE >> bit) & 1 else '0'} 1k" for bit in (2, 1, 0)]
     return [
         point.includes(),
         f"Vdd    vdd    0      {point.vdd}",
         f"Ven    en_src 0      {point.vdd}",
         "Ren    en_src enable 1k",
-        "Xmirr  enable ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
+        *code,
+        "Xmirr  enable code2 code1 code0 ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
         "Xbias  vctrl  vbn vbp enable vdd 0 line_bias",
         "Xcap   vctrl  0      loop_filter",
         "Vforce vctrl  0      0.6",
@@ -115,7 +120,8 @@ def pulse_deck(point, vctrl, stop):
         f"Vfb    fb_src  0     pulse(0 {vdd} {period / 2} {EDGE} {EDGE} {high} {period})",
         f"Rref   ref_src ref   {SOURCE_OHMS}",
         f"Rfb    fb_src  fb    {SOURCE_OHMS}",
-        f"Vpd    pd_src  0     pwl(0 0 {period} 0 {period + 100e-12} {vdd})",
+        # enable rises in the middle of the first ref high, clear of the falling edge that releases the latches
+        f"Vpd    pd_src  0     pwl(0 0 {0.75 * period} 0 {0.75 * period + 100e-12} {vdd})",
         "Rpd    pd_src  pd_enable 1k",
         "Vhold  hold    0     0",
         # ref carries stage 1 as tap 0 does in dll_core; fb's load is inside the detector

@@ -2,8 +2,8 @@
 # ==============================================================================
 # stop_return.py : closed loop with the reference stopped and returned
 # ==============================================================================
-"""dll_core on transistors, locked as in the loop bench, with the reference held
-high or low for 300 ns and then returned.
+"""dll_core on transistors, armed and locked as in the loop bench, with the
+reference held high or low for 300 ns and then returned.
 
 cp_hold and the detector gate follow the control logic on a housekeeping grid
 placed for the longest detection latency its counts allow. Figures go to
@@ -56,11 +56,14 @@ DIVIDE = 64               # ref_div is tap 0 divided by 64
 
 # Control logic: dll_ctrl on the 25 MHz housekeeping clock, with the two-flop
 # input synchroniser, dll_ref_monitor (LOSS_CYCLES 4, RETURN_CYCLES 4) and the
-# sequencer's hold and arm states.
+# sequencer's hold state and arm procedure (READ_CYCLES agreeing reads of the
+# held line, then the arm). The held line is taken to read as the arm point,
+# which it does while it lies within 0.8 to 1.33 T.
 HK_PERIOD = 40e-9
 SYNC_STAGES = 2
 LOSS_CYCLES = 4
 RETURN_CYCLES = 4
+READ_CYCLES = 2
 RAMP = 100e-12
 
 # Exactly one stop or return edge is wanted from the series sources, so their
@@ -76,7 +79,7 @@ SIGNALS = loop.SIGNALS + ["ref_div", "pd_enable", "cp_hold"]
 # ------------------------------------------------------------------------------
 
 def monitor_controls(toggles, first_edge, count, hk_period=HK_PERIOD, sync=SYNC_STAGES,
-                     loss=LOSS_CYCLES, window=RETURN_CYCLES):
+                     loss=LOSS_CYCLES, window=RETURN_CYCLES, read=READ_CYCLES):
     """Edges at which the sequencer gates the detector and re-arms it.
 
     The ref_div toggle times are sampled at first_edge + k hk_period for count
@@ -100,6 +103,7 @@ def monitor_controls(toggles, first_edge, count, hk_period=HK_PERIOD, sync=SYNC_
     counted = 0
     lost = False
     state = "locked"
+    reads = 0
     hold = rearm = None
     for index in range(count):
         edge = first_edge + index * hk_period
@@ -133,7 +137,11 @@ def monitor_controls(toggles, first_edge, count, hk_period=HK_PERIOD, sync=SYNC_
         if state == "locked" and seen_lost:
             state, hold = "hold", edge
         elif state == "hold" and not seen_lost:
-            state = "arm"
+            state, reads = "read", 0
+        elif state == "read":
+            reads += 1
+            if reads == read:
+                state = "arm"
         elif state == "arm":
             state, rearm = "acquire", edge
             break
@@ -199,16 +207,16 @@ def toggles(waves, level):
 # Deck
 # ------------------------------------------------------------------------------
 
-def stop_deck(point, band, vstart, stop, held):
-    """The loop bench's deck with the reference behind a hold gate and cp_hold
-    and pd_enable driven from sources that the run alters."""
+def stop_deck(point, band, code, vstart, stop, held):
+    """The loop bench's deck with the reference behind a hold gate, and
+    sources in series with pd_enable's and cp_hold's that the run alters."""
     vdd = point.vdd
-    deck = loop.loop_deck(point, band, vstart, stop)
+    deck = loop.loop_deck(point, band, code, vstart, stop)
     level = vdd if held == "high" else 0.0
     swaps = [
         (r"^Vref   refsrc 0 ", "Vref   pulsesrc 0 "),
         (r"^Vpd    pdsrc  0 ", "Vpd    pdsrc  pdmid "),
-        (r"^Rcp_hold cp_hold 0 1k$", "Rcp_hold cp_hold cphsrc 1k"),
+        (r"^Vcph   cphsrc 0 ", "Vcph   cphsrc cphmid "),
     ]
     for pattern, text in swaps:
         deck, found = re.subn(pattern, text, deck, flags=re.M)
@@ -221,7 +229,7 @@ def stop_deck(point, band, vstart, stop, held):
         f"Vgate  gate   0      pulse(0 1 {NEVER} {RAMP} {RAMP} {NEVER} {2 * NEVER})",
         f"Bref   refsrc 0      V = v(pulsesrc) + v(gate) * ({level} - v(pulsesrc))",
         f"Vpdh   pdmid  0      pulse(0 {-vdd} {NEVER} {RAMP} {RAMP} {NEVER} {2 * NEVER})",
-        f"Vcph   cphsrc 0      pulse(0 {vdd} {NEVER} {RAMP} {RAMP} {NEVER} {2 * NEVER})",
+        f"Vcphh  cphmid 0      pulse(0 {vdd} {NEVER} {RAMP} {RAMP} {NEVER} {2 * NEVER})",
     ]
     deck = deck.replace("Rref   refsrc ref_in 50", "\n".join(added) + "\nRref   refsrc ref_in 50")
     return deck
@@ -236,16 +244,16 @@ def alter_pulse(session, name, low, high, start, width):
 # Run
 # ------------------------------------------------------------------------------
 
-def stop_and_return(point, band, vstart, held, latency="longest"):
+def stop_and_return(point, band, code, vstart, held, latency="longest"):
     period = point.period
     level = point.vdd / 2
     settle_cap = loop.ARM + loop.LOCK_LIMIT + loop.FINAL_CYCLES * period
     run_cap = settle_cap + STOP + 2 * DIVIDE * period + 8 * HK_PERIOD + (RELOCK_CYCLES + 40) * period
-    session = loop.Session(point, "stop", stop_deck(point, band, vstart, run_cap, held), PROBES, SIGNALS)
+    session = loop.Session(point, "stop", stop_deck(point, band, code, vstart, run_cap, held), PROBES, SIGNALS)
     result = {}
 
     # lock
-    waves, _, (settled, static, reason) = loop.settle(session, point)
+    waves, _, (settled, static, reason), _ = loop.settle(session, point, vstart)
     result["lock"] = settled
     result["lock_static"] = static
     if settled is None:
@@ -297,7 +305,7 @@ def stop_and_return(point, band, vstart, held, latency="longest"):
         session.close(check=False)
         raise SystemExit("the logic model does not see the loss")
     alter_pulse(session, "vpdh", 0, -point.vdd, hold, NEVER)
-    alter_pulse(session, "vcph", 0, point.vdd, hold, NEVER)
+    alter_pulse(session, "vcphh", 0, point.vdd, hold, NEVER)
     print(f"last ref_div toggle {last * 1e9:.2f} ns, stop {stop_at * 1e9:.2f} ns, "
           f"hold {hold * 1e9:.2f} ns, return {return_at * 1e9:.2f} ns", file=sys.stderr)
 
@@ -320,7 +328,7 @@ def stop_and_return(point, band, vstart, held, latency="longest"):
                 raise SystemExit("ref_div does not toggle twice after the return")
             now += CHUNK_CYCLES * period
     alter_pulse(session, "vpdh", 0, -point.vdd, hold, rearm - hold)
-    alter_pulse(session, "vcph", 0, point.vdd, hold, rearm - hold)
+    alter_pulse(session, "vcphh", 0, point.vdd, hold, rearm - hold)
     result["hold"], result["rearm"] = hold, rearm
     print(f"re-arm {rearm * 1e9:.2f} ns", file=sys.stderr)
 
@@ -361,12 +369,15 @@ def main():
     point = Point(options.corner, options.fref, options.folder)
     started = time.time()
 
-    # band and start as in the loop bench
-    band, presets, vpreset = loop.search(point)
-    preset_delay = presets[band] if band < len(presets) else loop.line_delay(point, band)[0]
-    vstart = loop.start_voltage(point, band, preset_delay, vpreset)
+    # fit, arm point and start as in the loop bench
+    params, arm = loop.arm_point(point)
+    if arm["band"] is None or arm["preset_code"] is None:
+        raise SystemExit("the RTL around the plant never armed the detector, so there is no lock to stop")
+    band, code = arm["band"], arm["preset_code"]
+    vstart = params.preset_v[code]
+    print(f"RTL arm: band {band}, preset code {code} at {vstart:.4f} V", file=sys.stderr)
 
-    result = stop_and_return(point, band, vstart, options.held, options.latency)
+    result = stop_and_return(point, band, code, vstart, options.held, options.latency)
     waves = result["waves"]
     level = point.vdd / 2
     end = waves["time"][-1]
@@ -381,12 +392,13 @@ def main():
     except ValueError as error:
         raise SystemExit(f"unreadable result: {error}") from None
     if flags[0] or flags[1]:
-        print("a window flag rose while the detector was gated; the logic would close preset then, "
-              "which this run does not do", file=sys.stderr)
+        print("a window flag rose while the detector was gated; the logic would park vctrl at the arm "
+              "code's preset level then, which this run does not do", file=sys.stderr)
     if result["relock"] is None:
         print(result["reason"], file=sys.stderr)
 
     print(f"band = {band}")
+    print(f"preset_code = {code}")
     print(f"held = {options.held}")
     print(f"latency = {options.latency}")
     print(f"lock_ns = " + (f"{result['lock'] * 1e9:.2f}" if result["lock"] is not None else "no lock"))

@@ -4,7 +4,7 @@
 * The supply pins come first. ngspice's parameter pass reads only the first 100
 * nodes of a subcircuit and of its instance, and a later node that shares a
 * parameter's name (vdd) is silently replaced by the parameter's value.
-.subckt dll_core vdd vss ref_in hk_clk bias_enable preset pd_enable cp_hold det_enable div_rst
+.subckt dll_core vdd vss ref_in hk_clk bias_enable preset preset_code2 preset_code1 preset_code0 pd_enable cp_hold det_enable div_rst
 + det_select2 det_select1 det_select0
 + band6 band5 band4 band3 band2 band1 band0
 + trim1_3 trim1_2 trim1_1 trim1_0
@@ -37,7 +37,7 @@ Xbias  vctrl vbn vbp bias_enable vdd vss line_bias
 Xpfd   tap0 tap8 pd_enable up upb dn dnb vbn vbp vdd vss phase_detector
 Xpump  up upb dn dnb vbp ibias_amp vctrl cp_hold vdd vss charge_pump
 Xcap   vctrl vss loop_filter
-Xmirr  bias_enable ibias_amp vpreset vlow vhigh vdd vss bias_mirror
+Xmirr  bias_enable preset_code2 preset_code1 preset_code0 ibias_amp vpreset vlow vhigh vdd vss bias_mirror
 Xpre   vctrl vpreset preset vdd vss preset_switch
 Xmon   vctrl vlow vhigh hk_clk vctrl_low vctrl_high vdd vss vctrl_monitor
 

@@ -14,29 +14,55 @@
 * ------------------------------------------------------------------------------
 * Enable retiming
 * ------------------------------------------------------------------------------
-* enable low clears both latches at once. A rising enable reaches the up latch
-* at the next falling edge of ref and the down latch only at the rising edge of
-* ref after that. The first pair compared is then tap0(n+1) against tap8(n) for
-* any line delay from T to 2 T, and never the second edge of a pair already
-* under way. A down latch armed with the up latch would take tap8(n-1) first
-* once the line is longer than 1.5 T, and the loop would run to two periods.
-XMe1   arm_en    ref       mid_en    vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMe2   mid_en    enable    vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
+* enable low clears both latches at once. A rising enable is taken while ref
+* is low (en_s), armed on the next high of ref (armed), and the falling edge
+* of ref that ends that high, tap0(n), releases both latches. The up latch
+* arms while ref is low and takes tap0(n+1); the down latch arms on the first
+* low of fb after the release and takes the tap 8 rise after that. The first
+* pair is then tap0(n+1) against tap8(n) for a line delay D from about duty*T
+* to (1 + duty)*T, centred on T: with a shorter line tap8(n) has passed before
+* the release, with a longer one tap8(n-1) rises after it. benches/pairing.py
+* measures the range.
+* The release and the down latch's precharge add to the low end, so refb ends
+* the down reset directly (XMr13 to XMr16), and run, a latch behind refb,
+* releases the up reset and holds both through later highs of ref. Through run
+* alone the down reset ended 230 ps after the ref edge at the typical corner,
+* and the first pair was right only above 0.70 T at 600 MHz.
+* en_s gives a rising enable half a period to settle before the edge that
+* releases. Taken during the high of ref itself, an enable rising 0.44 to
+* 0.455 T after the ref edge at the slow corner, 600 MHz, armed during the
+* fall and released late, and the first pair at 0.70 T took tap8(n+1).
+* en_b floats while ref is high, so with ref stopped high an enable change
+* waits for ref to fall, except that a falling enable clears at once.
+XMe17  en_b      enable    vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ a falling enable clears at once
+XMe18  en_b      enable    en_mid    vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMe19  en_mid    refb      vss       vss  sg13_lv_nmos w=0.3u  l=0.13u  $ a rising enable is taken while ref is low
+XMe20  en_s      en_b      vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMe21  en_s      en_b      vss       vss  sg13_lv_nmos w=0.15u l=0.13u
+XMe1   arm_en    ref       mid_en    vss  sg13_lv_nmos w=0.15u l=0.13u
+XMe2   mid_en    en_s      vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
 XMe3   arm_en    enable    vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMe4   run       arm_en    vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMe5   top_en    ref       vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMe6   run       arm_en    top_en    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-XMe7   arm_dn_en ref       mid_dn_en vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMe8   mid_dn_en run       vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMe9   arm_dn_en run       vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMe10  run_dn    arm_dn_en vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
-XMe11  run_dn    arm_dn_en vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMe4   arm_en    armed     mid_en    vss  sg13_lv_nmos w=0.3u  l=0.13u  $ holds arm_en low until enable falls
+XMe5   armed     arm_en    vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMe6   armed     arm_en    vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMe7   refb      ref       vdd       vdd  sg13_lv_pmos w=0.9u  l=0.13u  $ strong rise, so refb leads on a falling ref
+XMe8   refb      ref       vss       vss  sg13_lv_nmos w=0.15u l=0.13u
+* go_b falls once armed and ref is low, and stays low through later highs of
+* ref while run is high.
+XMe9   go_b      armed     vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMe10  go_b      refb      top_go    vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMe11  top_go    run       vdd       vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMe12  go_b      armed     low_go    vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMe13  low_go    refb      vss       vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMe14  low_go    run       vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMe15  run       go_b      vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ four 3 um reset gates within the half period
+XMe16  run       go_b      vss       vss  sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Up latch
 * ------------------------------------------------------------------------------
-XMu1   pre_up    reset     vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ re-arms within 50 ps of the reset's end
-XMu2   arm_up    ref       pre_up    vdd  sg13_lv_pmos w=2u    l=0.13u  $ arms while ref is low
+XMu1   arm_up    reset     pre_up    vdd  sg13_lv_pmos w=4u    l=0.13u  $ as XMd1
+XMu2   pre_up    ref       vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ arms while ref is low
 XMu3   arm_up    reset     vss       vss  sg13_lv_nmos w=2u    l=0.13u  $ fast clear shortens the reset
 XMu4   hold_up   arm_up    vdd       vdd  sg13_lv_pmos w=4u    l=0.13u
 XMu5   hold_up   ref       eval_up   vss  sg13_lv_nmos w=4u    l=0.13u  $ clock on top keeps arm_up from sagging
@@ -47,16 +73,16 @@ XMu8   set_up    hold_up   vss       vss  sg13_lv_nmos w=2u    l=0.13u
 * ------------------------------------------------------------------------------
 * Down latch
 * ------------------------------------------------------------------------------
-XMd1   pre_dn    reset_dn  vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
-XMd2   arm_dn    fb        pre_dn    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMd1   arm_dn    reset_dn  pre_dn    vdd  sg13_lv_pmos w=4u    l=0.13u  $ wide, below XMd2: arms soon after a release
+XMd2   pre_dn    fb        vdd       vdd  sg13_lv_pmos w=2u    l=0.13u
 XMd3   arm_dn    reset_dn  vss       vss  sg13_lv_nmos w=2u    l=0.13u
 XMd4   hold_dn   arm_dn    vdd       vdd  sg13_lv_pmos w=4u    l=0.13u
 XMd5   hold_dn   fb        eval_dn   vss  sg13_lv_nmos w=4u    l=0.13u
 XMd6   eval_dn   arm_dn    vss       vss  sg13_lv_nmos w=4u    l=0.13u
 XMd7   set_dn    hold_dn   vdd       vdd  sg13_lv_pmos w=3.6u  l=0.13u
 XMd8   set_dn    hold_dn   vss       vss  sg13_lv_nmos w=2u    l=0.13u
-XMdl1  vss       fb        vss       vss  sg13_lv_nmos w=0.6u  l=0.13u  $ matches the retiming load on ref
-XMdl2  vdd       fb        vdd       vdd  sg13_lv_pmos w=0.6u  l=0.13u  $ matches the retiming load on ref
+XMdl1  vss       fb        vss       vss  sg13_lv_nmos w=0.3u  l=0.13u  $ matches the retiming load on ref
+XMdl2  vdd       fb        vdd       vdd  sg13_lv_pmos w=0.9u  l=0.13u  $ matches the retiming load on ref
 
 * ------------------------------------------------------------------------------
 * Ramps
@@ -91,16 +117,28 @@ XMb4   mid_b     early_dn  vss       vss  sg13_lv_nmos w=3u    l=0.13u
 XMb5   both_b    set_up    top_b     vdd  sg13_lv_pmos w=2u    l=0.13u  $ ends the reset once both latches
 XMb6   top_b     set_dn    vdd       vdd  sg13_lv_pmos w=2u    l=0.13u  $ have cleared
 XMr1   reset     both_b    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u
-XMr2   reset     run       vdd       vdd  sg13_lv_pmos w=3u    l=0.13u
+XMr2   top_r     run       vdd       vdd  sg13_lv_pmos w=1u    l=0.13u  $ raises the reset only while disabled
 XMr3   reset     both_b    mid_r     vss  sg13_lv_nmos w=3u    l=0.13u
 XMr4   mid_r     run       vss       vss  sg13_lv_nmos w=3u    l=0.13u
 XMr5   reset_dn  both_b    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u  $ as XMr1 to XMr4, so both resets
-XMr6   reset_dn  run_dn    vdd       vdd  sg13_lv_pmos w=3u    l=0.13u  $ end together in lock
+XMr6   top_rd    run       vdd       vdd  sg13_lv_pmos w=1u    l=0.13u  $ end together in lock
 XMr7   reset_dn  both_b    mid_rd    vss  sg13_lv_nmos w=3u    l=0.13u
-XMr8   mid_rd    run_dn    vss       vss  sg13_lv_nmos w=3u    l=0.13u
+XMr8   mid_rd    run       vss       vss  sg13_lv_nmos w=3u    l=0.13u
+* refb ends the down latch's reset directly. The up latch cannot arm before
+* ref falls, and run releases it well inside the half period, so its reset
+* carries matching devices, XMr9 on and XMr11 off, for equal loads in lock.
+XMr9   reset     vss       top_r     vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ on, so run alone raises the reset
+XMr10  reset     armed     top_r     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMr11  mid_r     vss       fast_r    vss  sg13_lv_nmos w=2.5u  l=0.13u  $ off, matches XMr15
+XMr12  fast_r    armed     vss       vss  sg13_lv_nmos w=2.5u  l=0.13u
+XMr13  reset_dn  refb      top_rd    vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ small drains on the reset node
+XMr14  reset_dn  armed     top_rd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
+XMr15  mid_rd    refb      fast_rd   vss  sg13_lv_nmos w=2.5u  l=0.13u  $ ends the reset soon after refb
+XMr16  fast_rd   armed     vss       vss  sg13_lv_nmos w=2.5u  l=0.13u
 Cw_both both_b   vss       2.5f                                           $ metal2 10 um to both output columns
 Cw_reset reset   vss       1.9f                                           $ metal2 7.5 um through the up latch
 Cw_rdn  reset_dn vss       1.9f                                           $ metal2 7.5 um through the down latch
+Cw_refb refb     vss       1.3f                                           $ metal2 5 um to the down reset
 
 * ------------------------------------------------------------------------------
 * Up output
@@ -152,8 +190,7 @@ XMd26  dnb       drive_dnb vss       vss  sg13_lv_nmos w=0.4u  l=0.13u
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cw_run  run      vss       1.3f                                           $ metal2 5 um to the reset gate
-Cw_rund run_dn   vss       1.3f                                           $ metal2 5 um to the down reset gate
+Cw_run  run      vss       2.5f                                           $ metal2 10 um to both reset gates
 Cw_setu set_up   vss       2f                                             $ metal2 8 um to ramps and output stack
 Cw_setd set_dn   vss       2f
 Cw_pu   pulse_upb vss      1.3f                                           $ metal2 5 um to both output paths

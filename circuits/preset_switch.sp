@@ -14,10 +14,9 @@ XMin   presetb preset  vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
 * ------------------------------------------------------------------------------
 * Off-state leakage at 125 C is set by the PMOS drain junction to its n-well,
 * which grows with width and not with length. The PMOS is kept narrow and the
-* NMOS carries the on current. The ladder tap behind vpreset is about 32 kohm,
-* so with the 0.95 pF loop capacitor vctrl settles from 0.9 V to within 10 mV
-* of vpreset in 107 to 161 ns and within 1 mV in 165 to 241 ns (fast to slow,
-* from preset high), and a wider switch would not shorten it.
+* NMOS carries the on current. The ladder tap and code mux behind vpreset are
+* 21 to 39 kohm, which set the settling of vctrl into the loop capacitor, so a
+* wider switch would not shorten it.
 XMn    vctrl   preset  vpreset vss  sg13_lv_nmos w=6u    l=0.13u  $ well under the ladder's 32 kohm
 XMp    vctrl   presetb vpreset vdd  sg13_lv_pmos w=0.3u  l=0.13u  $ narrow for n-well junction leakage
 

@@ -29,9 +29,10 @@ test is not built yet, its key on the pending list is given.
      - Bands of at least 1.8 : 1 by vctrl with 25 % design overlap, vpreset
        near the slow end of each band, and a vctrl window monitor that is part
        of lock and steps the band.
-     - ``line_bench`` (preset margins), ``model_bench`` (cold start over
-       400 to 600 MHz), ``logic_bench`` (window rejects the first band).
-       The loop bench picks its band by the search rule at vpreset.
+     - ``line_bench`` (delay at each preset code), ``model_bench`` (cold
+       start over 400 to 600 MHz), ``logic_bench`` (window cases). The
+       single preset level was replaced by preset codes (M2 in section 5),
+       and the loop bench starts where the RTL's arm procedure leaves it.
    * - DR2
      - 600 MHz is 24 times 25 MHz, so a sampled spacing detector sees one phase
        and trims to the ends.
@@ -333,3 +334,67 @@ the hold state was not exercised. The fast corner and other stop lengths were
 not run. The same four cases on the detector of failure note 7.10, since
 taken back, gave 8.8 to 11.3 mV, 47.4 to 49.1 % and relock in 326 to 378 ns
 (``build/stop_return2``).
+
+5. Findings on the drawn line
+-----------------------------
+
+The design with the drawn stage was rerun from a clean clone and run at points
+outside its benches. The table gives the findings on the loop's start, each
+with its fix and the run that covers it. The other findings of that review
+(M1, M3 to M8) are open and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - Slow 600 MHz: band 0 at the single preset level is 2720 ps (1.63 T),
+       beyond the 1.55 T up to which the detector paired the right edges,
+       and the loop bench started every point at 1.2 T instead of the
+       sequencer's own arm.
+     - Blocks the design
+     - The preset level is chosen by the logic from eight rppd ladder taps
+       (``bias_mirror``, code 0 at 0.80 V to code 7 at 0.37 V at 1.2 V),
+       and the sequencer arms only where the tap sampler reads the line
+       between 0.8 and 1.33 periods. Every arm goes through this procedure.
+     - ``loop`` bench from the sequencer's arm at six points
+       (``start_delay_t``, ``pairing_low_t``, ``pairing_high_t``),
+       ``model`` bench (cold start 400 to 600 MHz with the plant's arming),
+       ``logic`` bench cold starts from each corner's set.
+   * - M9
+     - A line shorter than T paired each tap 0 edge with the tap 8 edge it
+       launched, because the down latch was armed by tap0(n+1) itself.
+     - Blocks the design
+     - Both latches are released on the tap 0 falling edge, so the first
+       pair is tap0(n+1) against tap8(n) from about duty times T to
+       (1 + duty) times T. The down reset ends on the inverted reference
+       directly, and a rising enable is taken while the reference is low.
+     - ``benches/pairing.py`` (``make pairing``) at every corner and
+       crossing, 400 and 600 MHz, and inside the fits of the ``model`` and
+       ``loop`` benches.
+   * - M10
+     - An arm at the short end of band 0 lay above ``vhigh``, and the first
+       acquire cycle still held the monitor's pre-arm decisions.
+     - Misses ``cold_lock``
+     - The preset codes lie inside the window by about three sigma of the
+       comparators' offset. After an arm from a preset, the window check is
+       blanked for six cycles and its history cleared. An arm on the held
+       vctrl keeps it, since vctrl has not moved.
+     - ``logic`` cases ``arm_at_window_top`` and ``arm_at_window_bottom``.
+   * - M11
+     - After a 2 us loss the first pair missed tap8(n) and gave one full
+       limited pulse, and a loss long enough to leak vctrl out of the window
+       re-armed from the fixed preset level, the M2 start.
+     - Misses ``relock``
+     - Relock runs the arm procedure from the held codes with the first read
+       on the held vctrl. A hold that sees a window flag parks vctrl at the
+       stored arm code. A re-arm from lock gives a first pair no larger than
+       the pairs after it (``rearm_charge_fc``).
+     - ``logic`` cases ``loss_2us_relock`` and ``long_loss_leaks_to_rail``,
+       ``benches/pairing.py`` re-arm at T plus and minus 20 ps, ``model``
+       bench ``relock_us``.

@@ -587,3 +587,51 @@ from vctrl = 0.45 V. The table gives each step.
 14.5 Slow operating point of the whole line
    The whole line at rest needs about 660 iterations to its operating point,
    so the bias noise deck runs its one analysis alone.
+
+15. The start of the loop
+-------------------------
+
+15.1 Release through the run latch
+   With both latches released through the run latch, the down reset ended
+   230 ps after the falling reference edge at the typical corner, and the
+   first pair was right only above 0.70 T at 600 MHz (0.78 T at slow). The
+   inverted reference now ends the down reset directly, and the run latch
+   only holds it released through later highs of the reference.
+
+15.2 Enable taken during the reference's high
+   At the slow corner, 600 MHz, an enable rising 0.44 to 0.455 T after a
+   reference edge armed the retiming during the fall and released late, and a
+   first pair at 0.70 T took tap8(n+1). A rising enable is now taken only
+   while the reference is low, half a period before the releasing edge.
+
+15.3 Preset codes read before they settled
+   With three cycles after a code step and four after the first preset, the
+   logic bench's fast set at 400 MHz read code 7 as short and armed one band
+   up, and two built cases armed one code late or on a half-settled level.
+   The fitted preset time constants are 36 to 72 ns. The sequencer now waits
+   nine cycles after a code step, twelve after the first preset and three
+   after a band step, which leaves vctrl where it is.
+
+15.4 Band step stretched the edges in the line
+   In the model fit's line sweep at typical, a step from band 0 to band 7 at
+   0.368 V spaced tap 5's falls 2.33 ns apart against a 2 ns input, no edge
+   pair fell inside the window, and the whole sweep ran again with three
+   times longer windows. The sweep now runs the slowest band first at each
+   vctrl.
+
+15.5 Band step during a stopping reference
+   Logic bench, fast set at 400 MHz: the loop locked in band 0 2.4 mV above
+   the window's low threshold, the stopping reference's unpaired tap 8 edge
+   pulled vctrl 7.1 mV below it, and the drift path stepped the band two
+   cycles before the loss was seen, so the codes changed in the loss. The
+   band now steps in lock only in a cycle that saw ``ref_div`` toggle.
+
+15.6 Relock at its limit
+   With the window check blanked for six cycles after every arm, relock took
+   23 to 25 cycles against 25. An arm on the held vctrl now keeps the check
+   and its history, and relock takes 17 to 18 cycles in the logic bench.
+
+15.7 Preset deck window
+   With eight preset taps the deck's ladder case steps vctrl from 0.3 V to
+   code 1 (0.62 V at slow) through 39 kohm, which settled to 1 mV in 325 ns,
+   after the deck's 300 ns preset pulse ended. The pulse is now 500 ns.

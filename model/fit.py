@@ -33,7 +33,7 @@ import spice_env  # noqa: E402
 from point import Point  # noqa: E402
 
 from model import loop  # noqa: E402
-from model.params import (BANDS, Detector, Line, Params, Pump, load_sets,  # noqa: E402
+from model.params import (BANDS, PRESET_CODES, Detector, Line, Params, Pump, load_sets,  # noqa: E402
                           write_sets)
 
 TYPICAL = "typ_1p20V_25C"
@@ -108,11 +108,13 @@ def _pump_grid(point):
 # same vctrl.
 
 LOOP_NETS = {
-    "enable": "enable", "ibias_amp": "ibias_amp", "vpreset": "vpreset", "vlow": "vlow", "vhigh": "vhigh", "up": "up", "upb": "upb", "dn": "dn",
-    "dnb": "dnb", "vctrl": "vctrl", "hold": "hold", "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0",
+    "enable": "enable", "ibias_amp": "ibias_amp", "vpreset": "vpreset", "vlow": "vlow", "vhigh": "vhigh",
+    "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vctrl": "vctrl", "hold": "hold", "vbn": "vbn",
+    "vbp": "vbp", "vdd": "vdd", "vss": "0",
 }
+CODE_PINS = tuple(f"code{bit}" for bit in range(3))
 MIRROR_OUTPUTS = ("ibias_amp",)
-SHARED_NETS = ("0", "vdd", "enable")
+SHARED_NETS = ("0", "vdd", "enable", *CODE_PINS)
 
 
 def cell_ports(point, cell):
@@ -146,12 +148,20 @@ def place(point, name, cell, nets, suffix=""):
     return f"{name} {' '.join(wired)} {cell}"
 
 
-def mirror_and_pump(point, line_bias=False, pump=True, suffix=""):
+def mirror_and_pump(point, line_bias=False, pump=True, suffix="", code=0):
     """bias_mirror, and charge_pump when pump is set, with a line_bias on vctrl
     when the pump reads vbp and the deck has none. A mirror output that no
-    pump reads is loaded by an NMOS diode like the pump's input."""
+    pump reads is loaded by an NMOS diode like the pump's input. The preset
+    code pins sit on the rails for code, or with code None on nets code0 to
+    code2 that the deck drives."""
     mirror = cell_ports(point, "bias_mirror")
-    lines = [place(point, "Xmirr" + suffix, "bias_mirror", LOOP_NETS, suffix)]
+    if not set(CODE_PINS) <= set(mirror):
+        raise SystemExit(f"bias_mirror has no preset code pins {', '.join(CODE_PINS)}")
+    if code is None:
+        codes = {pin: pin for pin in CODE_PINS}
+    else:
+        codes = {pin: "vdd" if (code >> bit) & 1 else "0" for bit, pin in enumerate(CODE_PINS)}
+    lines = [place(point, "Xmirr" + suffix, "bias_mirror", {**LOOP_NETS, **codes}, suffix)]
     read = set()
     if pump:
         ports = cell_ports(point, "charge_pump")
@@ -175,29 +185,39 @@ def mirror_and_pump(point, line_bias=False, pump=True, suffix=""):
 
 def line_table(point, bands, vctrls, split=None):
     """Tap 0 to tap 8 delay for each band (rows) at each vctrl (columns), from
-    the line bench's sweep, one transient a band.
+    the line bench's windows, one transient for each part of the grid.
+
+    vctrl steps downward, as in the line bench's own sweep, and at each vctrl
+    the bands run from the slowest to the fastest. A step to a slower band
+    stretches the edges already in the line: at typical, band 7 at 0.368 V
+    after band 0 spaced tap 5's falls 2.33 ns apart against a 2 ns input, no
+    falling edge pair fell inside the window, and the whole sweep ran again
+    at three times longer windows.
 
     Points below split run in a sweep of their own. Band 7 at 0.3 V (and at
-    the slow corner already near vpreset) holds a stage delay over the line
+    the slow corner already at 0.33 V) holds a stage delay over the line
     bench's window allowance, and the bench then reruns that whole sweep at
-    three times longer windows."""
+    three times longer windows.
+
+    The taps carry the line bench's equivalent loads. Against the receiving
+    blocks placed whole they read 0.2 to 0.5 % short at typical over bands 0
+    and 7 and six vctrl points, for a third of the CPU time."""
     import line as line_bench
 
-    # the line bench's own sweep steps vctrl downward, so this one does as well
     falling = [float(vctrl) for vctrl in sorted(vctrls, reverse=True)]
     limit = -math.inf if split is None else split
     parts = [[vctrl for vctrl in falling if vctrl >= limit], [vctrl for vctrl in falling if vctrl < limit]]
-    sweep = {band: [] for band in bands}
+    delays = {}
     try:
         for index, part in enumerate(parts):
             if part:
-                name = "sweep" if index == 0 else "sweep_low"
-                for band, delays in line_bench.delay_sweep(point, list(bands), part, name=name).items():
-                    sweep[band] += delays
+                order = [(band, vctrl) for vctrl in part for band in sorted(bands, reverse=True)]
+                entries = line_bench.run_order(point, order, name="sweep" if index == 0 else "sweep_low",
+                                               loads=line_bench.LOADS, tstep=line_bench.WINDOW_TSTEP)
+                delays.update({key: float(entry["delay"]) for key, entry in zip(order, entries)})
     except ValueError as error:
         raise SystemExit(f"line sweep: {error}") from None
-    table = np.array([[float(delay) for delay in sweep[band]] for band in bands])
-    return table[:, np.argsort(falling)]
+    return np.array([[delays[(band, float(vctrl))] for vctrl in sorted(falling)] for band in bands])
 
 
 def trim_share(table):
@@ -208,14 +228,14 @@ def trim_share(table):
     return (ratio - 1) / (LINE_BANDS[-1] * 6)
 
 
-def trim_step(point, vpreset):
+def trim_step(point, vctrl):
     """Stage delay change of one trim LSB as a share of the stage delay, from the
-    line bench's run of one extra NAND2 unit on a stage node at vpreset."""
+    line bench's run of one extra NAND2 unit on a stage node at vctrl."""
     import line as line_bench
 
     try:
-        step, _, _ = line_bench.varactor_steps(point, vpreset)
-        delay = line_bench.line_delay(point, line_bench.STEP_BAND, vctrl=vpreset)["delay"]
+        step, _, _ = line_bench.varactor_steps(point, vctrl)
+        delay = line_bench.line_delay(point, line_bench.STEP_BAND, vctrl=vctrl)["delay"]
     except ValueError as error:
         raise SystemExit(f"varactor step: {error}") from None
     return step / (delay / 8)
@@ -227,7 +247,7 @@ def trim_step(point, vpreset):
 
 def pump_currents(point, vctrls=None):
     """Up, down, idle and hold currents into vctrl, with bias_mirror's bias, and
-    the mirror's preset and window voltages."""
+    the mirror's window voltages."""
     vctrls = _pump_grid(point) if vctrls is None else np.asarray(vctrls, dtype=float)
     vdd = point.vdd
     lines = [
@@ -239,7 +259,6 @@ def pump_currents(point, vctrls=None):
         f"Vforce vctrl  0  {vctrls[0]}",
         ".control",
         "op",
-        "echo \"vpreset = $&v(vpreset)\"",
         "echo \"vlow = $&v(vlow)\"",
         "echo \"vhigh = $&v(vhigh)\"",
     ]
@@ -254,10 +273,10 @@ def pump_currents(point, vctrls=None):
     lines += [".endc"]
     log = point.ngspice("pump", _deck(point, "pump currents against vctrl", lines))
     names = [f"{name}_{index}" for name in cases for index in range(len(vctrls))]
-    values = figures(log, names + ["vpreset", "vlow", "vhigh"])
+    values = figures(log, names + ["vlow", "vhigh"])
     result = {name: np.array([values[f"{name}_{index}"] for index in range(len(vctrls))]) for name in cases}
     result["down"] = -result["down"]
-    result.update(vctrl=vctrls, vpreset=values["vpreset"], vlow=values["vlow"], vhigh=values["vhigh"])
+    result.update(vctrl=vctrls, vlow=values["vlow"], vhigh=values["vhigh"])
     for name in ("up", "down"):
         if np.any(result[name] <= 0):
             raise SystemExit(f"the pump's {name} current is not positive over 0.3 V to vdd - 0.3 V")
@@ -344,30 +363,54 @@ def capacitance(point, vctrl):
     return values["capacitance"]
 
 
-def preset_switch(point, vpreset, capacitor):
-    """Preset level seen on vctrl and the time constant of switch and ladder on C."""
+PRESET_OFFSETS = np.linspace(-0.05, 0.05, 5)    # vctrl forced around each open tap
+
+
+def preset_line(offsets, currents, tap):
+    """Level on vctrl and conductance of the preset path from the current it
+    takes out of vctrl at tap + offsets: the zero and the slope of a line."""
+    slope, intercept = np.polyfit(np.asarray(offsets, dtype=float), np.asarray(currents, dtype=float), 1)
+    if slope <= 0:
+        raise SystemExit("the preset switch does not pull vctrl towards its tap")
+    return tap - intercept / slope, slope
+
+
+def preset_levels(point, capacitor):
+    """Preset level seen on vctrl at each code, code 0 first, and the slowest
+    time constant of switch, code mux and ladder on the loop capacitor."""
     vdd = point.vdd
-    offsets = np.linspace(-0.05, 0.05, 5)
     lines = [
         f"Vdd    vdd    0  {vdd}",
         *_level("enable", 1, vdd), *_level("preset", 1, vdd),
-        *mirror_and_pump(point, pump=False),
+        *[line for pin in CODE_PINS for line in _level(pin, 0, vdd)],
+        *mirror_and_pump(point, pump=False, code=None),
         "Xpre   vctrl  vpreset preset vdd 0 preset_switch",
-        f"Vforce vctrl  0  {vpreset:.6f}",
+        "Rforce vctrl  force  1",
+        "Vforce force  0  0",
         ".control",
     ]
-    for index, offset in enumerate(offsets):
-        lines += [f"alter vforce dc={vpreset + offset:.6f}", "op", f"echo \"preset_{index} = $&i(vforce)\""]
+    # vctrl first floats on the switch to read the level, then is forced around it
+    for code in range(PRESET_CODES):
+        lines += [f"alter v{pin} dc={vdd if (code >> bit) & 1 else 0}" for bit, pin in enumerate(CODE_PINS)]
+        # each op makes a new plot, so the level is kept in a control variable
+        lines += ["alter rforce = 1e12", "op", "let tap = v(vctrl)", "set tap = \"$&tap\"",
+                  f"echo \"tap_{code} = $tap\"", "alter rforce = 1"]
+        for index, offset in enumerate(PRESET_OFFSETS):
+            lines += [f"let force = $tap + {offset:.4f}", "alter vforce dc = $&force", "op",
+                      f"echo \"preset_{code}_{index} = $&i(vforce)\""]
     lines += [".endc"]
-    log = point.ngspice("preset", _deck(point, "preset switch and ladder", lines))
-    values = figures(log, [f"preset_{index}" for index in range(offsets.size)])
-    # i(vforce) is positive into vctrl, so the switch takes -i(vforce) out of it
-    current = -np.array([values[f"preset_{index}"] for index in range(offsets.size)])
-    slope, intercept = np.polyfit(offsets, current, 1)
-    if slope <= 0:
-        raise SystemExit("the preset switch does not pull vctrl towards vpreset")
-    level = vpreset - intercept / slope
-    return level, capacitor / slope
+    log = point.ngspice("preset", _deck(point, "preset switch, code mux and ladder", lines))
+    names = [f"tap_{code}" for code in range(PRESET_CODES)]
+    names += [f"preset_{code}_{index}" for code in range(PRESET_CODES) for index in range(PRESET_OFFSETS.size)]
+    values = figures(log, names)
+    levels, taus = [], []
+    for code in range(PRESET_CODES):
+        # i(vforce) is positive into vctrl, so the switch takes -i(vforce) out of it
+        current = [-values[f"preset_{code}_{index}"] for index in range(PRESET_OFFSETS.size)]
+        level, conductance = preset_line(PRESET_OFFSETS, current, values[f"tap_{code}"])
+        levels.append(level)
+        taus.append(capacitor / conductance)
+    return tuple(levels), max(taus)
 
 
 # ------------------------------------------------------------------------------
@@ -683,8 +726,10 @@ def near_lock(point, band, vctrl):
     currents = pump_currents(point, [vctrl - NEAR_LOCK_SPAN, vctrl, vctrl + NEAR_LOCK_SPAN])
     at = [float(currents[name][1]) for name in ("up", "down", "idle")]
     found = detector(point, vctrl, at, cases=())
-    # knee, limit and unpaired pulse are not run here; a phase step stays inside the knee
-    shape = Detector(found["gain"], 1e-9, found["offset_s"], found["overlap_s"], 1e-9, 1e-9, found["rearm_s"])
+    # knee, limit and unpaired pulse are not run here, as a phase step stays inside the knee,
+    # nor the first-pair range, as it starts in lock and never arms
+    shape = Detector(found["gain"], 1e-9, found["offset_s"], found["overlap_s"], 1e-9, 1e-9, found["rearm_s"],
+                     math.nan, math.nan, math.nan)
     pump = Pump(currents["vctrl"], currents["up"], currents["down"], currents["idle"], currents["hold"])
     line = Line(vctrls, (band,), table, 0.0)
     source = {"corner": point.corner, "run": f"model.fit.near_lock at band {band}, vctrl {vctrl:.3f} V, "
@@ -692,21 +737,15 @@ def near_lock(point, band, vctrl):
     return NearLock(source, line, pump, shape, capacitance(point, vctrl), point.vdd)
 
 
-def line_grid(point, currents, full):
-    """vctrl of the line table: vlow, an eighth and half of the way from
-    vpreset to vhigh, and vhigh, and for a full fit vpreset and the ends of
-    the pump's range as well.
-
-    Lock points from 400 to 600 MHz lie between vlow and about 0.4 of the
-    window, where the delay bends most. Against dense sweeps at the typical
-    and fast corners this grid put the worst bandwidth 1 % and 5 % low. The
-    grid it replaced (vpreset, a quarter and half way, vhigh) had no point
-    below vpreset and put the fast corner's worst 17 % low."""
-    span = currents["vhigh"] - currents["vpreset"]
-    points = [currents["vlow"], currents["vpreset"] + span / 8, currents["vpreset"] + span / 2,
-              currents["vhigh"]]
+def line_grid(point, currents, presets, full):
+    """vctrl of the line table: vlow, the levels of preset codes 7, 5, 3 and 1,
+    and vhigh, and for a full fit code 0 and the ends of the pump's range as
+    well. Lock points from 400 to 600 MHz and the levels at which the
+    sequencer reads the line for arming lie between vlow and code 0, where the
+    delay bends most. Points closer than 10 mV are merged."""
+    points = [currents["vlow"], *presets[PRESET_CODES - 1::-2], currents["vhigh"]]
     if full:
-        points += [currents["vpreset"], 0.3, point.vdd - 0.3]
+        points += [presets[0], 0.3, point.vdd - 0.3]
     grid = []
     for value in sorted(round(float(value), 4) for value in points):
         if not grid or value - grid[-1] >= 0.01:
@@ -719,23 +758,31 @@ def fit(point, run, full=True):
 
     full=False leaves out the spacing detector and the varactor step, which
     the model bench's figures do not use, and measures the line at bands 0
-    and 7 inside the monitor's window only, to keep the bench's CPU time."""
+    and 7 inside the monitor's window only, to keep the bench's CPU time.
+    The detector, pump and capacitor are run at the middle of the window,
+    the first-pair range by benches/pairing.py at the point's frequency."""
+    import pairing
+
     currents = pump_currents(point)
+    middle = 0.5 * (currents["vlow"] + currents["vhigh"])
+    capacitor = capacitance(point, middle)
+    presets, tau = preset_levels(point, capacitor)
     bands = FULL_BANDS if full else LINE_BANDS
-    vctrls = line_grid(point, currents, full)
+    vctrls = line_grid(point, currents, presets, full)
     # a separate low sweep starts at vlow, and its first window overran at typical, so the
     # bench's grid stays in one sweep
-    table = line_table(point, bands, vctrls, split=currents["vpreset"] - 1e-6 if full else None)
-    middle = 0.5 * (currents["vpreset"] + currents["vhigh"])
+    table = line_table(point, bands, vctrls, split=presets[-1] - 1e-6 if full else None)
     at = [float(np.interp(middle, currents["vctrl"], currents[name])) for name in ("up", "down", "idle")]
     found = detector(point, middle, at)
-    capacitor = capacitance(point, middle)
-    vpreset, tau = preset_switch(point, currents["vpreset"], capacitor)
+    first = pairing.first_pair_range(point, point.folder / "pairing")
+    point.cpu += first["cpu_s"]
+    print(f"first-pair range {first['low_t']:.3f} to {first['high_t']:.3f} T at {point.fref:.0f} MHz, "
+          f"re-arm from lock {first['rearm_charge_fc']:.2f} fC, {first['cpu_s']:.1f} s CPU", file=sys.stderr)
     low_offset, high_offset = monitor_offsets(point, currents["vlow"], currents["vhigh"])
     settle = bias_settling(point, middle)
     source = {"corner": point.corner, "run": run, "netlist": NETLIST}
     if full:
-        step = trim_step(point, currents["vpreset"])
+        step = trim_step(point, presets[PRESET_CODES // 2])
         spacing_gain, spacing_offset = spacing_reading(point)
     else:
         step = trim_share(table[[0, -1]])
@@ -745,11 +792,12 @@ def fit(point, run, full=True):
 
     line = Line(vctrls, bands, table, step)
     pump = Pump(currents["vctrl"], currents["up"], currents["down"], currents["idle"], currents["hold"])
+    shape = {name: found[name] for name in
+             ("gain", "knee_s", "offset_s", "overlap_s", "pulse_limit_s", "unpaired_pulse_s", "rearm_s")}
+    shape.update(pairing_low_t=first["low_t"], pairing_high_t=first["high_t"], pairing_fref_hz=point.fref * 1e6)
     data = {
-        "source": source, "line": line.to_dict(), "pump": pump.to_dict(),
-        "detector": {name: found[name] for name in
-                     ("gain", "knee_s", "offset_s", "overlap_s", "pulse_limit_s", "unpaired_pulse_s", "rearm_s")},
-        "vdd_v": point.vdd, "capacitor_f": capacitor, "preset_tau_s": tau, "vpreset_v": vpreset,
+        "source": source, "line": line.to_dict(), "pump": pump.to_dict(), "detector": shape,
+        "preset_v": list(presets), "vdd_v": point.vdd, "capacitor_f": capacitor, "preset_tau_s": tau,
         "vlow_v": currents["vlow"], "vhigh_v": currents["vhigh"], "low_offset_v": low_offset,
         "high_offset_v": high_offset, "spacing_gain": spacing_gain, "spacing_offset": spacing_offset,
         "bias_settle_s": settle,
@@ -763,8 +811,11 @@ def summary(params):
     lines = [f"capacitor {params.capacitor_f * 1e12:.3f} pF, detector gain {params.detector.gain:.2f}, "
              f"overlap {params.detector.overlap_s * 1e12:.0f} ps, limit {params.detector.pulse_limit_s * 1e12:.0f} ps, "
              f"re-arm {params.detector.rearm_s * 1e12:.0f} ps",
-             f"vpreset {params.vpreset_v:.3f} V, window {params.vlow_v:.3f} to {params.vhigh_v:.3f} V, "
-             f"bias settles in {params.bias_settle_s * 1e9:.0f} ns"]
+             f"first pair right from {params.detector.pairing_low_t:.3f} to {params.detector.pairing_high_t:.3f} T "
+             f"at {params.detector.pairing_fref_hz / 1e6:.0f} MHz",
+             "preset codes 0 to 7 at " + ", ".join(f"{level:.3f}" for level in params.preset_v) +
+             f" V (time constant {params.preset_tau_s * 1e9:.0f} ns), window {params.vlow_v:.3f} to "
+             f"{params.vhigh_v:.3f} V, bias settles in {params.bias_settle_s * 1e9:.0f} ns"]
     if worst:
         lines.append(f"worst bandwidth {worst[0]:.4f} of f_ref in band {worst[1]} at {worst[2] / 1e6:.0f} MHz")
     return "\n".join(lines)
@@ -775,19 +826,21 @@ def summary(params):
 # ------------------------------------------------------------------------------
 
 def extremes(sets):
-    """Which corner set holds the longest and shortest delay at vpreset (band 0)
-    and the highest and lowest worst-case loop factor, as text by set name."""
+    """Which corner set holds the longest band 0 delay at the last preset code,
+    the shortest at code 0, and the highest and lowest worst-case loop
+    factor, as text by set name."""
     corners = {name: params for name, params in sets.items() if name != "nominal"}
-    delay = {name: loop.line_delay(params, params.vpreset_v, 0) for name, params in corners.items()}
+    longest = {name: loop.line_delay(params, params.preset_v[-1], 0) for name, params in corners.items()}
+    shortest = {name: loop.line_delay(params, params.preset_v[0], 0) for name, params in corners.items()}
     factor = {}
     for name, params in corners.items():
         worst = loop.worst_bandwidth(params)
         factor[name] = loop.loop_factor(params, worst[3], worst[1]) if worst else 0.0
     notes = {name: [] for name in corners}
-    for values, most, least in ((delay, "longest delay", "shortest delay"),
-                                (factor, "highest loop gain", "lowest loop gain")):
-        notes[max(values, key=values.get)].append(most)
-        notes[min(values, key=values.get)].append(least)
+    notes[max(longest, key=longest.get)].append(f"longest delay at preset code {PRESET_CODES - 1}")
+    notes[min(shortest, key=shortest.get)].append("shortest delay at preset code 0")
+    notes[max(factor, key=factor.get)].append("highest loop gain")
+    notes[min(factor, key=factor.get)].append("lowest loop gain")
     return {name: ", ".join(text) + " of the corner sets" for name, text in notes.items() if text}
 
 

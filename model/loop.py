@@ -26,6 +26,7 @@ from scipy.optimize import brentq
 from model.params import BANDS, STAGES, TRIM_START
 
 WINDOW_FREQUENCIES = np.arange(400e6, 600e6 + 1, 1e6)
+PAIRING_DUTY = 0.5         # reference duty of the first-pair runs
 
 
 # ------------------------------------------------------------------------------
@@ -162,6 +163,31 @@ def detector_pulses(params, error):
     up = detector.overlap_s + max(net, 0.0)
     down = detector.overlap_s + max(-net, 0.0)
     return min(up, detector.pulse_limit_s), min(down, detector.pulse_limit_s)
+
+
+def pairing_release(params):
+    """Times after the tap 0 falling edge that arms the detector from which the
+    down latch takes a tap 8 edge: (own, earlier) for an edge launched at or
+    after the tap 0 rising edge before that fall, and for one launched
+    earlier. They are held fixed in seconds, as latch delays, so that
+
+        low  = duty T + own,   high = (1 + duty) T + earlier
+
+    give the first-pair range at any period T and input duty. With a range
+    exactly one period wide the two times are one release of the latch."""
+    detector = params.detector
+    period = 1 / detector.pairing_fref_hz
+    own = (detector.pairing_low_t - PAIRING_DUTY) * period
+    earlier = (detector.pairing_high_t - 1 - PAIRING_DUTY) * period
+    return own, earlier
+
+
+def pairing_range(params, fref_hz, duty=0.5):
+    """Shortest and longest line delay (s) whose first pair after arming is
+    tap0(n + 1) against tap8(n), at fref_hz and input duty."""
+    own, earlier = pairing_release(params)
+    period = 1 / fref_hz
+    return duty * period + own, (1 + duty) * period + earlier
 
 
 def pulse_charge(params, vctrl, up, down):

@@ -133,7 +133,19 @@ class Pump:
 
 @dataclass(frozen=True, eq=False)
 class Detector:
-    """Reset-type phase detector with one-shot pulse limit."""
+    """Reset-type phase detector with one-shot pulse limit.
+
+    Both latches are released on the tap 0 falling edge that follows the
+    first tap 0 high seen with enable high. The up latch then takes the next
+    tap 0 edge, tap0(n + 1). pairing_low_t and pairing_high_t are the ends of
+    the line delay range over which benches/pairing.py, from a rising enable
+    at pairing_fref_hz with a 50 % reference, finds the first pair and the
+    three after it all tap0(n + 1) against tap8(n). The plant takes them as
+    the ends of the first pair alone: below the range the down latch takes
+    tap8(n + 1) first, above it tap8(n - 1). model.loop.pairing_release turns
+    the two ends into fixed times after the tap 0 falling edge, which is how
+    the plant carries them to another reference frequency. rearm_s decides
+    the pairs after the first."""
     gain: float                # net up minus down pulse time per unit of input offset, near lock
     knee_s: float              # offset beyond which each further ps adds one ps of pulse
     offset_s: float            # net up minus down pulse time at zero input offset
@@ -141,11 +153,16 @@ class Detector:
     pulse_limit_s: float       # one-shot limit of a paired pulse
     unpaired_pulse_s: float    # down pulse of the unpaired tap 8 edge after the reference stops
     rearm_s: float             # from a pair's later edge until both latches take edges again
+    pairing_low_t: float       # shortest line delay whose first pair is right, periods at pairing_fref_hz
+    pairing_high_t: float      # longest line delay whose first pair is right, periods at pairing_fref_hz
+    pairing_fref_hz: float     # reference frequency of the first-pair runs
+
+    KEYS = ("gain", "knee_s", "offset_s", "overlap_s", "pulse_limit_s", "unpaired_pulse_s", "rearm_s",
+            "pairing_low_t", "pairing_high_t", "pairing_fref_hz")
 
     @classmethod
     def from_dict(cls, data):
-        keys = ("gain", "knee_s", "offset_s", "overlap_s", "pulse_limit_s", "unpaired_pulse_s", "rearm_s")
-        data = _table(data, "detector", keys)
+        data = _table(data, "detector", cls.KEYS)
         gain = _number(data["gain"], "detector.gain", -100.0, 100.0)
         knee = _number(data["knee_s"], "detector.knee_s", 0.0, 1e-9)
         offset = _number(data["offset_s"], "detector.offset_s", -5e-9, 5e-9)
@@ -153,12 +170,15 @@ class Detector:
         limit = _number(data["pulse_limit_s"], "detector.pulse_limit_s", 0.0, 5e-9, strict_low=True)
         unpaired = _number(data["unpaired_pulse_s"], "detector.unpaired_pulse_s", 0.0, 5e-9)
         rearm = _number(data["rearm_s"], "detector.rearm_s", 0.0, 5e-9)
-        return cls(gain, knee, offset, overlap, limit, unpaired, rearm)
+        low = _number(data["pairing_low_t"], "detector.pairing_low_t", 0.0, 3.0, strict_low=True)
+        high = _number(data["pairing_high_t"], "detector.pairing_high_t", 0.0, 3.0, strict_low=True)
+        if not low < high:
+            raise ValueError(f"detector.pairing_low_t {low} must lie below pairing_high_t {high}")
+        fref = _number(data["pairing_fref_hz"], "detector.pairing_fref_hz", 1e6, 10e9)
+        return cls(gain, knee, offset, overlap, limit, unpaired, rearm, low, high, fref)
 
     def to_dict(self):
-        return {"gain": self.gain, "knee_s": self.knee_s, "offset_s": self.offset_s,
-                "overlap_s": self.overlap_s, "pulse_limit_s": self.pulse_limit_s,
-                "unpaired_pulse_s": self.unpaired_pulse_s, "rearm_s": self.rearm_s}
+        return {name: getattr(self, name) for name in self.KEYS}
 
 
 # ------------------------------------------------------------------------------
@@ -170,7 +190,6 @@ SCALARS = {
     "vdd_v":            (0.9,     1.5),
     "capacitor_f":      (1e-18,   1e-6),
     "preset_tau_s":     (1e-15,   1e-3),
-    "vpreset_v":        (0.0,     1.5),
     "vlow_v":           (0.0,     1.5),
     "vhigh_v":          (0.0,     1.5),
     "low_offset_v":     (-0.2,    0.2),
@@ -179,21 +198,26 @@ SCALARS = {
     "spacing_offset":   (-1.0,    1.0),
     "bias_settle_s":    (0.0,     20e-6),
 }
+PRESET_CODES = 8
 SOURCE_KEYS = ("corner", "run", "netlist")
 SOURCE_NOTES = ("extremes",)
 
 
 @dataclass(frozen=True, eq=False)
 class Params:
-    """One fitted parameter set. source says where it comes from (corner, run, netlist)."""
+    """One fitted parameter set. source says where it comes from (corner, run, netlist).
+
+    preset_v holds the preset level on vctrl for each preset code, code 0
+    (the highest level and the shortest line delay) first, and preset_tau_s
+    the slowest time constant of vctrl into the preset over the codes."""
     source: dict
     line: Line
     pump: Pump
     detector: Detector
+    preset_v: tuple
     vdd_v: float
     capacitor_f: float
     preset_tau_s: float
-    vpreset_v: float
     vlow_v: float
     vhigh_v: float
     low_offset_v: float
@@ -205,7 +229,7 @@ class Params:
     @classmethod
     def from_dict(cls, data, label="set"):
         try:
-            data = _table(data, label, ("source", "line", "pump", "detector", *SCALARS))
+            data = _table(data, "entries", ("source", "line", "pump", "detector", "preset_v", *SCALARS))
             source = data["source"]
             keys = SOURCE_KEYS + tuple(key for key in SOURCE_NOTES if isinstance(source, dict) and key in source)
             source = _table(source, f"{label}.source", keys)
@@ -213,17 +237,20 @@ class Params:
                 if not isinstance(source[key], str) or not source[key].strip():
                     raise ValueError(f"{label}.source.{key} must be a non-empty string")
             scalars = {name: _number(data[name], name, *limits) for name, limits in SCALARS.items()}
+            preset = tuple(float(value) for value in _vector(data["preset_v"], "preset_v", PRESET_CODES, 0.0))
             params = cls(dict(source), Line.from_dict(data["line"]), Pump.from_dict(data["pump"]),
-                         Detector.from_dict(data["detector"]), **scalars)
+                         Detector.from_dict(data["detector"]), preset, **scalars)
         except ValueError as error:
             raise ValueError(f"{label}: {error}") from None
-        if not params.vlow_v < params.vpreset_v < params.vhigh_v < params.vdd_v:
-            raise ValueError(f"{label}: vlow, vpreset, vhigh and vdd must rise in that order")
+        if not all(upper > lower for upper, lower in zip(params.preset_v, params.preset_v[1:])):
+            raise ValueError(f"{label}: preset_v must fall strictly from code 0 to code {PRESET_CODES - 1}")
+        if not (params.vlow_v < params.preset_v[-1] and params.preset_v[0] < params.vhigh_v < params.vdd_v):
+            raise ValueError(f"{label}: vlow, the preset levels, vhigh and vdd must rise in that order")
         return params
 
     def to_dict(self):
         data = {"source": dict(self.source), "line": self.line.to_dict(), "pump": self.pump.to_dict(),
-                "detector": self.detector.to_dict()}
+                "detector": self.detector.to_dict(), "preset_v": list(self.preset_v)}
         data.update({name: getattr(self, name) for name in SCALARS})
         return data
 

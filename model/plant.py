@@ -3,10 +3,26 @@
 # ==============================================================================
 """The analog blocks as the control logic sees them.
 
-Plant.step(controls) takes the logic's outputs at an hk_clk rising edge,
-runs the reference, line, detector, pump and sensing blocks at edge level
-over one hk_clk period, and returns what the analog presents at the logic's
-input pins during the next period. The equations are those of model.loop.
+Plant.step(controls) takes the logic's outputs, runs the reference, line,
+detector, pump and sensing blocks at edge level over one hk_clk period, and
+returns what the analog presents at the logic's input pins during the next
+period. The harness calls it at each hk_clk falling edge, so a step runs from
+one falling edge to the next, and the logic's synchronisers take its outputs
+at the rising edge half way through the next step. The equations are those
+of model.loop.
+
+The detector arms as its latches do: enable seen while tap 0 is high, then
+both latches released on the next tap 0 falling edge, the fall of cycle n.
+The up latch takes tap0(n + 1). The down latch takes the first tap 8 edge
+after a release time set by the detector's first-pair range (see
+model.loop.pairing_release), so a line inside the range pairs tap8(n),
+a shorter one tap8(n + 1) and a longer one tap8(n - 1). Each arming is kept
+in Plant.arms with its band, preset code and the first pair it compared.
+
+The vctrl monitor decides on hk_clk edges: the low comparator at the falling
+edge, which the logic reads half a period later, and the high comparator at
+the rising edge, where the logic's flop still takes the decision of the
+rising edge before.
 """
 
 import functools
@@ -16,15 +32,15 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import loop
-from model.params import BANDS, STAGES, TRIM_START
+from model.params import BANDS, PRESET_CODES, STAGES, TRIM_START
 
 DIVIDE_HALF = 32           # ref_div toggles every 32 tap 0 cycles
 HISTORY = 8                # launched edges kept for the tap sampler
 LOOKUP_STEP = 1e-3         # vctrl grid of the plant's delay and pump tables
 
 CONTROL_NAMES = (
-    "bias_enable", "preset", "pd_enable", "cp_hold", "det_enable", "div_rst", "det_select", "band", "trim",
-    "cmd_even", "cmd_odd", "cmd_leg", "cmd_enable", "cmd_req",
+    "bias_enable", "preset", "preset_code", "pd_enable", "cp_hold", "det_enable", "div_rst", "det_select",
+    "band", "trim", "cmd_even", "cmd_odd", "cmd_leg", "cmd_enable", "cmd_req",
     "wrs_even", "wrs_odd", "wrs_leg", "wrs_enable", "wrs_req",
 )
 
@@ -133,6 +149,7 @@ class Plant:
         self._now = 0.0
         self.vctrl = float(vctrl_v)
         self.events = []
+        self.arms = []
         self._tables()
 
         # reference
@@ -145,19 +162,22 @@ class Plant:
         self._bias_enable = 0
         self._ready_at = math.inf
         self._launched = []          # (time, period, tap delays 1 to 8)
-        self._arrivals = []          # tap 8 rising edges in flight
+        self._launches = 0           # tap 0 rising edges launched into the line
+        self._arrivals = []          # tap 8 rising edges in flight: (time, launch number, launch time)
 
         # detector
         self._pd_enable = 0
         self._hold = False
         self._preset = False
-        self._falls = []
+        self._preset_code = 0
+        self._releases = []          # detector releases: (time, launch number, tap 0 fall)
+        self._release = loop.pairing_release(params)
         self._armed = False
         self._arm_pending = False
-        self._down_armed = False
+        self._first = None           # release times of the down latch until its first edge
         self._rearm_at = -math.inf
         self._up = None              # [set time, delivered]
-        self._down = None
+        self._down = None            # [set time, delivered, launch time of its tap 8 edge]
 
         # sensing
         self._sample = 0
@@ -167,6 +187,7 @@ class Plant:
         self._det = 0
         self._vctrl_low = 0
         self._vctrl_high = 0
+        self._high_decision = 0      # high comparator at the last hk_clk rising edge
 
         # codes
         self._band = 0
@@ -222,8 +243,14 @@ class Plant:
         self._drift_to(start)
         self._hold = bool(controls["cp_hold"])
         self._preset = bool(controls["preset"])
+        self._preset_code = controls["preset_code"]
         self._detector_enable(controls, start)
-        self._edges(start, stop)
+
+        # monitor decisions that the logic reads in this step
+        self._vctrl_low = self._compare()[0]
+        self._vctrl_high = self._high_decision
+
+        self._edges(start, stop, start + self.hk_period / 2)
         self._drift_to(stop)
         ran = self._taps_ran
 
@@ -282,6 +309,8 @@ class Plant:
             raise ValueError(f"trim must be {STAGES} codes of 0 to 15, not {values['trim']}")
         values = {name: int(value) for name, value in values.items() if name != "trim"}
         values["trim"] = trim
+        if not 0 <= values["preset_code"] < PRESET_CODES:
+            raise ValueError(f"preset_code must be 0 to {PRESET_CODES - 1}, not {values['preset_code']}")
         return values
 
     def _event(self, time, name, text):
@@ -317,7 +346,7 @@ class Plant:
         # The bias start-up is a dead time here, the taps stopping until it
         # has settled. The schematic line runs at full drive while disabled,
         # and in dll_core runs at 600 MHz (typical and slow, band 0, vctrl
-        # near vpreset) its delay then overshot the settled value by about a
+        # near 0.35 V) its delay then overshot the settled value by about a
         # third. That transient is not modelled.
         enable = controls["bias_enable"]
         if enable and not self._bias_enable:
@@ -326,7 +355,8 @@ class Plant:
             self._ready_at = math.inf
             self._arrivals = []
             self._launched = []
-            self._falls = []
+            self._releases = []
+            self._first = None
         self._bias_enable = enable
 
     def _reference(self, time):
@@ -355,7 +385,8 @@ class Plant:
                     width = min(time - latch[0], self.params.detector.pulse_limit_s)
                     self._deliver(side, width, time)
             self._up = self._down = None
-            self._armed = self._arm_pending = self._down_armed = False
+            self._armed = self._arm_pending = False
+            self._first = None
             self._rearm_at = -math.inf
         self._pd_enable = enable
 
@@ -363,33 +394,40 @@ class Plant:
     # Edges in one hk_clk period
     # --------------------------------------------------------------------------
 
-    def _edges(self, start, stop):
+    def _edges(self, start, stop, hk_rise):
+        """Every edge from start to stop, and the high comparator's decision at
+        the hk_clk rising edge hk_rise between them."""
         self._taps_ran = False
         self._now = start
         period = self._period
         last_rise = None
+        decide = hk_rise
         while True:
             rise = self._next_rise() if self._running else math.inf
-            arrival = self._arrivals[0] if self._arrivals else math.inf
-            fall = self._falls[0] if self._falls else math.inf
-            moment, kind = min((fall, 0), (arrival, 1), (rise, 2))
+            arrival = self._arrivals[0][0] if self._arrivals else math.inf
+            release = self._releases[0][0] if self._releases else math.inf
+            moment, kind = min((release, 0), (arrival, 1), (rise, 2), (decide, 3))
             if moment >= stop:
                 break
             self._limits(moment)
             self._drift_to(moment)
             if kind == 0:
-                self._falls.pop(0)
+                _, launch, fall = self._releases.pop(0)
                 if self._arm_pending:
-                    self._arm_pending, self._armed = False, True
+                    self._arm(fall, launch)
             elif kind == 1:
-                self._arrivals.pop(0)
-                self._latch("_down", moment)
-            else:
+                _, launch, launched_at = self._arrivals.pop(0)
+                self._latch("_down", moment, launch, launched_at)
+            elif kind == 2:
                 self._index += 1
                 if moment >= self._ready_at:
                     self._launch(moment, period)
-                    self._falls.append(moment + self.input_duty * period)
+                    fall = moment + self.input_duty * period
+                    self._releases.append((fall + min(0.0, *self._release), self._launches, fall))
                     last_rise = moment
+            else:
+                self._high_decision = self._compare()[1]
+                decide = math.inf
         if last_rise is not None:
             self._capture(last_rise)
         self._limits(stop)
@@ -397,9 +435,10 @@ class Plant:
     def _launch(self, time, period):
         self._taps_ran = True
         taps = self.tap_delays()
+        self._launches += 1
         self._launched.append((time, period, taps))
         del self._launched[:-HISTORY]
-        self._arrivals.append(time + taps[-1])
+        self._arrivals.append((time + taps[-1], self._launches, time))
         self._arrivals.sort()
         self._divider_count += 1
         if self._divider_count >= DIVIDE_HALF:
@@ -407,8 +446,17 @@ class Plant:
             if not self._current["div_rst"]:
                 self._ref_div ^= 1
         self._latch("_up", time)
-        if self._armed:
-            self._down_armed = True
+
+    def _arm(self, time, launch):
+        """Release both latches at the tap 0 fall `time` of launch `launch`
+        (cycle n). The plant arms at the earlier of the fall and the release
+        times, so a range that reaches below the input duty holds too."""
+        own, earlier = self._release
+        record = {"time_s": time, "band": self._band, "preset_code": self._preset_code, "vctrl_v": self.vctrl,
+                  "delay_t": self.delay_s / self._period, "pair_error_s": None, "start_delay_t": None}
+        self.arms.append(record)
+        self._arm_pending, self._armed = False, True
+        self._first = (time + own, time + earlier, launch, record)
 
     def _capture(self, time):
         """Tap sampler on tap 0 rising: each tap as the last edge to reach it left it."""
@@ -427,24 +475,30 @@ class Plant:
     # Detector and pump
     # --------------------------------------------------------------------------
 
-    def _latch(self, side, time):
+    def _latch(self, side, time, launch=None, launched_at=None):
         """Set one latch of the detector; a pair resets both after the overlap.
-        The up latch arms at a tap 0 falling edge and the down latch at the tap 0
-        rising edge after it, so the first pair is tap0(n+1) with tap8(n) for
-        any delay from one to two periods."""
+        Until its first edge after arming, the down latch takes a tap 8 edge
+        only after the release time of its launch (_arm)."""
         if not self._armed or getattr(self, side) is not None:
             return
-        if side == "_down" and not self._down_armed:
-            return
+        if side == "_down" and self._first is not None:
+            own_from, earlier_from, armed_launch, _ = self._first
+            if time < (own_from if launch >= armed_launch else earlier_from):
+                return
         # both latches stay in reset for a while after a pair, and miss edges then
         if time < self._rearm_at:
             return
-        setattr(self, side, [time, False])
+        setattr(self, side, [time, False] if side == "_up" else [time, False, launched_at])
         if self._up is None or self._down is None:
             return
         up, down = self._up, self._down
         limit = self.params.detector.pulse_limit_s
         error = down[0] - up[0]
+        if self._first is not None:
+            record = self._first[3]
+            record["pair_error_s"] = error
+            record["start_delay_t"] = (down[0] - down[2]) / self._period
+            self._first = None
         if up[1] or down[1]:
             # the earlier side ran into its limit, so the later side adds its overlap only
             later = "_down" if up[1] else "_up"
@@ -492,7 +546,7 @@ class Plant:
         leak = self._lookup(self._hold_table if self._hold else self._idle_table, self.vctrl)
         self.vctrl += leak * span / params.capacitor_f
         if self._preset:
-            target = params.vpreset_v if self._bias_enable else 0.0
+            target = params.preset_v[self._preset_code] if self._bias_enable else 0.0
             self.vctrl = target + (self.vctrl - target) * math.exp(-span / params.preset_tau_s)
         self.vctrl = min(max(self.vctrl, 0.0), params.vdd_v)
         self._now = time
@@ -525,9 +579,11 @@ class Plant:
             self._integrator += min(max(duty, 0.0), 1.0)
             self._det = 1 if self._integrator >= 1.0 else 0
             self._integrator -= self._det
-        low, high = loop.window(params) if self._bias_enable else (0.0, 0.0)
-        self._vctrl_low = int(self.vctrl < low)
-        self._vctrl_high = int(self.vctrl > high)
+
+    def _compare(self):
+        """Both monitor comparators on vctrl now: (low, high)."""
+        low, high = loop.window(self.params) if self._bias_enable else (0.0, 0.0)
+        return int(self.vctrl < low), int(self.vctrl > high)
 
     def _pair_duty(self, select):
         """XOR duty of tap select and tap select + 1 over a period."""

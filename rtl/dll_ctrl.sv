@@ -33,6 +33,7 @@ module dll_ctrl (
     // to the analog
     output logic        bias_enable,
     output logic        preset,
+    output logic [2:0]  preset_code,
     output logic        pd_enable,
     output logic        cp_hold,
     output logic        det_enable,
@@ -56,6 +57,7 @@ module dll_ctrl (
     logic [7:0] sample_s;
     logic       det_s, ref_div_s, low_s, high_s, cmd_ack_s, wrs_ack_s;
     logic       reference_lost;
+    logic       reference_toggled;
     logic       gate_open, cmd_closed, wrs_closed, cmd_ready, wrs_ready;
     logic       holding, trim_allow, alarm, trim_failure;
     logic       holding_last, failed_last;
@@ -85,7 +87,8 @@ module dll_ctrl (
         .rst_n   (rst_sync_n),
         .enable  (!div_rst),
         .ref_div (ref_div_s),
-        .lost    (reference_lost)
+        .lost    (reference_lost),
+        .toggled (reference_toggled)
     );
 
     dll_sequencer sequencer (
@@ -96,10 +99,12 @@ module dll_ctrl (
         .vctrl_low     (low_s),
         .vctrl_high    (high_s),
         .ref_lost      (reference_lost),
+        .ref_toggled   (reference_toggled),
         .gates_closed  (cmd_closed && wrs_closed),
         .codes_ready   (cmd_ready && wrs_ready),
         .bias_enable   (bias_enable),
         .preset        (preset),
+        .preset_code   (preset_code),
         .pd_enable     (pd_enable),
         .cp_hold       (cp_hold),
         .div_rst       (div_rst),

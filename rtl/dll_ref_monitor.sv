@@ -12,7 +12,8 @@ module dll_ref_monitor #(
     input  logic rst_n,
     input  logic enable,
     input  logic ref_div,
-    output logic lost
+    output logic lost,
+    output logic toggled
 );
 
     logic       last;
@@ -23,7 +24,8 @@ module dll_ref_monitor #(
     logic [3:0] window;
     logic [3:0] limit;
 
-    assign toggle = ref_div != last;
+    assign toggle  = ref_div != last;
+    assign toggled = enable && !lost && toggle;
     assign limit  = seen ? 4'(LOSS_CYCLES - 1) : 4'(START_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -1,13 +1,23 @@
 // ==============================================================================
-// dll_sequencer.sv : start-up, band search, lock and reference loss
+// dll_sequencer.sv : start-up, arm procedure, lock and reference loss
 // ==============================================================================
 `timescale 1ns / 1ps
 
+// A tap read after a code step must see vctrl settled on the new preset
+// level, since a class boundary can lie a few ps from a code's delay (code 7
+// at fast 400 MHz is 0.804 T). SETTLE_CYCLES leaves about 4.5 preset time
+// constants at the slowest fitted corner (72 ns) and PRESET_CYCLES about 6
+// for the step to code 0 from any level. With 3 and 4 cycles, fast 400 MHz
+// read code 7 short and armed one band up. A band step leaves vctrl where it
+// is, so its read waits BAND_CYCLES for the sampler and synchroniser only.
 module dll_sequencer #(
     parameter int BIAS_CYCLES    = 10,
-    parameter int PRESET_CYCLES  = 4,
-    parameter int SETTLE_CYCLES  = 3,
+    parameter int PRESET_CYCLES  = 12,
+    parameter int SETTLE_CYCLES  = 9,
+    parameter int BAND_CYCLES    = 3,
     parameter int READ_CYCLES    = 2,
+    parameter int READ_LIMIT     = 8,
+    parameter int ARM_BLANK      = 6,
     parameter int LOCK_CYCLES    = 8,
     parameter int ACQUIRE_CYCLES = 48,
     parameter int WINDOW_HOLD    = 4,
@@ -21,10 +31,12 @@ module dll_sequencer #(
     input  logic       vctrl_low,
     input  logic       vctrl_high,
     input  logic       ref_lost,
+    input  logic       ref_toggled,
     input  logic       gates_closed,
     input  logic       codes_ready,
     output logic       bias_enable,
     output logic       preset,
+    output logic [2:0] preset_code,
     output logic       pd_enable,
     output logic       cp_hold,
     output logic       div_rst,
@@ -50,23 +62,29 @@ module dll_sequencer #(
     localparam logic [3:0] S_FAILED   = 4'd9;
     localparam logic [3:0] S_SHUTDOWN = 4'd10;
 
+    localparam logic [1:0] R_ARM   = 2'd0;
+    localparam logic [1:0] R_SHORT = 2'd1;
+    localparam logic [1:0] R_LONG  = 2'd2;
+
     logic [2:0] band_index;
     logic [7:0] count;
     logic [3:0] lock_count;
     logic [3:0] holdoff;
     logic [1:0] misses;
     logic [1:0] searches;
-    logic       first_band;
+    logic [3:0] reads, agreed, agreement;
+    logic [1:0] reading, last_reading;
     logic       relock;
     logic       codes_valid;
     logic       gates_dirty;
     logic       step_up;
     logic       stepped, stepped_up;
+    logic       moved, moved_up;
+    logic       longer, band_move, range_end, reversal, give_up;
     logic       low_last, high_last;
+    logic       blank_arm;
     logic       low_hit, high_hit, window_hit, window_ok;
-    logic       pattern_ok, period_reached;
-    logic [6:0] falls;
-    logic [7:0] settle;
+    logic       pattern_ok;
 
     // ------------------------------------------------------------------------
     // Readings
@@ -76,11 +94,24 @@ module dll_sequencer #(
     // moves with the input duty.
     assign pattern_ok = sample[2:0] == 3'b000 && sample[6:4] == 3'b111;
 
-    // Search: taps 1 to 8 fall from high to low exactly once for T < D < 2 T,
-    // never below T and at least twice from 2 T to 3 T. A tap on an edge
-    // changes the count only when it is tap 8 at D = T or D = 2 T.
-    assign falls          = sample[6:0] & ~sample[7:1];
-    assign period_reached = falls != 7'd0 && (falls & (falls - 7'd1)) == 7'd0;
+    // Arm point: tap 5 high with taps 1 to 3 low holds only for
+    // 0.8 T < D < 1.33 T, and taps 1 to 5 all low only below 0.8 T, for any
+    // line shorter than 4 T. Every other word is a line too long.
+    assign reading = sample[4] && sample[2:0] == 3'b000 ? R_ARM
+                   : sample[4:0] == 5'b00000              ? R_SHORT
+                   :                                        R_LONG;
+
+    // A class is taken once READ_CYCLES reads in a row agree on it.
+    assign agreement = reads != '0 && reading == last_reading ? agreed + 4'd1 : 4'd1;
+
+    // Step one code toward the period, and the band beyond the last code.
+    // A step back after a step the other way means that no code arms, so the
+    // procedure gives up rather than swing between two codes.
+    assign longer    = reading == R_SHORT;
+    assign band_move = longer ? preset_code == 3'd7 : preset_code == 3'd0;
+    assign range_end = band_move && (longer ? band_index == 3'd7 : band_index == 3'd0);
+    assign reversal  = moved && moved_up != longer;
+    assign give_up   = range_end || reversal || (relock && band_move);
 
     // A window flag counts after two cycles in a row, because the monitor's
     // comparators can chatter near their thresholds.
@@ -89,7 +120,6 @@ module dll_sequencer #(
     assign window_hit = low_hit || high_hit;
     assign window_ok  = !vctrl_low && !vctrl_high;
 
-    assign settle     = first_band ? 8'(PRESET_CYCLES) : 8'(SETTLE_CYCLES);
     assign trim_allow = state == S_LOCKED;
     assign holding    = state == S_HOLD;
 
@@ -102,6 +132,7 @@ module dll_sequencer #(
             state         <= S_OFF;
             bias_enable   <= 1'b0;
             preset        <= 1'b0;
+            preset_code   <= '0;
             pd_enable     <= 1'b0;
             cp_hold       <= 1'b1;
             div_rst       <= 1'b1;
@@ -116,15 +147,20 @@ module dll_sequencer #(
             holdoff       <= '0;
             misses        <= '0;
             searches      <= '0;
-            first_band    <= 1'b0;
+            reads         <= '0;
+            agreed        <= '0;
+            last_reading  <= R_ARM;
             relock        <= 1'b0;
             codes_valid   <= 1'b0;
             gates_dirty   <= 1'b0;
             step_up       <= 1'b0;
             stepped       <= 1'b0;
             stepped_up    <= 1'b0;
+            moved         <= 1'b0;
+            moved_up      <= 1'b0;
             low_last      <= 1'b0;
             high_last     <= 1'b0;
+            blank_arm     <= 1'b0;
         end else begin
             alarm     <= 1'b0;
             low_last  <= vctrl_low;
@@ -149,6 +185,7 @@ module dll_sequencer #(
                         state         <= S_BIAS;
                         bias_enable   <= 1'b1;
                         preset        <= 1'b1;
+                        preset_code   <= '0;
                         search_failed <= 1'b0;
                         codes_valid   <= 1'b0;
                         searches      <= '0;
@@ -163,7 +200,7 @@ module dll_sequencer #(
                     end
 
                     // --------------------------------------------------------
-                    // Gates closed before any band search
+                    // Gates closed before a search from the shortest delay
                     // --------------------------------------------------------
                     S_CLOSE: if (ref_lost) begin
                         state <= S_HOLD;
@@ -176,48 +213,78 @@ module dll_sequencer #(
                             state       <= S_SEARCH;
                             searches    <= searches + 2'd1;
                             codes_valid <= 1'b0;
+                            relock      <= 1'b0;
                             preset      <= 1'b1;
+                            preset_code <= '0;
                             band_index  <= '0;
                             band        <= '0;
-                            first_band  <= 1'b1;
-                            count       <= '0;
+                            count       <= 8'(PRESET_CYCLES);
+                            reads       <= '0;
+                            moved       <= 1'b0;
                         end
                     end
 
                     // --------------------------------------------------------
-                    // Band search at vpreset, shortest delay first
+                    // Arm procedure: read the taps, step codes to the arm point
                     // --------------------------------------------------------
+                    // A relock starts here from the held codes with the first
+                    // read on the held vctrl. It may step codes with the gates
+                    // open but never the band, so a relock that needs another
+                    // band, or gives up, goes back to a search behind closed gates.
                     S_SEARCH: if (ref_lost) begin
                         state <= S_HOLD;
-                    end else if (count < settle) begin
-                        count <= count + 8'd1;
-                    end else if (!period_reached) begin
-                        if (band_index == 3'd7) begin
+                    end else if (count != '0) begin
+                        count <= count - 8'd1;
+                    end else if (agreement == 4'(READ_CYCLES) && reading == R_ARM) begin
+                        state     <= S_ARM;
+                        preset    <= 1'b0;
+                        blank_arm <= preset;
+                    end else if (agreement == 4'(READ_CYCLES) && !give_up) begin
+                        if (band_move) begin
+                            band_index <= longer ? band_index + 3'd1 : band_index - 3'd1;
+                            band       <= thermometer(longer ? band_index + 3'd1 : band_index - 3'd1);
+                        end else begin
+                            preset_code <= longer ? preset_code + 3'd1 : preset_code - 3'd1;
+                        end
+                        // A read on the held vctrl with preset open sets no
+                        // direction, since the held level need not be a code's.
+                        moved    <= preset;
+                        moved_up <= longer;
+                        preset   <= 1'b1;
+                        count    <= band_move ? 8'(BAND_CYCLES) : 8'(SETTLE_CYCLES);
+                        reads    <= '0;
+                    end else if (agreement == 4'(READ_CYCLES) || reads == 4'(READ_LIMIT - 1)) begin
+                        if (relock) begin
+                            state     <= S_CLOSE;
+                            gate_open <= 1'b0;
+                        end else begin
                             state         <= S_FAILED;
                             search_failed <= 1'b1;
-                        end else begin
-                            band_index <= band_index + 3'd1;
-                            band       <= thermometer(band_index + 3'd1);
-                            first_band <= 1'b0;
-                            count      <= '0;
                         end
-                    end else if (count == settle + 8'(READ_CYCLES - 1)) begin
-                        state  <= S_ARM;
-                        preset <= 1'b0;
-                        relock <= 1'b0;
                     end else begin
-                        count <= count + 8'd1;
+                        reads        <= reads + 4'd1;
+                        agreed       <= agreement;
+                        last_reading <= reading;
                     end
 
-                    // preset opened one cycle before the detector
+                    // Preset opens one cycle before the detector. After a
+                    // preset the window check waits for the two synchroniser
+                    // flops, the monitor's clocked comparator and the loop's
+                    // first moves, and forgets what it saw before the arm. An
+                    // arm on the held vctrl keeps the check and its history,
+                    // because vctrl has not moved since the monitor read it.
                     S_ARM: begin
                         state      <= S_ACQUIRE;
                         pd_enable  <= 1'b1;
                         cp_hold    <= 1'b0;
                         count      <= '0;
                         lock_count <= '0;
-                        holdoff    <= '0;
+                        holdoff    <= blank_arm ? 4'(ARM_BLANK) : '0;
                         stepped    <= 1'b0;
+                        if (blank_arm) begin
+                            low_last  <= 1'b0;
+                            high_last <= 1'b0;
+                        end
                     end
 
                     // --------------------------------------------------------
@@ -284,7 +351,11 @@ module dll_sequencer #(
                             pd_enable <= 1'b0;
                             cp_hold   <= 1'b1;
                             alarm     <= 1'b1;
-                        end else if (window_hit) begin
+                        // The band steps only in a cycle that saw ref_div
+                        // toggle. The unpaired last edge of a stopping
+                        // reference can pull vctrl out of the window before
+                        // the loss is seen, and the codes must be held then.
+                        end else if (window_hit && ref_toggled) begin
                             state   <= S_DRIFT;
                             step_up <= low_hit;
                             locked  <= 1'b0;
@@ -330,16 +401,18 @@ module dll_sequencer #(
                     // Reference lost: hold the pump and every code
                     // --------------------------------------------------------
                     // A long loss lets vctrl leak to a rail, so preset parks it
-                    // at vpreset with the band held once a window flag is seen.
+                    // at the arm code with the band held once a window flag is seen.
                     S_HOLD: begin
                         pd_enable <= 1'b0;
                         cp_hold   <= 1'b1;
                         if (window_hit) preset <= 1'b1;
                         if (!ref_lost) begin
                             if (codes_valid) begin
-                                state  <= S_ARM;
-                                preset <= 1'b0;
+                                state  <= S_SEARCH;
                                 relock <= 1'b1;
+                                count  <= '0;
+                                reads  <= '0;
+                                moved  <= 1'b0;
                             end else begin
                                 state <= S_CLOSE;
                             end

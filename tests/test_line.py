@@ -130,32 +130,12 @@ def test_worst_duty_in_both_orders():
             line.worst_duty(shares)
 
 
-def test_search_keeps_first_band_reaching_the_period():
-    preset = [1.5, 1.7, 1.9, 2.1]
-    assert line.search(1.8, preset) == 2
-    assert line.search(1.7, preset) == 1
-    assert line.search(1.4, preset) == 0
-    assert line.search(2.2, preset) is None
-
-
-def test_margins_of_kept_band_and_shortfall():
-    low, preset, high = [2.0, 2.4, 2.8], [1.6, 1.9, 2.3], [1.0, 1.3, 1.6]
-    band, margin_low, margin_high = line.margins(1.8, low, preset, high)
-    assert band == 1
-    assert margin_low == pytest.approx(100 * 0.6 / 1.8)
-    assert margin_high == pytest.approx(100 * 0.5 / 1.8)
-    band, margin_low, margin_high = line.margins(2.5, low, preset, high)
-    assert band is None
-    assert margin_low == margin_high == pytest.approx(100 * -0.2 / 2.5)
-
-
-def test_lock_gain_of_a_known_curve():
-    volts = [0.3, 0.5, 0.8]
-    delays = [3 - 4 * v + 2 * v * v for v in volts]   # slope -4 + 4 v
-    period = 3 - 4 * 0.6 + 2 * 0.36
-    assert line.lock_gain(period, volts, delays) == pytest.approx(4 - 4 * 0.6, abs=0.01)
-    with pytest.raises(ValueError):
-        line.lock_gain(period, [0.3, 0.3, 0.8], delays)
+def test_largest_preset_step_in_percent():
+    assert line.largest_step([1.0, 1.1, 1.32, 1.4]) == pytest.approx(20.0)
+    assert line.largest_step([1.0, 1.25, 1.3]) == pytest.approx(25.0)
+    for delays in ([1.0], [1.0, np.nan], [1.0, 0.0], [1.2, 1.1]):
+        with pytest.raises(ValueError):
+            line.largest_step(delays)
 
 
 # ------------------------------------------------------------------------------

@@ -11,9 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
+# the root first, so that benches/model.py cannot shadow the model package
+sys.path.insert(0, str(ROOT))
 
 import harness  # noqa: E402
 import logic  # noqa: E402
+import logic_cases  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -53,6 +56,20 @@ def test_case_names():
 
 
 # ------------------------------------------------------------------------------
+# Tap pattern classes of the cases
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("periods, word, kind", [
+    (0.5, 0b00000000, "short"), (0.79, 0b11100000, "short"), (0.81, 0b11110000, "arm"),
+    (1.0, 0b11110000, "arm"), (1.3, 0b00111000, "arm"), (1.36, 0b00011100, "long"),
+    (2.1, 0b01100110, "long"), (3.9, 0b10101010, "long"),
+])
+def test_tap_word_and_class(periods, word, kind):
+    assert logic_cases.tap_word(periods * 2e-9, 2e-9) == word
+    assert logic_cases.reading(word) == kind
+
+
+# ------------------------------------------------------------------------------
 # Reset test
 # ------------------------------------------------------------------------------
 
@@ -67,8 +84,8 @@ def test_unknown_count_garbled(name):
 
 
 def test_reset_test_counts_unset_bits(tmp_path):
-    # 39 bits at each of the five checks
-    assert logic.reset_test(tmp_path, [CASES / "logic_reset_stub.sv"]) == 5 * 39
+    # 42 bits at each of the five checks
+    assert logic.reset_test(tmp_path, [CASES / "logic_reset_stub.sv"]) == 5 * 42
 
 
 def test_reset_test_of_the_rtl(tmp_path):

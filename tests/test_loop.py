@@ -11,11 +11,13 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
+import measure  # noqa: E402
 import point  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 1.6667e-9
 VDD = 1.2
+RECORDED_ARM = 15e-9      # the recorded runs armed the detector 15 ns after power-up
 
 
 # ------------------------------------------------------------------------------
@@ -174,26 +176,26 @@ def judge_recorded(name, start, **limits):
 def test_recorded_railed_run_is_no_lock():
     # vctrl sits at 1.1 V with tap 8 about 160 ps late; the record holds 43
     # settled cycles, so the settled stretch is judged over 30
-    lock, static, reason = judge_recorded("loop_railed", loop.ARM, count=30)
+    lock, static, reason = judge_recorded("loop_railed", RECORDED_ARM, count=30)
     assert lock is None
     assert static == pytest.approx(158e-12, abs=3e-12)
     assert "limit" in reason
     # with the error inside the limit the monitor still refuses it
-    lock, _, reason = judge_recorded("loop_railed", loop.ARM, count=30, limit=200e-12)
+    lock, _, reason = judge_recorded("loop_railed", RECORDED_ARM, count=30, limit=200e-12)
     assert lock is None
     assert "vctrl_high" in reason
     # as the bench runs it, with 50 settled cycles needed, it has not settled
-    assert judge_recorded("loop_railed", loop.ARM)[0] is None
+    assert judge_recorded("loop_railed", RECORDED_ARM)[0] is None
 
 
 def test_recorded_ringing_on_two_periods_is_no_lock():
-    lock, static, reason = judge_recorded("loop_double", loop.ARM)
+    lock, static, reason = judge_recorded("loop_double", RECORDED_ARM)
     assert lock is None
     assert "never settles" in reason
 
 
 def test_recorded_locked_run_is_lock():
-    lock, static, reason = judge_recorded("loop_locked", loop.ARM)
+    lock, static, reason = judge_recorded("loop_locked", RECORDED_ARM)
     assert reason is None
     assert 10e-9 < lock < 200e-9
     assert static < 30e-12
@@ -291,28 +293,190 @@ def test_drift_refuses_a_short_or_garbled_record():
 
 
 # ------------------------------------------------------------------------------
-# Start voltage
+# Arm deck
 # ------------------------------------------------------------------------------
 
-def hyperbola(vctrl):
-    return 600e-12 / (vctrl - 0.15)
+class Bench:
+    vdd = VDD
+    period = PERIOD
+
+    @staticmethod
+    def includes():
+        return "* includes"
 
 
-def test_start_voltage_on_a_hyperbolic_line():
-    # 600 ps V / (vctrl - 0.15 V) reaches 1.15 T at 0.15 + 600 / 1916.7 = 0.46304 V
-    target = 1.15 * PERIOD
-    points = [(0.35, hyperbola(0.35)), (0.41, hyperbola(0.41))]
-    expected = 0.15 + 600e-12 / target
-    assert loop.hyperbolic_voltage(*points, target) == pytest.approx(expected, abs=1e-6)
-    assert loop.hyperbolic_voltage(*points[::-1], target) == pytest.approx(expected, abs=1e-6)
-    # a longer target lies at a lower vctrl
-    assert loop.hyperbolic_voltage(*points, 1.3 * PERIOD) < expected
+def source_times(deck, name):
+    """Time and level pairs of a PWL source in a deck."""
+    line = next(line for line in deck.splitlines() if line.split()[:1] == [name])
+    values = [float(value) for value in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return list(zip(values[::2], values[1::2]))
 
 
-@pytest.mark.parametrize("points", [[(0.35, 2.0e-9), (0.41, 2.0e-9)], [(0.35, 2.0e-9), (0.41, 2.4e-9)]])
-def test_start_voltage_refuses_a_line_that_does_not_speed_up(points):
+def test_deck_arms_as_the_sequencer_does():
+    deck = loop.loop_deck(Bench, 0, 5, 0.4312, 100e-9)
+    preset, enable, hold = (source_times(deck, name) for name in ("Vpre", "Vpd", "Vcph"))
+    helper = source_times(deck, "Vholdc")
+    # preset falls one hk_clk period before pd_enable rises and cp_hold falls, together
+    assert preset[0][1] == VDD and preset[-1][1] == 0.0
+    assert enable[1][0] - preset[1][0] == pytest.approx(loop.HK_PERIOD, rel=1e-9)
+    assert hold[1][0] == enable[1][0] and hold[0][1] == VDD and enable[0][1] == 0.0
+    # the start-up hold opens before preset falls
+    assert helper[0][1] == VDD and helper[-1][0] < preset[1][0]
+    # the preset released on an hk_clk rising edge
+    hk = next(line for line in deck.splitlines() if line.startswith("Vhk"))
+    assert float(hk.split("(")[1].split()[2]) == pytest.approx(loop.RELEASE)
+    assert preset[1][0] == pytest.approx(loop.RELEASE + loop.LOGIC_DELAY)
+    # code 5 on the pins, MSB first, vctrl and the plate at the code's level
+    assert "Rpreset_code2 preset_code2 logic 1k" in deck
+    assert "Rpreset_code1 preset_code1 0 1k" in deck
+    assert "Rpreset_code0 preset_code0 logic 1k" in deck
+    assert "v(xdut.vctrl)=0.431200" in deck and f"v({loop.CAP_PLATE})=0.431200" in deck
+    assert "Vhold  holdsrc 0     0.431200" in deck
+
+
+@pytest.mark.parametrize("arm, fails", [
+    ({"band": 0, "preset_code": 3, "start_delay_t": 0.9, "locked": True}, False),
+    ({"band": None, "preset_code": None, "start_delay_t": None, "locked": False}, False),
+    ({"band": 0, "preset_code": 3, "locked": True}, True),
+    ({"band": 0, "preset_code": 8, "start_delay_t": 0.9, "locked": True}, True),
+    ({"band": -1, "preset_code": 3, "start_delay_t": 0.9, "locked": True}, True),
+], ids=["armed", "never_armed", "key_missing", "code_out_of_range", "band_out_of_range"])
+def test_arm_point_refuses_an_unreadable_arm(monkeypatch, arm, fails):
+    class Fit:
+        @staticmethod
+        def fit(point, run, full):
+            return type("Set", (), {"preset_v": (0.8, 0.65, 0.56, 0.5, 0.46, 0.43, 0.4, 0.37)})()
+
+        @staticmethod
+        def summary(params):
+            return ""
+
+    class Rtl:
+        @staticmethod
+        def arm_point(params, fref, folder):
+            return arm
+
+    monkeypatch.setattr(loop, "model_modules", lambda: (Fit, Rtl))
+    bench = type("Point", (), {"cpu": 0.0, "corner": "typ", "fref": 600.0, "folder": Path("/nonexistent")})()
+    if fails:
+        with pytest.raises(SystemExit):
+            loop.arm_point(bench)
+    else:
+        assert loop.arm_point(bench)[1] == arm
+
+
+# ------------------------------------------------------------------------------
+# First pair after arming
+# ------------------------------------------------------------------------------
+
+STEP = 4e-12
+EDGE_TIME = 40e-12
+
+
+def square(time, rises, width):
+    """0 to VDD pulses starting at rises, each `width` long, with linear edges."""
+    values = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / EDGE_TIME, 0, 1)
+        down = np.clip((time - rise - width) / EDGE_TIME, 0, 1)
+        values = np.maximum(values, VDD * (up - down))
+    return values
+
+
+def start_record(delay_t, ref_index, launch_index, latency=(60e-12, 60e-12), cycles=10, enable=3.3,
+                 overlap=100e-12, drop=2e-3):
+    """Waveforms of a line of delay_t periods (tap 0 rises at k T) and a
+    detector whose first up pulse starts latency[0] after tap 0 edge
+    ref_index and first down pulse latency[1] after the tap 8 edge that tap 0
+    edge launch_index launched. Both end `overlap` after the later start.
+    vctrl falls by `drop` while the down pulse alone is on, rises while the up
+    pulse alone is on."""
+    time = np.arange(0, cycles * PERIOD, STEP)
+    delay = delay_t * PERIOD
+    record = {"time": time}
+    for tap in (0, 2, 4, 6, 8):
+        rises = np.arange(-4, cycles) * PERIOD + tap * delay / 8
+        record[f"tap{tap}"] = square(time, rises, PERIOD / 2)
+    up_start = ref_index * PERIOD + latency[0]
+    down_start = launch_index * PERIOD + delay + latency[1]
+    end = max(up_start, down_start) + overlap
+    for name, start in (("up", up_start), ("dn", down_start)):
+        record[name] = square(time, [start], end - start)
+        record[name + "b"] = VDD - record[name]
+    alone = np.clip((time - down_start) / (end - down_start), 0, 1) if down_start < up_start else \
+        -np.clip((time - up_start) / (end - up_start), 0, 1)
+    record["vctrl"] = 0.6 - drop * alone
+    record["enable"] = np.where(time < enable * PERIOD, 0.0, VDD)
+    return record
+
+
+@pytest.mark.parametrize("delay_t", [0.84, 0.93, 1.21])
+def test_first_pair_of_a_right_start(delay_t):
+    # enable at 3.3 T; tap0(3) high then, its falling edge releases both
+    # latches, the first pair is tap0(4) against the tap 8 edge tap0(3) launched
+    pair = loop.first_pair(start_record(delay_t, 4, 3), VDD / 2, PERIOD)
+    assert pair["delay_t"] == pytest.approx(delay_t, abs=2e-3)
+    assert pair["offset"] == 0
+    assert pair["ref"] == pytest.approx(4 * PERIOD + EDGE_TIME / 2, abs=2 * STEP)
+    assert pair["launch"] == pytest.approx(3 * PERIOD + EDGE_TIME / 2, abs=2 * STEP)
+    assert pair["latency"] == pytest.approx(60e-12 / PERIOD, abs=3 * STEP / PERIOD)
+    # a short line pumps down and a long one up, by the drop
+    if delay_t < 1:
+        assert pair["down_s"] > pair["up_s"] and pair["vctrl_v"] == pytest.approx(-2e-3, abs=1e-5)
+    else:
+        assert pair["up_s"] > pair["down_s"] and pair["vctrl_v"] == pytest.approx(2e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("delay_t, ref_index, launch_index, offset", [
+    (0.40, 4, 4, -1),    # a short line pairs each tap 0 edge with the tap 8 edge it launched
+    (1.70, 5, 3, 1),     # a long one pairs tap0(n + 2) with tap8(n)
+])
+def test_first_pair_of_a_wrong_start(delay_t, ref_index, launch_index, offset):
+    pair = loop.first_pair(start_record(delay_t, ref_index, launch_index), VDD / 2, PERIOD)
+    assert pair["delay_t"] == pytest.approx(delay_t, abs=2e-3)
+    assert pair["offset"] == offset
+
+
+@pytest.mark.parametrize("latency", [(60e-12, 110e-12), (110e-12, 60e-12)])
+def test_first_pair_latency_is_the_later_pulse(latency):
+    pair = loop.first_pair(start_record(0.95, 4, 3, latency=latency), VDD / 2, PERIOD)
+    assert pair["latency"] == pytest.approx(110e-12 / PERIOD, abs=3 * STEP / PERIOD)
+    assert pair["delay_t"] == pytest.approx(0.95, abs=2e-3)
+
+
+def test_first_pair_needs_both_pulses():
+    record = start_record(0.95, 4, 3)
+    record["dn"] = np.zeros_like(record["time"])
+    record["dnb"] = np.full_like(record["time"], VDD)
+    assert loop.first_pair(record, VDD / 2, PERIOD) is None
+    assert "no pair" in loop.describe_pair(None, PERIOD)
+
+
+def test_first_pair_refuses_a_broken_record():
+    record = start_record(0.95, 4, 3)
+    untraced = dict(record, tap4=np.zeros_like(record["time"]))
+    with pytest.raises(ValueError, match="tap 4"):
+        loop.first_pair(untraced, VDD / 2, PERIOD)
+    with pytest.raises(ValueError, match="pd_enable"):
+        loop.first_pair(dict(record, enable=np.zeros_like(record["time"])), VDD / 2, PERIOD)
+    record["vctrl"][100] = np.nan
+    record["tap0"][200] = np.nan
     with pytest.raises(ValueError):
-        loop.hyperbolic_voltage(*points, 1.15 * PERIOD)
+        loop.first_pair(record, VDD / 2, PERIOD)
+
+
+@pytest.mark.parametrize("name", ["loop_start_garbled.txt", "loop_start_short_row.txt", "loop_start_missing.txt"])
+def test_garbled_start_record_fails(name):
+    with pytest.raises(ValueError):
+        loop.first_pair(measure.read_wrdata(CASES / name, loop.START_SIGNALS), VDD / 2, PERIOD)
+
+
+def test_start_record_from_a_file():
+    # start_record(0.93, 4, 3, cycles=7) written as wrdata, rows where a signal bends
+    waves = measure.read_wrdata(CASES / "loop_start_right.txt", loop.START_SIGNALS)
+    pair = loop.first_pair(waves, VDD / 2, PERIOD)
+    assert pair["delay_t"] == pytest.approx(0.93, abs=2e-3)
+    assert pair["offset"] == 0
 
 
 def test_overshoot_of_a_response_that_crosses_zero():

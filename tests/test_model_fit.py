@@ -209,7 +209,7 @@ def test_ports_of_a_continued_header_without_parameters():
 
 def test_new_pump_gets_a_line_bias_on_vctrl():
     lines = fit.mirror_and_pump(Cells("model_cells_new_pump.sp"))
-    assert lines == ["Xmirr enable ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
+    assert lines == ["Xmirr enable 0 0 0 ibias_amp vpreset vlow vhigh vdd 0 bias_mirror",
                      "Xpump up upb dn dnb vbp ibias_amp vctrl hold vdd 0 charge_pump",
                      "Xlbias vctrl vbn vbp enable vdd 0 line_bias"]
 
@@ -221,68 +221,123 @@ def test_new_pump_shares_the_deck_line_bias():
 
 def test_mirror_alone_loads_its_output_and_keeps_enable_shared():
     lines = fit.mirror_and_pump(Cells("model_cells_new_pump.sp"), pump=False, suffix="_l")
-    assert lines == ["Xmirr_l enable ibias_amp_l vpreset_l vlow_l vhigh_l vdd 0 bias_mirror",
+    assert lines == ["Xmirr_l enable 0 0 0 ibias_amp_l vpreset_l vlow_l vhigh_l vdd 0 bias_mirror",
                      "XMload_ibias_amp_l ibias_amp_l ibias_amp_l 0 0 sg13_lv_nmos w=2u l=1u"]
+
+
+@pytest.mark.parametrize("code, pins", [(1, "0 0 vdd"), (6, "vdd vdd 0"), (None, "code2 code1 code0")])
+def test_mirror_code_pins_on_rails_or_driven_nets(code, pins):
+    lines = fit.mirror_and_pump(Cells("model_cells_new_pump.sp"), pump=False, suffix="_l", code=code)
+    assert lines[0] == f"Xmirr_l enable {pins} ibias_amp_l vpreset_l vlow_l vhigh_l vdd 0 bias_mirror"
 
 
 @pytest.mark.parametrize("name", ["model_cells_old_pump.sp", "model_cells_unfed_pump.sp",
                                   "model_cells_unknown_port.sp", "model_cells_two_pumps.sp",
-                                  "model_cells_missing.sp"])
+                                  "model_cells_missing.sp", "model_cells_old_mirror.sp"])
 def test_pump_wiring_refuses(name):
     with pytest.raises(SystemExit):
         fit.mirror_and_pump(Cells(name))
 
 
 # ------------------------------------------------------------------------------
-# Line grid
+# Preset levels and line grid
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level, conductance", [(0.452, 30e-6), (0.447, 50e-6)])
+def test_preset_line_recovers_level_and_conductance(level, conductance):
+    tap = 0.45
+    currents = conductance * (tap + fit.PRESET_OFFSETS - level)
+    found = fit.preset_line(fit.PRESET_OFFSETS, currents, tap)
+    assert found == pytest.approx((level, conductance), rel=1e-9)
+
+
+def test_preset_line_refuses_a_switch_that_pushes_away():
+    with pytest.raises(SystemExit):
+        fit.preset_line(fit.PRESET_OFFSETS, -30e-6 * fit.PRESET_OFFSETS, 0.45)
+
 
 class Supply:
     vdd = 1.2
 
 
+PRESETS = (0.80, 0.65, 0.56, 0.50, 0.46, 0.43, 0.40, 0.37)
+
+
 @pytest.mark.parametrize("full, expected", [
-    (False, [0.33, 0.415, 0.61, 0.87]),
-    (True, [0.3, 0.33, 0.35, 0.415, 0.61, 0.87, 0.9]),
+    (False, [0.33, 0.37, 0.43, 0.5, 0.65, 0.87]),
+    (True, [0.3, 0.33, 0.37, 0.43, 0.5, 0.65, 0.8, 0.87, 0.9]),
 ])
-def test_line_grid_covers_the_lower_half_of_the_window(full, expected):
-    currents = {"vlow": 0.33, "vpreset": 0.35, "vhigh": 0.87}
-    assert fit.line_grid(Supply(), currents, full) == pytest.approx(expected)
+def test_line_grid_spans_the_preset_codes(full, expected):
+    currents = {"vlow": 0.33, "vhigh": 0.87}
+    assert fit.line_grid(Supply(), currents, PRESETS, full) == pytest.approx(expected)
 
 
 def test_line_grid_merges_points_closer_than_10_mv():
-    # vpreset 5 mV above the bottom of the pump's range gives way to it
-    currents = {"vlow": 0.28, "vpreset": 0.305, "vhigh": 0.889}
-    assert fit.line_grid(Supply(), currents, True) == pytest.approx([0.28, 0.3, 0.378, 0.597, 0.889, 0.9])
+    # code 7 5 mV above vlow gives way to it, and vhigh to vdd - 0.3 V
+    currents = {"vlow": 0.365, "vhigh": 0.895}
+    assert fit.line_grid(Supply(), currents, PRESETS, True) == pytest.approx(
+        [0.3, 0.365, 0.43, 0.5, 0.65, 0.8, 0.895])
+
+
+def _fake_order(calls):
+    def run_order(point, order, name="sweep", **options):
+        calls.append((name, list(order)))
+        loads.append(options.get("loads"))
+        return [{"delay": (band + 1) * 1e-9 / vctrl} for band, vctrl in order]
+    loads = []
+    run_order.loads = loads
+    return run_order
 
 
 def test_line_table_runs_the_low_points_in_a_sweep_of_their_own(monkeypatch):
     import line as line_bench
 
     calls = []
-
-    def sweep(point, bands, vctrls, name="sweep"):
-        calls.append((name, list(vctrls)))
-        return {band: [(band + 1) * 1e-9 / vctrl for vctrl in vctrls] for band in bands}
-
-    monkeypatch.setattr(line_bench, "delay_sweep", sweep)
+    monkeypatch.setattr(line_bench, "run_order", _fake_order(calls))
     vctrls = [0.3, 0.33, 0.415, 0.61, 0.87]
     table = fit.line_table(None, [0, 7], vctrls, split=0.35)
-    assert calls == [("sweep", [0.87, 0.61, 0.415]), ("sweep_low", [0.33, 0.3])]
+    assert calls == [("sweep", [(7, 0.87), (0, 0.87), (7, 0.61), (0, 0.61), (7, 0.415), (0, 0.415)]),
+                     ("sweep_low", [(7, 0.33), (0, 0.33), (7, 0.3), (0, 0.3)])]
     expected = [[(band + 1) * 1e-9 / vctrl for vctrl in vctrls] for band in (0, 7)]
     assert table == pytest.approx(np.array(expected), rel=1e-12)
 
 
-def test_line_table_without_a_split_runs_one_sweep(monkeypatch):
+def test_line_table_steps_only_to_faster_bands_in_one_sweep(monkeypatch):
     import line as line_bench
 
     calls = []
+    fake = _fake_order(calls)
+    monkeypatch.setattr(line_bench, "run_order", fake)
+    table = fit.line_table(None, [0, 3, 7], [0.4, 0.6])
+    assert calls == [("sweep", [(7, 0.6), (3, 0.6), (0, 0.6), (7, 0.4), (3, 0.4), (0, 0.4)])]
+    assert fake.loads == [line_bench.LOADS]
+    assert table == pytest.approx(np.array([[1e-9 / 0.4, 1e-9 / 0.6], [4e-9 / 0.4, 4e-9 / 0.6],
+                                            [8e-9 / 0.4, 8e-9 / 0.6]]), rel=1e-12)
 
-    def sweep(point, bands, vctrls, name="sweep"):
-        calls.append(name)
-        return {band: [(band + 1) * 1e-9 / vctrl for vctrl in vctrls] for band in bands}
 
-    monkeypatch.setattr(line_bench, "delay_sweep", sweep)
-    table = fit.line_table(None, [3], [0.6, 0.4])
-    assert calls == ["sweep"]
-    assert table == pytest.approx(np.array([[4e-9 / 0.4, 4e-9 / 0.6]]), rel=1e-12)
+def test_line_table_refuses_a_failed_sweep(monkeypatch):
+    import line as line_bench
+
+    def run_order(point, order, name="sweep", **options):
+        raise ValueError("no rising edge pair inside 1.00 to 3.50 ns")
+
+    monkeypatch.setattr(line_bench, "run_order", run_order)
+    with pytest.raises(SystemExit):
+        fit.line_table(None, [0, 7], [0.4, 0.6])
+
+
+# ------------------------------------------------------------------------------
+# Sets file notes
+# ------------------------------------------------------------------------------
+
+def test_extremes_name_the_delay_at_each_end_of_the_codes():
+    # the slow set's code 7 is lower and its code 0 higher than the fast set's,
+    # so it holds both the longest and the shortest delay
+    linear = load_sets(CASES / "model_linear_set.json")["nominal"]
+    slow = dataclasses.replace(linear, preset_v=(0.84, 0.70, 0.62, 0.55, 0.50, 0.45, 0.42, 0.36))
+    fast = dataclasses.replace(linear, preset_v=(0.80, 0.70, 0.62, 0.55, 0.50, 0.45, 0.42, 0.39),
+                               capacitor_f=linear.capacitor_f / 2)
+    notes = fit.extremes({"nominal": slow, "slow": slow, "fast": fast})
+    assert notes["slow"] == ("longest delay at preset code 7, shortest delay at preset code 0, lowest loop gain"
+                             " of the corner sets")
+    assert notes["fast"] == "highest loop gain of the corner sets"

@@ -191,10 +191,33 @@ def test_detector_gain_knee_offset_and_limit(linear):
 # Parameter files
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(path.name for path in CASES.glob("model_garbled_*.json")))
-def test_garbled_parameter_file_fails(name):
-    with pytest.raises(ValueError):
-        load_sets(CASES / name)
+GARBLED = {
+    "missing_key": r"missing \['capacitor_f'\]",
+    "nan": "capacitor_f must be finite",
+    "old_vpreset": r"missing \['preset_v'\], unknown \['vpreset_v'\]",
+    "pairing_missing": r"detector: missing \['pairing_fref_hz'\]",
+    "pairing_order": "pairing_low_t 1.55 must lie below",
+    "preset_above_window": "the preset levels, vhigh and vdd must rise",
+    "preset_rising": "preset_v must fall strictly",
+    "preset_short": "preset_v has 7 values",
+    "rising_delay": "must fall as vctrl rises",
+    "short_row": "hold_leak_a has 1 values",
+    "text_number": "detector.gain must be a number",
+    "truncated": "not JSON",
+    "unknown_key": r"unknown \['capacitor_pf'\]",
+    "window_order": "vlow, the preset levels, vhigh and vdd must rise",
+}
+
+
+def test_every_garbled_case_is_listed():
+    names = {path.stem.removeprefix("model_garbled_") for path in CASES.glob("model_garbled_*.json")}
+    assert names == set(GARBLED)
+
+
+@pytest.mark.parametrize("name, reason", sorted(GARBLED.items()))
+def test_garbled_parameter_file_fails_for_its_fault(name, reason):
+    with pytest.raises(ValueError, match=reason):
+        load_sets(CASES / f"model_garbled_{name}.json")
 
 
 def test_missing_parameter_file_fails():

@@ -25,7 +25,7 @@ def linear():
 
 
 def controls(**values):
-    base = dict(bias_enable=1, preset=0, pd_enable=0, cp_hold=0, det_enable=0, div_rst=0, det_select=0,
+    base = dict(bias_enable=1, preset=0, preset_code=0, pd_enable=0, cp_hold=0, det_enable=0, div_rst=0, det_select=0,
                 band=0, trim=[8] * 8, cmd_even=1, cmd_odd=1, cmd_leg=0, cmd_enable=0, cmd_req=0,
                 wrs_even=1, wrs_odd=1, wrs_leg=0, wrs_enable=0, wrs_req=0)
     base.update(values)
@@ -134,42 +134,117 @@ def test_held_pump_takes_no_unpaired_charge(linear):
     assert plant.vctrl == pytest.approx(start, abs=1e-12)
 
 
-@pytest.mark.parametrize("periods", [1.3, 1.6, 1.9])
-def test_line_of_one_to_two_periods_settles_at_one(linear, periods):
-    delay = loop.line_delay(linear, 0.6, 0)
-    plant = Plant(linear, periods / delay, vctrl_v=0.6)
+# ------------------------------------------------------------------------------
+# Detector arming
+# ------------------------------------------------------------------------------
+# The linear set's first-pair range is 0.55 to 1.55 periods at 500 MHz, so the
+# down latch is released 100 ps after the tap 0 fall, and at a reference of
+# period T the range is 0.5 T + 100 ps to 1.5 T + 100 ps.
+
+def _armed(params, periods, cycles=1, vctrl=0.6):
+    delay = loop.line_delay(params, vctrl, 0)
+    plant = Plant(params, periods / delay, vctrl_v=vctrl)
     run(plant, 5)
-    run(plant, 60, pd_enable=1)
+    run(plant, cycles, pd_enable=1)
+    return plant
+
+
+def test_pairing_range_from_the_release_times(linear):
+    assert loop.pairing_release(linear) == pytest.approx((100e-12, 100e-12))
+    assert loop.pairing_range(linear, 250e6) == pytest.approx((2.1e-9, 6.1e-9))
+    assert loop.pairing_range(linear, 250e6, duty=0.4) == pytest.approx((1.7e-9, 5.7e-9))
+    detector = dataclasses.replace(linear.detector, pairing_low_t=0.6, pairing_high_t=1.4)
+    assert loop.pairing_release(dataclasses.replace(linear, detector=detector)) == pytest.approx(
+        (200e-12, -200e-12))
+
+
+@pytest.mark.parametrize("periods, error_t", [(0.6, -0.4), (1.0, 0.0), (1.4, 0.4), (0.4, 0.4), (1.6, -0.4)])
+def test_first_pair_after_arming(linear, periods, error_t):
+    # inside the range tap0(n+1) meets tap8(n), an error of D - T; at 0.4 T it
+    # meets tap8(n+1), +D, and at 1.6 T tap8(n-1), D - 2 T
+    plant = _armed(linear, periods)
+    period = 1 / plant.fref_hz
+    assert len(plant.arms) == 1
+    arm = plant.arms[0]
+    assert arm["pair_error_s"] == pytest.approx(error_t * period, abs=1e-15)
+    assert arm["start_delay_t"] == pytest.approx(periods, rel=1e-9)
+    assert (arm["band"], arm["preset_code"]) == (0, 0)
+
+
+@pytest.mark.parametrize("periods, vctrl", [(0.6, 0.9), (1.0, 0.6), (1.4, 0.5)])
+def test_line_inside_the_range_settles_at_one_period(linear, periods, vctrl):
+    plant = _armed(linear, periods, cycles=60, vctrl=vctrl)
     assert abs(plant.error_s) < 0.1e-12
-    assert plant.vctrl > 0.6
 
 
-def test_line_beyond_two_periods_settles_at_two(linear):
-    delay = loop.line_delay(linear, 0.6, 0)
-    plant = Plant(linear, 2.1 / delay, vctrl_v=0.6)
-    run(plant, 5)
-    run(plant, 60, pd_enable=1)
+def test_line_below_the_range_runs_to_its_short_end(linear):
+    plant = _armed(linear, 0.4, cycles=20)
+    assert plant.vctrl > 0.9
+    assert plant.delay_s * plant.fref_hz < 0.4
+
+
+def test_line_above_the_range_settles_at_two_periods(linear):
+    plant = _armed(linear, 1.6, cycles=60)
     assert plant.delay_s * plant.fref_hz == pytest.approx(2.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("rearm, periods", [(0.1, 1.0), (0.3, 2.0)])
+@pytest.mark.parametrize("fref, low_t, high_t, periods", [
+    (250e6, 0.55, 1.55, 0.54), (250e6, 0.55, 1.55, 0.56), (250e6, 0.45, 1.45, 0.44), (250e6, 0.45, 1.45, 0.46),
+    (500e6, 0.55, 1.55, 1.54), (500e6, 0.55, 1.55, 1.56), (500e6, 0.45, 1.45, 1.44), (500e6, 0.45, 1.45, 1.46),
+])
+def test_range_ends_decide_the_first_pair(linear, fref, low_t, high_t, periods):
+    # at the frequency where the ends were measured each end holds to 0.01 T,
+    # on either side of the input duty
+    detector = dataclasses.replace(linear.detector, pairing_low_t=low_t, pairing_high_t=high_t,
+                                   pairing_fref_hz=fref)
+    params = dataclasses.replace(linear, detector=detector)
+    period = 1 / fref
+    # vctrl of the wanted delay on the linear line, 3 ns at 0.2 V falling 2 ns/V
+    plant = Plant(params, fref, vctrl_v=0.2 + (3.0e-9 - periods * period) / 2e-9)
+    run(plant, 5)
+    run(plant, 1, pd_enable=1)
+    if low_t <= periods <= high_t:
+        expected = periods - 1
+    elif periods < low_t:
+        expected = periods
+    else:
+        expected = periods - 2
+    assert plant.arms[0]["pair_error_s"] == pytest.approx(expected * period, abs=1e-15)
+
+
+@pytest.mark.parametrize("period, armed", [(2.4e-9, 200.4e-9), (2.2e-9, 201.3e-9)])
+def test_enable_arms_at_the_tap_0_fall_after_a_high(linear, period, armed):
+    # enable comes at 200 ns: inside the high from 199.2 ns at 2.4 ns, so that
+    # high's fall arms; in the low after 199.1 ns at 2.2 ns, so the next one
+    plant = Plant(linear, 1 / period, vctrl_v=0.6)
+    run(plant, 5)
+    run(plant, 1, pd_enable=1)
+    assert plant.arms[0]["time_s"] == pytest.approx(armed, abs=1e-15)
+
+
+def test_rearm_after_disable_pairs_again(linear):
+    plant = _armed(linear, 1.0, cycles=10)
+    run(plant, 2, pd_enable=0)
+    run(plant, 2, pd_enable=1)
+    assert len(plant.arms) == 2
+    assert plant.arms[1]["pair_error_s"] == pytest.approx(plant.arms[1]["start_delay_t"] / plant.fref_hz
+                                                          - 1 / plant.fref_hz, abs=1e-15)
+
+
+@pytest.mark.parametrize("rearm, periods", [(0.1, 1.0), (0.5, 2.0)])
 def test_rearm_time_decides_the_pairing_of_a_long_line(linear, rearm, periods):
+    # with the range reaching 1.8 T the first pair at 1.7 T is right; once the
+    # line plus the re-arm time exceeds two periods the next tap 0 edge is
+    # missed, and the pairing after it holds for a re-arm under 0.7 T
     delay = loop.line_delay(linear, 0.6, 0)
-    fref = 1.8 / delay
-    detector = dataclasses.replace(linear.detector, rearm_s=rearm / fref)
+    fref = 1.7 / delay
+    detector = dataclasses.replace(linear.detector, rearm_s=rearm / fref, pairing_high_t=1.8,
+                                   pairing_fref_hz=fref)
     plant = Plant(dataclasses.replace(linear, detector=detector), fref, vctrl_v=0.6)
     run(plant, 5)
     run(plant, 60, pd_enable=1)
+    assert plant.arms[0]["pair_error_s"] == pytest.approx(0.7 / fref, abs=1e-15)
     assert plant.delay_s * fref == pytest.approx(periods, abs=1e-3)
-
-
-def test_line_under_one_period_at_arming_runs_short(linear):
-    # the first tap 8 edge after the down latch arms is that of the same launch
-    delay = loop.line_delay(linear, 0.6, 0)
-    plant = Plant(linear, 0.9 / delay, vctrl_v=0.6)
-    run(plant, 5)
-    run(plant, 20, pd_enable=1)
-    assert plant.vctrl > 0.7
 
 
 def test_loop_settles_from_a_preset_error(linear):
@@ -184,10 +259,20 @@ def test_loop_settles_from_a_preset_error(linear):
 # Preset, bias and monitor
 # ------------------------------------------------------------------------------
 
-def test_preset_pulls_vctrl_with_its_time_constant(linear):
+@pytest.mark.parametrize("code", [0, 5, 7])
+def test_preset_pulls_vctrl_toward_its_code(linear, code):
+    level = linear.preset_v[code]
     plant = Plant(linear, 500e6, vctrl_v=0.9)
-    plant.step(controls(preset=1))
-    assert plant.vctrl == pytest.approx(0.45 + 0.45 * math.exp(-HK / 10e-9), rel=1e-9)
+    plant.step(controls(preset=1, preset_code=code))
+    assert plant.vctrl == pytest.approx(level + (0.9 - level) * math.exp(-HK / 10e-9), rel=1e-9)
+
+
+def test_preset_follows_a_code_change(linear):
+    plant = Plant(linear, 500e6, vctrl_v=0.9)
+    run(plant, 10, preset=1, preset_code=0)
+    assert plant.vctrl == pytest.approx(0.80, abs=1e-6)
+    run(plant, 10, preset=1, preset_code=3)
+    assert plant.vctrl == pytest.approx(0.55, abs=1e-6)
 
 
 def test_preset_without_bias_pulls_vctrl_to_ground(linear):
@@ -196,11 +281,36 @@ def test_preset_without_bias_pulls_vctrl_to_ground(linear):
     assert plant.vctrl < 0.9 * math.exp(-11)
 
 
+@pytest.mark.parametrize("code", [-1, 8])
+def test_preset_code_outside_its_range_fails(linear, code):
+    plant = Plant(linear, 500e6)
+    with pytest.raises(ValueError):
+        plant.step(controls(preset_code=code))
+
+
 @pytest.mark.parametrize("vctrl, low, high", [(0.30, 1, 0), (0.60, 0, 0), (0.90, 0, 1)])
 def test_monitor_flags_outside_the_window(linear, vctrl, low, high):
     plant = Plant(linear, 500e6, vctrl_v=vctrl)
+    run(plant, 2)
     outputs = plant.step(controls())
     assert (outputs["vctrl_low"], outputs["vctrl_high"]) == (low, high)
+
+
+def test_low_flag_reads_vctrl_at_the_step_start(linear):
+    # the preset lifts vctrl from 0.30 V to 0.45 V within the first step
+    plant = Plant(linear, 500e6, vctrl_v=0.30)
+    assert plant.step(controls(preset=1, preset_code=5))["vctrl_low"] == 1
+    assert plant.step(controls(preset=1, preset_code=5))["vctrl_low"] == 0
+
+
+def test_high_flag_reads_vctrl_half_a_step_before_the_last(linear):
+    # at the rising edge half way through a step the high comparator decides,
+    # and the logic reads that decision one step later
+    plant = Plant(linear, 500e6, vctrl_v=0.90)
+    assert plant.step(controls())["vctrl_high"] == 0
+    assert plant.step(controls(preset=1, preset_code=5))["vctrl_high"] == 1
+    # vctrl was 0.45 + 0.45 exp(-2) = 0.51 V at the last rising edge
+    assert plant.step(controls(preset=1, preset_code=5))["vctrl_high"] == 0
 
 
 # ------------------------------------------------------------------------------

@@ -88,17 +88,45 @@ def test_excursion_needs_samples():
 
 
 # ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+class Bench:
+    vdd = 1.2
+    period = 1.6667e-9
+
+    @staticmethod
+    def includes():
+        return "* includes"
+
+
+@pytest.mark.parametrize("held, level", [("high", "1.2"), ("low", "0.0")])
+def test_stop_deck_puts_its_sources_in_series_with_the_arm(held, level):
+    deck = stop_return.stop_deck(Bench, 0, 3, 0.5, 1e-6, held)
+    lines = deck.splitlines()
+    assert any(line.startswith("Vref   pulsesrc 0 ") for line in lines)
+    assert any(line.startswith("Vpd    pdsrc  pdmid ") for line in lines)
+    assert any(line.startswith("Vcph   cphsrc cphmid ") for line in lines)
+    assert any(line.startswith("Vpdh   pdmid  0 ") for line in lines)
+    assert any(line.startswith("Vcphh  cphmid 0 ") for line in lines)
+    assert f"({level} - v(pulsesrc))" in deck
+    assert "Rcp_hold cphsrc cp_hold 1k" in deck and "Rref   refsrc ref_in 50" in deck
+
+
+# ------------------------------------------------------------------------------
 # Control logic timing
 # ------------------------------------------------------------------------------
 
 # ref_div toggles every 80 ns to 1000 ns and stops. It returns at 1380 and
 # 1460 ns in stop_toggles.txt and with wider gaps in stop_toggles_spread.txt.
+# The sequencer leaves the hold at 1600 ns (1840 ns spread), reads the held
+# line on the next two edges and arms on the third.
 @pytest.mark.parametrize("name, returned, shift, latency, hold, rearm", [
-    ("stop_toggles.txt",        True,  0.0,    "longest",  1320e-9, 1640e-9),
+    ("stop_toggles.txt",        True,  0.0,    "longest",  1320e-9, 1720e-9),
     ("stop_toggles.txt",        False, 0.0,    "longest",  1320e-9, None),
-    ("stop_toggles_spread.txt", True,  0.0,    "longest",  1320e-9, 1880e-9),
+    ("stop_toggles_spread.txt", True,  0.0,    "longest",  1320e-9, 1960e-9),
     ("stop_toggles.txt",        False, HK / 2, "longest",  1300e-9, None),
-    ("stop_toggles.txt",        True,  0.0,    "shortest", 1280e-9, 1640e-9),
+    ("stop_toggles.txt",        True,  0.0,    "shortest", 1280e-9, 1720e-9),
 ], ids=["worst_grid", "hold_before_return", "spread_return_needs_third", "toggle_after_edge", "shortest_grid"])
 def test_hold_and_rearm(name, returned, shift, latency, hold, rearm):
     times = toggles(name)
@@ -111,6 +139,14 @@ def test_hold_and_rearm(name, returned, shift, latency, hold, rearm):
         assert rearmed is None
     else:
         assert rearmed == pytest.approx(rearm, abs=2e-12)
+
+
+@pytest.mark.parametrize("reads, rearm", [(1, 1680e-9), (2, 1720e-9), (3, 1760e-9)])
+def test_rearm_follows_the_read_count(reads, rearm):
+    held, rearmed = stop_return.monitor_controls(toggles("stop_toggles.txt"),
+                                                 stop_return.first_edge(1000e-9), 40, read=reads)
+    assert held == pytest.approx(1320e-9, abs=2e-12)
+    assert rearmed == pytest.approx(rearm, abs=2e-12)
 
 
 def test_no_toggles_fail():

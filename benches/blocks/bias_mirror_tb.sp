@@ -12,11 +12,14 @@
 Vsupply  vdd      0       {vdd}
 Venable  enable_s 0       {vdd}
 Renable  enable_s enable  100
+Vcode2   code2    0       0
+Vcode1   code1    0       0
+Vcode0   code0    0       0
 
 * ------------------------------------------------------------------------------
 * Block
 * ------------------------------------------------------------------------------
-Xbias    enable amp_out vpreset vlow vhigh vdd 0 bias_mirror
+Xbias    enable code2 code1 code0 amp_out vpreset vlow vhigh vdd 0 bias_mirror
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -46,10 +49,42 @@ let vamp    = v(amp_out)
 echo "op ibias_amp_ua    $&iamp"
 echo "op ladder_ua       $&iladder"
 echo "op supply_ua       $&itotal"
-echo "op vpreset_v       $&vp"
+echo "op vpreset_code0_v $&vp"
 echo "op vlow_v          $&vl"
 echo "op vhigh_v         $&vh"
 echo "op ibias_amp_node_v $&vamp"
+
+* ------------------------------------------------------------------------------
+* Preset taps, code 1 to 7
+* ------------------------------------------------------------------------------
+alter vcode0 dc = $supply
+op
+echo "op vpreset_code1_v $&v(vpreset)"
+alter vcode0 dc = 0
+alter vcode1 dc = $supply
+op
+echo "op vpreset_code2_v $&v(vpreset)"
+alter vcode0 dc = $supply
+op
+echo "op vpreset_code3_v $&v(vpreset)"
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = $supply
+op
+echo "op vpreset_code4_v $&v(vpreset)"
+alter vcode0 dc = $supply
+op
+echo "op vpreset_code5_v $&v(vpreset)"
+alter vcode0 dc = 0
+alter vcode1 dc = $supply
+op
+echo "op vpreset_code6_v $&v(vpreset)"
+alter vcode0 dc = $supply
+op
+echo "op vpreset_code7_v $&v(vpreset)"
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
 
 * ------------------------------------------------------------------------------
 * Supply ramp, enable tied to the supply

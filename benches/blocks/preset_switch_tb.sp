@@ -8,7 +8,7 @@
 * Supply and preset control
 * ------------------------------------------------------------------------------
 Vsupply  vdd       0          {vdd}
-Vpreset  preset_s  0          pulse(0 {vdd} 1n 50p 50p 300n 800n)
+Vpreset  preset_s  0          pulse(0 {vdd} 1n 50p 50p 500n 1200n)
 Rpreset  preset_s  preset     100
 Vbias_en bias_en   0          {vdd}
 
@@ -22,7 +22,8 @@ Cloop_a  vctrl_a   0          1.33p                       $ loop filter
 * ------------------------------------------------------------------------------
 * Ladder preset level, vctrl starting low
 * ------------------------------------------------------------------------------
-Xbias    bias_en   amp_out    vpreset_b vlow vhigh vdd 0 bias_mirror
+* Code 1 puts the most resistance behind vpreset.
+Xbias    bias_en   0 0 bias_en amp_out vpreset_b vlow vhigh vdd 0 bias_mirror
 XMampld  amp_out   amp_out    0       0  sg13_lv_nmos w=4u l=1u   $ pump amplifier diode
 Xladder  vctrl_b   vpreset_b  preset vdd 0 preset_switch
 Cloop_b  vctrl_b   0          1.33p                       $ loop filter
@@ -57,18 +58,18 @@ echo "leak worst pA        $&worst"
 * ------------------------------------------------------------------------------
 * Settling and release
 * ------------------------------------------------------------------------------
-tran 10p 320n
+tran 10p 520n
 meas tran level_b find v(vpreset_b) at=0.9n
-meas tran a_1mv  when v(vctrl_a)=0.551   cross=last to=300n
-meas tran a_5mv  when v(vctrl_a)=0.555   cross=last to=300n
+meas tran a_1mv  when v(vctrl_a)=0.551   cross=last to=500n
+meas tran a_5mv  when v(vctrl_a)=0.555   cross=last to=500n
 let b_1 = level_b-1m
 let b_5 = level_b-5m
-meas tran b_1mv  when v(vctrl_b)=b_1     cross=last to=300n
-meas tran b_5mv  when v(vctrl_b)=b_5     cross=last to=300n
-meas tran a_held find v(vctrl_a) at=300n
-meas tran a_open find v(vctrl_a) at=320n
-meas tran b_held find v(vctrl_b) at=300n
-meas tran b_open find v(vctrl_b) at=320n
+meas tran b_1mv  when v(vctrl_b)=b_1     cross=last to=500n
+meas tran b_5mv  when v(vctrl_b)=b_5     cross=last to=500n
+meas tran a_held find v(vctrl_a) at=500n
+meas tran a_open find v(vctrl_a) at=520n
+meas tran b_held find v(vctrl_b) at=500n
+meas tran b_open find v(vctrl_b) at=520n
 let a_1mv  = (a_1mv-1.025n)*1e9
 let a_5mv  = (a_5mv-1.025n)*1e9
 let b_1mv  = (b_1mv-1.025n)*1e9

@@ -52,7 +52,7 @@ SINGLE = (
     "bias_enable", "preset", "pd_enable", "cp_hold", "det_enable", "div_rst",
     "cmd_enable", "cmd_req", "wrs_enable", "wrs_req",
 )
-VECTOR = ("det_select", "band", "cmd_even", "cmd_odd", "cmd_leg", "wrs_even", "wrs_odd", "wrs_leg")
+VECTOR = ("preset_code", "det_select", "band", "cmd_even", "cmd_odd", "cmd_leg", "wrs_even", "wrs_odd", "wrs_leg")
 INPUTS = ("sample", "det", "ref_div", "vctrl_low", "vctrl_high", "cmd_ack", "wrs_ack")
 HOST_IDLE = {"start": 0, "trim_request": 0, "cmd_position": 0, "wrs_position": 0, "irq_clear": 0}
 

@@ -15,7 +15,7 @@ module reset_tb;
     logic        locked, search_failed, trim_failed, ref_lost, irq, trim_busy;
     logic [3:0]  ctrl_state;
     logic        bias_enable, preset, pd_enable, cp_hold, det_enable, div_rst;
-    logic [2:0]  det_select;
+    logic [2:0]  det_select, preset_code;
     logic [6:0]  band;
     logic [31:0] trim;
     logic [3:0]  cmd_even, cmd_odd, wrs_even, wrs_odd;
@@ -28,8 +28,8 @@ module reset_tb;
 
     always #20 hk_clk = ~hk_clk;
 
-    wire [93:0] outputs = {locked, search_failed, trim_failed, ref_lost, irq, ctrl_state, trim_busy,
-                           bias_enable, preset, pd_enable, cp_hold, det_enable, div_rst, det_select,
+    wire [96:0] outputs = {locked, search_failed, trim_failed, ref_lost, irq, ctrl_state, trim_busy,
+                           bias_enable, preset, preset_code, pd_enable, cp_hold, det_enable, div_rst, det_select,
                            band, trim, cmd_even, cmd_odd, cmd_leg, cmd_enable, cmd_req,
                            wrs_even, wrs_odd, wrs_leg, wrs_enable, wrs_req};
 

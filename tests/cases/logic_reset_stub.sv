@@ -1,10 +1,10 @@
 // ==============================================================================
-// logic_reset_stub.sv : dll_ctrl ports with 39 bits never set
+// logic_reset_stub.sv : dll_ctrl ports with 42 bits never set
 // ==============================================================================
 `timescale 1ns / 1ps
 
-// trim is never driven (32 bits of z) and band is a register without reset
-// (7 bits of x); every other output is reset.
+// trim is never driven (32 bits of z), and band and preset_code are registers
+// without reset (10 bits of x); every other output is reset.
 module dll_ctrl (
     input  logic        hk_clk, rst_n, start, trim_request, irq_clear,
     input  logic [5:0]  cmd_position, wrs_position,
@@ -13,7 +13,9 @@ module dll_ctrl (
     output logic        trim_busy,
     input  logic [7:0]  sample,
     input  logic        det, ref_div, vctrl_low, vctrl_high, cmd_ack, wrs_ack,
-    output logic        bias_enable, preset, pd_enable, cp_hold, det_enable, div_rst,
+    output logic        bias_enable, preset,
+    output logic [2:0]  preset_code,
+    output logic        pd_enable, cp_hold, det_enable, div_rst,
     output logic [2:0]  det_select,
     output logic [6:0]  band,
     output wire  [31:0] trim,
@@ -31,5 +33,5 @@ module dll_ctrl (
             {cmd_even, cmd_odd, cmd_leg, cmd_enable, cmd_req} <= '0;
             {wrs_even, wrs_odd, wrs_leg, wrs_enable, wrs_req} <= '0;
         end
-    always_ff @(posedge hk_clk) band <= band;
+    always_ff @(posedge hk_clk) {band, preset_code} <= {band, preset_code};
 endmodule

@@ -11,13 +11,19 @@ clock and the write strobe in 64 steps per period. Control logic in
 SystemVerilog on a 25 MHz housekeeping clock powers the loop up, searches the
 band, watches the reference and trims the spacing.
 
+A newcomer needs two commands. `make loop` builds what it uses (the Python
+environment, the drawn stage and its extraction) and runs the closed loop on
+transistors at the typical corner and 600 MHz, from the point where the
+control logic arms it, drawing `doc/lock_typical.png`. `make check` runs the
+tests and the sign-off, as CI does.
+
 ```
 ref_in ─► ref_buffer ─ tap0 ─► stage 1 ─ tap1 ─► … ─► stage 8 ─ tap8
           (inverter +    │         ▲ vbn, vbp, band[6:0], trim[3:0]
            replica stage)│   line_bias ◄── vctrl ◄── loop_filter (cap_cmim)
                          │      │ vbp (copy)      ▲         └─► vctrl_monitor
           tap0, tap8 ─► phase_detector ─► charge_pump ◄── bias_mirror (rppd)
-                                                 preset_switch ◄── vpreset
+                                                 preset_switch ◄── vpreset (code 0 to 7)
           tap1..8 ─► tap_sampler (on tap0) ─► sample[8:1]
           tap0..8 ─► spacing_detector (sigma-delta on hk_clk) ─► det
           tap0 ─► ref_divider (÷64) ─► ref_div
@@ -277,6 +283,19 @@ charge pump's reference is a copy of the whole starving current, taken from
 `vbp`, so the loop gain K·I/C follows the line's delay over its current and
 stays nearly flat over bands, frequency, process and temperature.
 
+The loop is armed where the logic measures it, not at a fixed voltage. The
+bias mirror's rppd ladder offers eight preset levels (code 0 at 0.80 V, the
+shortest delay, to code 7 at 0.37 V, at 1.2 V and in proportion to the
+supply). From band 0 and code 0 the sequencer steps the code, and past code 7
+the band, until the tap sampler reads tap 5 high and taps 1 to 3 low, which
+holds only for a line of 0.8 to 1.33 periods. It then releases the preset
+and, one housekeeping cycle later, enables the detector. Both of the
+detector's latches are released on the same falling edge of tap 0, so the
+first pair is tap0(n+1) against tap8(n) for a line from about 0.6 to 1.5
+periods, centred on one period (`benches/pairing.py`). A relock after a loss
+runs the same procedure from the held codes, with its first read on the held
+vctrl, and a hold whose vctrl leaves the window parks it at the stored code.
+
 The line bench replaces each block that reads a tap by copies of the devices
 it hangs on the taps, the biases and their channel paths. Against the whole
 blocks these read 0.5 % of delay short and agree within 0.1 % of duty at
@@ -310,9 +329,10 @@ outside CI are:
 
 | Target | Run |
 |---|---|
-| `make loop` | the closed loop at `CORNER` and `FREF`, and `doc/lock_typical.png` |
+| `make loop` | the closed loop at `CORNER` and `FREF` from the logic's arm, and `doc/lock_typical.png` |
 | `make tuning` | the line bench at three corners, and `doc/tuning.png` |
 | `make pfd_pump` | detector and pump at zero offset, with mismatch samples |
+| `make pairing` | the detector's first-pair range and its first pair on a re-arm from lock, three corners at 400 and 600 MHz |
 | `make edge_match` | tap 0 and tap 8 edges and the detector's offset at lock |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges |
 | `make stop_return` | the closed loop with the reference held high and low for 300 ns and returned, 600 MHz typical and 400 MHz slow |
