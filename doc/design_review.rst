@@ -247,10 +247,14 @@ loop bench points named, and the model figures from the model bench runs named.
      - Ideal switches held the bias nodes for 3 ns because the core's
        operating point did not converge.
      - The loop bench powers the core up from zero with the loop capacitor
-       charged and ``bias_enable`` sequenced as the logic does it. No switch
-       or source touches an IP node, and the bench fails if the bias
-       mirror's reference still moves by more than 3 mV before the detector
-       arms.
+       charged and ``bias_enable`` sequenced as the logic does it, and fails
+       if the bias mirror's reference still moves by more than 3 mV before
+       the detector arms. Since the start moved to the logic's arm, a bench
+       source holds vctrl at the preset code's level through 100 ohm until
+       1 ns before the preset is released, because under ``uic`` the start-up
+       drew 32 mV out of vctrl within 5 ns and the preset path alone needed
+       about 95 ns more to return it within 5 mV. The release itself is the
+       design's preset switch alone. This source is listed as open.
      - ``loop`` bench at every point.
    * - L9
      - The NMOS starvers carried 1.27 to 1.35 times the PMOS current, and

@@ -40,8 +40,12 @@ netlists with estimated wire loads. Model figures come from the phase-domain
 model in `model/`, fitted at each corner from block runs (on the same netlists)
 inside the bench that prints them. The jitter is an estimate from `.noise` and
 simulated impulse sensitivities through the model: ngspice's devices are silent
-in transient, so no transient run gives random jitter. Unless a table says
-otherwise, its figures are from the sign-off run of 2026-12-22 that `.ci/run`
+in transient, so no transient run gives random jitter. The loop's start was
+redesigned since the last sign-off run (preset codes, detector retiming and the
+sequencer's arm procedure). The rows and sections that this touched (cold lock,
+relock, the closed loop, the loop model and the control logic) give figures
+from standalone runs of the new design, named in each section. The other
+figures are from the sign-off run of 2026-12-22 that `.ci/run`
 made on a clean clone of commit 90c1062 (`signoff run signoff/dll.toml` and
 `signoff run signoff/delay_stage.toml`, reports under `build/signoff/`, not
 committed). `signoff` labels the DLL's rows "on the schematic", though the
@@ -58,17 +62,17 @@ where it comes from.
 | Delay per band covers 400 to 600 MHz: shortest line delay | at most 1666 ps | 1329 ps | slow | extracted line | sign-off, `line` |
 | Delay per band covers 400 to 600 MHz: longest line delay | at least 2500 ps | 2915 ps | fast | extracted line | sign-off, `line` |
 | Adjacent bands overlap | at least 10 % | 73.2 % | slow | extracted line | sign-off, `line` |
-| Cold lock with band search | at most 6 us | 1.96 us | fast | model | sign-off, `model` |
-| Relock after 2 us without reference | at most 1 us | 0.68 us | every corner | model | sign-off, `model` |
-| Static phase error, untrimmed | at most 30 ps | 16.88 ps | slow, 600 MHz | extracted line | sign-off, `loop` |
+| Cold lock with band search | at most 6 us | 4.8 us | fast | model | `signoff sim`, `model`, fast |
+| Relock after 2 us without reference | at most 1 us | 1.0 us (at its limit, listed) | fast, 400 to 413 MHz | model | `signoff sim`, `model`, fast |
+| Static phase error, untrimmed | at most 30 ps | 22.41 ps | slow, 600 MHz | extracted line | standalone `loop` |
 | Tap spacing error after trim, mismatch | at most 10 ps | 12.18 ps (missed, listed) | typ, sample 6 | extracted line | sign-off, `spacing` |
 | Shortest output pulse | at least 40 % | 43.53 % | fast, 400 MHz | extracted line | sign-off, `interp` |
-| Added random jitter at the strobe | at most 3 ps rms | 2.54 ps | fast | model, estimate from `.noise` and kicks on the extracted line | sign-off, `model` |
-| Power at 600 MHz, typical | at most 6 mW | 3.79 mW | typ | extracted line | sign-off, `loop` |
-| Lock on transistors | at most 200 ns | 81.9 ns | slow, 600 MHz | extracted line | sign-off, `loop` |
-| Model against transistors on a phase step | at most 20 % | 20.12 % (missed, listed) | fast, 600 MHz | model and extracted line | sign-off, `loop` |
-| Bandwidth over reference | at most 0.1 | 0.077 | fast | model | sign-off, `model` |
-| Logic bench failures | 0 | 3 (missed, listed) | | model and RTL | sign-off, `logic` |
+| Added random jitter at the strobe | at most 3 ps rms | 2.57 ps | fast | model, estimate from `.noise` and kicks on the extracted line | `signoff sim`, `model`, fast |
+| Power at 600 MHz, typical | at most 6 mW | 3.82 mW | typ | extracted line | standalone `loop` |
+| Lock on transistors | at most 200 ns | no lock at fast 400 MHz (missed, listed); 116.7 ns elsewhere | fast, 400 MHz | extracted line | standalone `loop` |
+| Model against transistors on a phase step | at most 20 % | no step at fast 400 MHz (missed, listed); 16.87 % elsewhere | fast | model and extracted line | standalone `loop` |
+| Bandwidth over reference | at most 0.1 | 0.082 | fast | model | `signoff sim`, `model`, fast |
+| Logic bench failures | 0 | 1 (missed, listed) | | model and RTL | standalone `logic` |
 | Unknown outputs after reset | 0 | 0 | | RTL | sign-off, `logic` |
 | Stage delay, fastest setting | at most 175 ps | 160.6 ps | slow | extracted stage | sign-off, `stage` |
 | Stage delay, slowest setting | at least 343.75 ps | 347.9 ps | fast | extracted stage | sign-off, `stage` |
@@ -114,43 +118,63 @@ line before the stage was drawn and has not been redrawn.
 
 ### Closed loop on transistors
 
-`dll_core` whole, from power-up, in the band the search keeps; then, once
-locked, a step of the reference period by 4 % of T (66.7 ps at 600 MHz,
-100 ps at 400 MHz), against the model fitted inside the same bench.
+`dll_core` whole, from power-up, started where the control logic arms it: the
+RTL's cold start runs around the model fitted inside the same bench, and the
+band and preset code at its arm are applied to the transistors. preset holds
+vctrl at the code's level and is released on a housekeeping edge, and the
+detector is enabled one housekeeping cycle later. Once locked, the reference
+period steps by 4 % of T (66.7 ps at 600 MHz, 100 ps at 400 MHz), against the
+model. `start_delay_t` is the line delay of the first compared pair, traced on
+the transistor waveforms. The first-pair range comes from `benches/pairing.py`
+inside the fit. The figures are from standalone runs of the bench
+(`benches/loop.py --corner C --fref F`) on the committed design, three at a
+time on a loaded machine, whose CPU times are inflated by that load.
 
-| Corner, MHz | Band | Lock (ns) | Static error (ps) | Power (mW) | Model error (%) | Overshoot (%) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| Limit | | 200 | 30 (stretch 12) | 6 at typ, 600 | 20 | | |
-| typ, 600 | 0 | 45.3 | 6.85 | 3.79 | 14.0 | 0.0 | 772 |
-| typ, 400 | 0 | 37.9 | 0.10 | 2.61 | 4.7 | 4.4 | 738 |
-| slow, 600 | 0 | 81.9 | 16.88 | 3.43 | 18.2 | 0.0 | 892 |
-| slow, 400 | 0 | 57.8 | 11.94 | 2.31 | 6.2 | 0.0 | 808 |
-| fast, 600 | 0 | 25.3 | 1.57 | 4.34 | 20.1 | 5.0 | 696 |
-| fast, 400 | 6 | 32.8 | 2.58 | 3.55 | 8.0 | 8.8 | 863 |
+| Corner, MHz | Band, code | First pair (T) | First-pair range (T) | Lock (ns) | Static error (ps) | Power (mW) | Model error (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| Limit | | | | 200 | 30 (stretch 12) | 6 at typ, 600 | 20 | |
+| typ, 600 | 0, 2 | 0.838 | 0.628 to 1.650 | 48.4 | 7.99 | 3.82 | 15.2 | 1285 |
+| typ, 400 | 0, 6 | 0.878 | 0.595 to 1.638 | 30.2 | 0.59 | 2.63 | 1.2 | 1499 |
+| slow, 600 | 0, 0 | 0.821 | 0.683 to 1.538 | 116.7 | 22.41 | 3.46 | 6.4 | 1605 |
+| slow, 400 | 0, 4 | 0.810 | 0.628 to 1.675 | 75.1 | 12.12 | 2.33 | 9.8 | 1689 |
+| fast, 600 | 0, 4 | 0.842 | 0.595 to 1.638 | 26.7 | 1.85 | 4.37 | 16.9 | 1266 |
+| fast, 400 | 0, 7 | 0.809 | 0.573 to 1.600 | no lock | 4.27 | 3.08 | no step | 2215 |
 
-The model error compares the times to 10 % of the step. At fast 600 MHz the
-transistors reach it in 12.36 ns and the model in 15.47 ns, which misses the
-20 % row by 0.12 % and is listed. The model's line gain near lock there reads
-24 % under the gain that the noise bench's charge kicks give.
+Every first pair was tap0(n+1) against tap8(n) and pumped the line longer, and
+every start lies at least 0.13 T inside the first-pair range. At fast 400 MHz
+the loop settles at one period with vctrl at 0.341 V, just under the window's
+low threshold, where the logic would step the band. The bench holds the band,
+so it counts no lock, and the row is listed. A bench source holds vctrl at the
+code's level until 1 ns before the preset is released (design review, L8),
+and that too is listed.
 
 ### Loop model
 
+The plant arms both detector latches on a falling tap 0 edge, with the two
+ends of the first-pair range fitted from `benches/pairing.py` at the corner,
+steps vctrl toward the selected preset code's level while preset is high, and
+presents the monitor's flags with the latency of its clocked comparators. The
+typical column is from a standalone run of the model bench before the relock
+change of failure note 15.6, and the fast column from `signoff sim` of the
+model bench on the committed design. The slow corner was not run.
+
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Bandwidth over reference, worst | at most 0.1 | 0.050 | 0.038 | 0.077 |
-| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.8 | 8.6 | 20.5 |
-| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 1.24 | 1.28 | 1.96 |
-| Relock after 2 us, worst (us) | at most 1 | 0.68 | 0.68 | 0.68 |
-| Jitter at the strobe, estimate (ps rms) | at most 3 | 2.28 | 2.39 | 2.54 |
-| CPU (s) | | 366 | 368 | 401 |
+| Bandwidth over reference, worst | at most 0.1 | 0.052 | not run | 0.082 |
+| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.5 | not run | 24.3 |
+| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 2.6 | not run | 4.8 |
+| Relock after 2 us, worst (us) | at most 1 | 1.0 | not run | 1.0 |
+| First-pair range at 600 MHz (T) | | 0.628 to 1.650 | 0.683 to 1.538 | 0.595 to 1.638 |
+| Jitter at the strobe, estimate (ps rms) | at most 3 | 2.59 | not run | 2.57 |
+| CPU (s) | | 742 | not run | 674 |
 
-The model is fitted on the extracted line, and its loop gain gives 14.8 MHz
-of bandwidth at typical 600 MHz, so the pump current and the loop capacitor
-were kept. With the extracted line the slow corner now locks at 590 to
-600 MHz, and cold lock and relock are met at every corner. `model/sets.json`
-holds the parameter sets that the logic bench uses, fitted on the extracted
-line: full fits at nominal, typical and fast, and the reduced fit at slow
-(listed).
+Cold lock grew from 1.96 us because the search now steps the preset codes
+from the shortest delay. At fast, relock reaches 1.0 us from 400 to 413 MHz
+only, where the hold parks vctrl at code 7 (listed); elsewhere it takes 17 to
+19 cycles. `model/sets.json` holds the parameter sets that the logic bench
+uses, refitted with the preset codes and the first-pair range: full fits at
+nominal, typical and fast, and the reduced fit at slow (listed). The slow
+range is from the pairing bench's runs at that corner.
 
 ### Jitter
 
@@ -226,34 +250,41 @@ missed and listed.
 ### Control logic
 
 The logic bench closes the RTL's loops around the model in cocotb on Icarus,
-at each of the four sets fitted on the extracted line. It passed 21 of 24
-cases with no unknown output after reset (70.8 CPU-s). A line that starts
-1.9 periods long loses the detector's pairing, and two window cases find no
-set in which the kept band and the band below both settle 4 mV clear of
-`vpreset`. The three stay in as listed misses. Of the two planted logic
-faults, the reset fault is caught; the trim fault aims at the row that already
-misses and is listed.
+at each of the four sets fitted on the extracted line. A standalone run
+(`benches/logic.py`) passed 23 of 24 cases with no unknown output after reset
+(134 CPU-s). Every cold start armed in band 0 between 0.80 and 0.89 periods,
+inside the plant's first-pair range by more than 0.1 T, and a 2 us loss
+relocked through the arm procedure in 17 to 18 cycles. The miss is
+`loss_2us_relock` at fast 400 MHz, where the loop locks 2.4 mV above the
+window's low threshold and the stopping reference's unpaired edge pulls vctrl
+out of the window, so the hold parks vctrl at the arm code and the relock
+starts from the preset. Of the two planted logic faults, the reset fault is
+caught; the trim fault aims at the row that already misses and is listed.
 
 ### CPU time of CI
 
-The sign-off run's benches printed 9701 CPU-s and its four planted faults of
-the DLL 1296 CPU-s, 183.3 CPU-minutes in all; the drawn stage's configuration
-adds 15 CPU-s of benches, and its DRC, LVS and extraction take seconds. For
-the whole of `.ci/run`, with the environment, the tests, the layout and
-signoff's own work, the shell's `time` gave 185.3 minutes of user and
-1.0 minutes of system time. The run took 33.5 minutes of wall time on
-8 cores; on two cores it needs at least 93 minutes.
+The CPU time of CI has grown past the 200 CPU-minutes that a two-core machine
+can run inside CI's 120 minutes, and this is listed (`ci_cpu_time`). From the
+standalone runs of the new design, the loop bench takes 1266 to 2215 s a
+point (9559 s for six, against 4769 s before), because the arm now comes 35 ns
+later in the transistor run and the loop settles from 0.8 T, and the model
+bench about 700 s a corner (about 370 s before), with the preset codes in the
+line table and the first-pair runs in its fit. The fit's line table was moved
+to the line bench's equivalent tap loads, which cut it from 293 to 104 CPU-s
+at typical. With the other benches and the faults as before, one CI run comes
+to about 300 CPU-minutes. The table gives the last sign-off run's figures
+beside the standalone estimates.
 
-| Bench | Points | CPU (s) |
-|---|---|---|
-| line | 3 | 333 |
-| loop | 6 | 4769 |
-| interp | 6 | 1148 |
-| model (with the noise runs) | 3 | 1135 |
-| spacing | 8 | 2245 |
-| logic | 1 | 71 |
-| faults (line, two logic, model) | 3 + 1 + 1 + 3 | 1296 |
-| stage (`delay_stage.toml`) | 3 | 15 |
+| Bench | Points | CPU (s), sign-off of 2026-12-22 | CPU (s), new design, standalone runs |
+|---|---|---|---|
+| line | 3 | 333 | about 570 (190 at typical) |
+| loop | 6 | 4769 | 9559 |
+| interp | 6 | 1148 | not run |
+| model (with the noise runs) | 3 | 1135 | about 2100 (742 typical, 674 fast) |
+| spacing | 8 | 2245 | not run |
+| logic | 1 | 71 | 134 |
+| faults (line, two logic, model) | 3 + 1 + 1 + 3 | 1296 | about 2900 |
+| stage (`delay_stage.toml`) | 3 | 15 | not run |
 
 ### Runs outside CI
 
