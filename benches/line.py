@@ -840,6 +840,7 @@ def bench(point):
     figures["node_sensitivity_ps_per_ff"] = sensitivity * 1e-3
     figures["step_prediction_error_pct"] = prediction_error(sensitivity, nand[1] - nand[0], step_nand)
     figures["cpu_s"] = point.cpu
+    print(point.cache_note(), file=sys.stderr)
     curves = {band: ([levels_v["vhigh"], levels_v["vlow"]], [high[band], low[band]]) for band in bands}
     curves[0] = ([levels_v["vhigh"], *presets, levels_v["vlow"]], [high[0], *coded, low[0]])
     return figures, curves

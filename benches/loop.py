@@ -11,8 +11,8 @@ band and preset code at which the sequencer arms in a cold start
 (benches/model_rtl.py arm_point). dll_core then runs on transistors in that
 band and code as the sequencer leaves it: preset high through the bias
 start-up, with vctrl and the loop capacitor's inner plate at the code's
-measured preset level, preset released on an hk_clk edge, and pd_enable high
-and cp_hold low on the next. Once locked, the reference period is stepped.
+measured preset level, preset released on an hk_clk edge with pd_enable high
+and cp_hold low on the same edge. Once locked, the reference period is stepped.
 
 Under signoff the corner comes from SIGNOFF_* and the figures go to stdout as
 "name = value". Standalone, --corner and --fref choose the point and --plot
@@ -92,15 +92,18 @@ TSTEP = 20e-12
 EDGE = 60e-12             # reference edges, 0 to 100 %
 
 # Arm sequence as the sequencer runs it: bias_enable and preset high
-# together, preset released on an hk_clk rising edge, pd_enable high and
-# cp_hold low on the next. The run starts from zero (uic) with vctrl and the
+# together, preset released on an hk_clk rising edge with pd_enable high and
+# cp_hold low on the same edge. The run starts from zero (uic) with vctrl and the
 # capacitor's inner plate at the code's measured preset level. A DC solution
 # of the whole core failed with KLU and took 119 CPU-s without.
 HK_PERIOD = 40e-9
 LOGIC_DELAY = 200e-12     # the logic's outputs change after the hk_clk edge
 LOGIC_EDGE = 100e-12
-RELEASE = 10e-9           # hk_clk edge at which preset falls
-ARM = RELEASE + HK_PERIOD + LOGIC_DELAY
+# The mirror's PMOS gate, started from zero, moved 4.1 mV in the 2 ns before
+# 10.2 ns and 0.03 mV before 20 ns at typical (600 MHz). The fit's bias
+# settling is 42 ns at slow against 33 ns at typical.
+RELEASE = 20e-9           # hk_clk edge at which preset falls
+ARM = RELEASE + LOGIC_DELAY
 
 # The sequencer holds preset for ten hk_clk cycles and more before it
 # releases it, which the run cannot afford (about 4 CPU-s a ns). Under uic
@@ -185,6 +188,7 @@ def arm_point(point):
     except RuntimeError as error:
         raise SystemExit(f"arm point: {error}") from None
     point.cpu = counted + children_cpu() - before
+    print(f"fit and arm: {point.cpu:.1f} s CPU, {point.cache_note()}", file=sys.stderr)
     missing = [key for key in ("band", "preset_code", "start_delay_t", "locked") if key not in arm]
     if missing:
         raise SystemExit(f"arm point: the RTL run returned no {', '.join(missing)}")
@@ -757,7 +761,7 @@ def main():
     if passed is not None:
         print(f"step_overshoot_pct = {passed * 100:.2f}")
     print(f"cpu_s = {point.cpu:.1f}")
-    print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
+    print(f"wall time {time.time() - started:.0f} s, {point.cache_note()}", file=sys.stderr)
     if options.plot and "SIGNOFF_DIR" not in os.environ:
         plot(options.plot, point, times, errors, waves, step_at)
 

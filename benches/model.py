@@ -204,7 +204,7 @@ def main():
     print(f"cpu_s = {point.cpu + rtl_cpu:.1f}")
     noise_cpu = jitter["cpu"] if jitter else 0.0
     print(f"block runs {fit_cpu:.1f} s CPU, Icarus {rtl_cpu:.1f} s CPU, noise runs {noise_cpu:.1f} s CPU,"
-          f" wall {time.time() - started:.0f} s", file=sys.stderr)
+          f" wall {time.time() - started:.0f} s, {point.cache_note()}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -9,8 +9,12 @@ $SIGNOFF_NETLIST. Standalone, the caller names the corner, frequency and
 folder, and the corner header and cell netlist are written into the folder.
 """
 
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -60,6 +64,8 @@ class Point:
         self.fref = float(fref) if fref is not None else None
         self.period = 1e-6 / self.fref if self.fref else None
         self.cpu = 0.0
+        self.cached = 0          # runs taken from the run cache
+        self.cached_cpu = 0.0    # CPU seconds those runs took when they were made
 
     def includes(self):
         """Corner header, leaf cells, then the levels that only connect leaves."""
@@ -67,19 +73,202 @@ class Point:
         lines += [f".include {ROOT / 'circuits' / name}.sp" for name in LEVELS]
         return "\n".join(lines)
 
+    def cache_note(self):
+        """What the run cache gave, for the log; cpu_s counts only runs made here."""
+        return (f"{self.cached} ngspice runs from the run cache ({self.cached_cpu:.1f} s CPU when they were made,"
+                f" not counted in cpu_s)")
+
     def ngspice(self, name, deck):
-        """Run one deck and return its log; any ngspice failure stops the bench."""
+        """Run one deck and return its log; any ngspice failure stops the bench.
+        A deck that the run cache holds is not run again (see RunCache)."""
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        before = os.times()
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        after = os.times()
-        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or FAILURE.search(log):
-            raise SystemExit(f"ngspice failed on {name}, see {self.folder / (name + '.log')}")
+        cache = RunCache(CACHE)
+        with cache.entry(run_key(deck, self.folder)) as entry:
+            log = entry.restore(self.folder, name)
+            if log is not None:
+                self.cached += 1
+                self.cached_cpu += entry.cpu
+                return log
+            seen = _listing(self.folder)
+            before = os.times()
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+            after = os.times()
+            spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+            self.cpu += spent
+            log = result.stdout + result.stderr
+            (self.folder / f"{name}.log").write_text(log)
+            if result.returncode != 0 or FAILURE.search(log):
+                raise SystemExit(f"ngspice failed on {name}, see {self.folder / (name + '.log')}")
+            written = [item for item, stamp in _listing(self.folder).items()
+                       if seen.get(item) != stamp and item not in (path.name, f"{name}.log")]
+            entry.store(self.folder, name, log, written, spent)
         return log
+
+
+# ------------------------------------------------------------------------------
+# Run cache
+# ------------------------------------------------------------------------------
+# ngspice gives the same output for the same deck, cells, corner, models and
+# simulator, so a deck run once is not run again: its log and the files it
+# wrote are kept under build/spice_cache, keyed by a hash of what the run
+# reads. The model bench and the loop bench at 400 and 600 MHz fit the same
+# block runs at a corner, and a planted fault reruns only the decks that
+# reach the cell it changes. A run that fails is never kept, and an entry
+# whose files are not all there counts as absent. Benches that run the same
+# deck at the same time wait for the first, through a lock on the entry.
+
+CACHE = ROOT / "build" / "spice_cache"
+INCLUDE = re.compile(r"^\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?$", re.I)
+
+
+def _lines(text):
+    """Logical lines of a netlist: continuations joined, comment and blank lines
+    and trailing comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def _read_netlist(text, folder, kit, subcircuits, rest, seen):
+    """Split a netlist into its subcircuits and the lines outside them,
+    following includes outside the kit. Kit files are fixed, so their
+    include lines stand for them as written."""
+    current = None
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        found = INCLUDE.match(line)
+        if found and current is None:
+            target = Path(found.group(2).strip("'\""))
+            target = target if target.is_absolute() else Path(folder) / target
+            if kit and str(target.resolve()).startswith(kit):
+                rest.append(line)
+            elif target.resolve() not in seen:
+                seen.add(target.resolve())
+                _read_netlist(target.read_text(), target.parent, kit, subcircuits, rest, seen)
+        elif head == ".subckt":
+            current = words[1].lower()
+            subcircuits[current] = [line]
+        elif head == ".ends" and current is not None:
+            subcircuits[current].append(line)
+            current = None
+        elif current is not None:
+            subcircuits[current].append(line)
+        else:
+            rest.append(line)
+
+
+def run_key(deck, folder):
+    """Hash of everything a deck's run reads: its own lines and those of its
+    includes outside the kit, every subcircuit whose name appears in them
+    (and so on, through the subcircuits' own lines), the folder's .spiceinit
+    and the simulator's version."""
+    kit = str(Path(os.environ["PDK_ROOT"]).resolve()) if os.environ.get("PDK_ROOT") else None
+    subcircuits, rest = {}, []
+    _read_netlist(deck, folder, kit, subcircuits, rest, set())
+    words = {word.lower() for line in rest for word in re.split(r"[\s=(),]+", line) if word}
+    needed, queue = set(), [name for name in subcircuits if name in words]
+    while queue:
+        name = queue.pop()
+        if name in needed:
+            continue
+        needed.add(name)
+        body = {word.lower() for line in subcircuits[name][1:] for word in re.split(r"[\s=(),]+", line) if word}
+        queue += [other for other in subcircuits if other in body and other not in needed]
+    init = Path(folder) / ".spiceinit"
+    content = {
+        "lines": rest,
+        "subcircuits": {name: subcircuits[name] for name in sorted(needed)},
+        "spiceinit": init.read_text() if init.is_file() else "",
+        "ngspice": _version(),
+    }
+    return hashlib.sha256(json.dumps(content, sort_keys=True).encode()).hexdigest()
+
+
+_VERSION = []
+
+
+def _version():
+    if not _VERSION:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+        found = re.search(r"ngspice-\S+", result.stdout + result.stderr)
+        if result.returncode != 0 or not found:
+            raise SystemExit("ngspice -v gave no version")
+        _VERSION.append(found.group(0))
+    return _VERSION[0]
+
+
+def _listing(folder):
+    """Files of a folder with their size and modification time."""
+    return {item.name: (item.stat().st_size, item.stat().st_mtime_ns)
+            for item in Path(folder).iterdir() if item.is_file()}
+
+
+class RunCache:
+    """Entries under a folder, one a key: log, the files the run wrote and
+    meta.json with their sizes and the run's CPU seconds."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def entry(self, key):
+        return _Entry(self.folder, key)
+
+
+class _Entry:
+    def __init__(self, folder, key):
+        self.path = Path(folder) / key
+        self.lock_path = Path(folder) / f"{key}.lock"
+        self.cpu = 0.0
+
+    def __enter__(self):
+        self.lock_path.parent.mkdir(parents=True, exist_ok=True)
+        self.lock = open(self.lock_path, "w")
+        fcntl.flock(self.lock, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.lock, fcntl.LOCK_UN)
+        self.lock.close()
+        return False
+
+    def restore(self, folder, name):
+        """The kept log, with the kept files copied into folder, or None."""
+        meta_path = self.path / "meta.json"
+        if not meta_path.is_file():
+            return None
+        meta = json.loads(meta_path.read_text())
+        files = self.path / "files"
+        if any(not (files / item).is_file() or (files / item).stat().st_size != size
+               for item, size in meta["files"].items()):
+            return None
+        for item in meta["files"]:
+            shutil.copyfile(files / item, Path(folder) / item)
+        log = (self.path / "log").read_text()
+        (Path(folder) / f"{name}.log").write_text(log)
+        self.cpu = float(meta["cpu_s"])
+        return log
+
+    def store(self, folder, name, log, written, cpu):
+        partial = self.path.with_name(self.path.name + ".partial")
+        shutil.rmtree(partial, ignore_errors=True)
+        (partial / "files").mkdir(parents=True)
+        for item in written:
+            shutil.copyfile(Path(folder) / item, partial / "files" / item)
+        (partial / "log").write_text(log)
+        meta = {"deck": name, "cpu_s": cpu, "files": {item: (partial / "files" / item).stat().st_size
+                                                      for item in written}}
+        (partial / "meta.json").write_text(json.dumps(meta, indent=1))
+        shutil.rmtree(self.path, ignore_errors=True)
+        partial.rename(self.path)
 
 
 def cell_text(name):

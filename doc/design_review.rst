@@ -365,7 +365,11 @@ with its fix and the run that covers it. The other findings of that review
      - The preset level is chosen by the logic from eight rppd ladder taps
        (``bias_mirror``, code 0 at 0.80 V to code 7 at 0.37 V at 1.2 V),
        and the sequencer arms only where the tap sampler reads the line
-       between 0.8 and 1.33 periods. Every arm goes through this procedure.
+       between 0.8 and 1.33 periods. At code 7 it also needs tap 4 high
+       (the line at one period or more), or it moves to the top band, so
+       that the lock point lies above the window's low threshold. Preset
+       opens on the edge that enables the detector. Every arm goes through
+       this procedure.
      - ``loop`` bench from the sequencer's arm at six points
        (``start_delay_t``, ``pairing_low_t``, ``pairing_high_t``),
        ``model`` bench (cold start 400 to 600 MHz with the plant's arming),

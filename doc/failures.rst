@@ -635,3 +635,25 @@ from vctrl = 0.45 V. The table gives each step.
    With eight preset taps the deck's ladder case steps vctrl from 0.3 V to
    code 1 (0.62 V at slow) through 39 kohm, which settled to 1 mV in 325 ns,
    after the deck's 300 ns preset pulse ended. The pulse is now 500 ns.
+
+15.8 Arm at the last code below one period
+   At fast 400 MHz the search armed band 0 at code 7 (0.386 V) with the line
+   at 0.80 T, and the loop bench settled at one period with vctrl at
+   0.341 V, under the window's low threshold (0.342 V), so no lock was
+   counted. The bands step the delay by only about 2.5 % each, so the lock
+   point of any low band lay within a few mV of that threshold. At code 7
+   of a lower band the sequencer now also needs tap 4 high (the line at
+   one period or more), and otherwise moves to the top band with the code
+   kept. The loop bench then armed band 7 at 0.95 T and locked at 0.377 V
+   in 35 ns.
+
+15.9 CI over its CPU time
+   After the arm procedure, the loop bench took 1266 to 2215 CPU-s a point
+   in standalone runs, and one CI run came to about 300 CPU-minutes against
+   200. Two causes were found. Preset opened one hk_clk cycle before the
+   detector, so each run simulated 40 ns of a floating vctrl before arming,
+   and the model bench and the loop bench at 400 and 600 MHz each made the
+   same block runs of the fit at a corner, as the planted faults did again.
+   Preset now opens on the edge that enables the detector, the bench arms
+   at 20 ns instead of 50 ns, and ngspice runs are kept in a run cache
+   keyed by everything they read, so a deck is run once.

@@ -85,6 +85,8 @@ module dll_sequencer #(
     logic       blank_arm;
     logic       low_hit, high_hit, window_hit, window_ok;
     logic       pattern_ok;
+    logic       short_end;
+    logic [2:0] next_band;
 
     // ------------------------------------------------------------------------
     // Readings
@@ -97,9 +99,18 @@ module dll_sequencer #(
     // Arm point: tap 5 high with taps 1 to 3 low holds only for
     // 0.8 T < D < 1.33 T, and taps 1 to 5 all low only below 0.8 T, for any
     // line shorter than 4 T. Every other word is a line too long.
-    assign reading = sample[4] && sample[2:0] == 3'b000 ? R_ARM
-                   : sample[4:0] == 5'b00000              ? R_SHORT
-                   :                                        R_LONG;
+    // At a band's last code the line must also reach T (tap 4 high): below
+    // it the lock point lies under the last code's level, the lowest preset,
+    // and can fall under the window's low threshold (fast 400 MHz armed band
+    // 0 at code 7 at 0.80 T and settled 1 mV under it). Such a read counts
+    // as short and takes the line to the top band with the code kept, where
+    // the lock point lies furthest above that threshold (a band adds only
+    // about 2.5 % of delay, so single steps would take 7 reads). The top band
+    // keeps the plain rule, since no band lies beyond it.
+    assign short_end = preset && preset_code == 3'd7 && band_index != 3'd7 && !sample[3];
+    assign reading = sample[4] && sample[2:0] == 3'b000 && !short_end ? R_ARM
+                   : sample[4:0] == 5'b00000 || short_end               ? R_SHORT
+                   :                                                     R_LONG;
 
     // A class is taken once READ_CYCLES reads in a row agree on it.
     assign agreement = reads != '0 && reading == last_reading ? agreed + 4'd1 : 4'd1;
@@ -110,6 +121,7 @@ module dll_sequencer #(
     assign longer    = reading == R_SHORT;
     assign band_move = longer ? preset_code == 3'd7 : preset_code == 3'd0;
     assign range_end = band_move && (longer ? band_index == 3'd7 : band_index == 3'd0);
+    assign next_band = short_end ? 3'd7 : longer ? band_index + 3'd1 : band_index - 3'd1;
     assign reversal  = moved && moved_up != longer;
     assign give_up   = range_end || reversal || (relock && band_move);
 
@@ -238,11 +250,13 @@ module dll_sequencer #(
                     end else if (agreement == 4'(READ_CYCLES) && reading == R_ARM) begin
                         state     <= S_ARM;
                         preset    <= 1'b0;
+                        pd_enable <= 1'b1;
+                        cp_hold   <= 1'b0;
                         blank_arm <= preset;
                     end else if (agreement == 4'(READ_CYCLES) && !give_up) begin
                         if (band_move) begin
-                            band_index <= longer ? band_index + 3'd1 : band_index - 3'd1;
-                            band       <= thermometer(longer ? band_index + 3'd1 : band_index - 3'd1);
+                            band_index <= next_band;
+                            band       <= thermometer(next_band);
                         end else begin
                             preset_code <= longer ? preset_code + 3'd1 : preset_code - 3'd1;
                         end
@@ -267,16 +281,18 @@ module dll_sequencer #(
                         last_reading <= reading;
                     end
 
-                    // Preset opens one cycle before the detector. After a
-                    // preset the window check waits for the two synchroniser
-                    // flops, the monitor's clocked comparator and the loop's
-                    // first moves, and forgets what it saw before the arm. An
-                    // arm on the held vctrl keeps the check and its history,
-                    // because vctrl has not moved since the monitor read it.
+                    // Preset opens on the edge that enables the detector and
+                    // the pump: the latches release on the next tap 0 fall,
+                    // after the preset switch is off, and the loop capacitor
+                    // holds the preset level with no settling once it is
+                    // open. After a preset the window check waits for the
+                    // two synchroniser flops, the monitor's clocked
+                    // comparator and the loop's first moves, and forgets
+                    // what it saw before the arm. An arm on the held vctrl
+                    // keeps the check and its history, because vctrl has not
+                    // moved since the monitor read it.
                     S_ARM: begin
                         state      <= S_ACQUIRE;
-                        pd_enable  <= 1'b1;
-                        cp_hold    <= 1'b0;
                         count      <= '0;
                         lock_count <= '0;
                         holdoff    <= blank_arm ? 4'(ARM_BLANK) : '0;

@@ -316,9 +316,9 @@ def test_deck_arms_as_the_sequencer_does():
     deck = loop.loop_deck(Bench, 0, 5, 0.4312, 100e-9)
     preset, enable, hold = (source_times(deck, name) for name in ("Vpre", "Vpd", "Vcph"))
     helper = source_times(deck, "Vholdc")
-    # preset falls one hk_clk period before pd_enable rises and cp_hold falls, together
+    # preset falls on the edge on which pd_enable rises and cp_hold falls
     assert preset[0][1] == VDD and preset[-1][1] == 0.0
-    assert enable[1][0] - preset[1][0] == pytest.approx(loop.HK_PERIOD, rel=1e-9)
+    assert enable[1][0] == pytest.approx(preset[1][0], rel=1e-9)
     assert hold[1][0] == enable[1][0] and hold[0][1] == VDD and enable[0][1] == 0.0
     # the start-up hold opens before preset falls
     assert helper[0][1] == VDD and helper[-1][0] < preset[1][0]
@@ -357,7 +357,8 @@ def test_arm_point_refuses_an_unreadable_arm(monkeypatch, arm, fails):
             return arm
 
     monkeypatch.setattr(loop, "model_modules", lambda: (Fit, Rtl))
-    bench = type("Point", (), {"cpu": 0.0, "corner": "typ", "fref": 600.0, "folder": Path("/nonexistent")})()
+    bench = type("Point", (), {"cpu": 0.0, "corner": "typ", "fref": 600.0, "folder": Path("/nonexistent"),
+                               "cache_note": lambda self: "no runs from the run cache"})()
     if fails:
         with pytest.raises(SystemExit):
             loop.arm_point(bench)

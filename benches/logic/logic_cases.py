@@ -117,8 +117,12 @@ def tap_word(delay, period, duty=0.5):
     return word
 
 
-def reading(word):
-    """Class of a sample word: arm, short or long."""
+def reading(word, short_end=False):
+    """Class of a sample word: arm, short or long. short_end marks a read on
+    a preset at the last code below the top band, where an arm word also
+    needs tap 4 high (the line at T or more) and counts as short without it."""
+    if short_end and not word & 0b1000:
+        return "short"
     if word & 0b10000 and not word & 0b111:
         return "arm"
     return "short" if not word & 0b11111 else "long"
@@ -134,7 +138,8 @@ def arm_walk(params, fref, duty=0.5, band=0, code=0, held=None):
     preset = held is None
     while True:
         level = params.preset_v[code] if preset else held
-        kind = reading(tap_word(equations.line_delay(params, level, band), 1 / fref, duty))
+        short_end = preset and code == last and band != BANDS - 1
+        kind = reading(tap_word(equations.line_delay(params, level, band), 1 / fref, duty), short_end)
         if kind == "arm":
             return "arm", band, code
         longer = kind == "short"
@@ -143,7 +148,8 @@ def arm_walk(params, fref, duty=0.5, band=0, code=0, held=None):
         if range_end or (direction is not None and direction != longer) or (held is not None and band_move):
             return ("failed" if held is None else "fallback"), band, code
         if band_move:
-            band += 1 if longer else -1
+            # a short read at the last code goes straight to the top band
+            band = BANDS - 1 if longer else band - 1
         else:
             code += 1 if longer else -1
         if preset:
@@ -224,7 +230,6 @@ class Recorder:
         self.faults = []
         self.arms = []
         self.band = None
-        self.preset_before = None
         self._records = []
         loop.watchers.append(self)
 
@@ -250,11 +255,10 @@ class Recorder:
             self.fault("band step of the arm procedure with a gate open")
         self.band = band
 
-        # preset open in the cycle before the detector is enabled and after
-        if controls["pd_enable"] and self.preset_before is not None and not self.preset_before[0]:
-            if self.preset_before[1] or controls["preset"]:
-                self.fault("detector enabled with preset closed")
-        self.preset_before = (controls["pd_enable"], controls["preset"])
+        # preset open whenever the detector is enabled: the sequencer opens
+        # it on the edge that enables the detector, never later
+        if controls["pd_enable"] and controls["preset"]:
+            self.fault("detector enabled with preset closed")
 
         # every arm inside the first-pair range, ARM_MARGIN from both ends
         for record in plant.arms[len(self._records):]:
@@ -533,7 +537,7 @@ async def arm_reversal_sets_search_failed(dut):
 @cocotb.test()
 async def search_out_of_bands(dut):
     """A period longer than the longest band at the last code sets
-    search_failed after every code of band 0 and every band at the last code."""
+    search_failed after every code of band 0 and the top band at the last code."""
     params = nominal()
     last = codes_count(params) - 1
     fref = 0.7 / equations.line_delay(params, params.preset_v[last], BANDS - 1)
@@ -544,7 +548,7 @@ async def search_out_of_bands(dut):
     cycles = await loop.run(COLD_BUDGET, until=lambda loop: loop.value("search_failed"))
     assert loop.value("search_failed"), f"no search_failed within {COLD_BUDGET} cycles"
     walk = compressed(walk)
-    wanted = [(0, code) for code in range(last + 1)] + [(band, last) for band in range(1, BANDS)]
+    wanted = [(0, code) for code in range(last + 1)] + [(BANDS - 1, last)]
     assert walk == wanted, f"walk {walk}"
     await loop.run(2)
     assert loop.value("irq"), "no interrupt on search_failed"
