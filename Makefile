@@ -26,7 +26,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Configurations that are not a limits file, each run whole.
-signoff: venv layout
+signoff: venv layout regs
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -36,6 +36,31 @@ signoff: venv layout
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Host registers
+# ------------------------------------------------------------------------------
+# regs writes the register block, the C header and the register table from
+# regs/dll.rdl into build/regs, and regs-update copies them to rtl/, sw/ and
+# doc/. regs-flat writes dll_top as plain Verilog for Icarus.
+.PHONY: regs regs-update regs-flat
+
+regs: venv
+	$(PYTHON) regs/generate.py
+
+regs-update: venv
+	$(PYTHON) regs/generate.py --update
+
+regs-flat: venv
+	$(PYTHON) regs/generate.py --flat
+
+# ------------------------------------------------------------------------------
+# Bring-up library
+# ------------------------------------------------------------------------------
+.PHONY: sw
+
+sw:
+	$(MAKE) -C sw OUT=$(CURDIR)/build/sw
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -106,6 +131,12 @@ swap: venv $(EXTRACTED)
 noise: venv $(EXTRACTED)
 	@mkdir -p build/noise
 	$(PYTHON) benches/noise.py --corner typ_1p20V_25C --folder build/noise/typ_1p20V_25C --plot doc/phase_noise.png
+
+# The control logic through the stock OpenROAD flow, then its slack at the
+# slow and fast corners and the router's violations.
+.PHONY: flow
+flow: venv
+	$(PYTHON) benches/flow.py --folder build/flow
 
 clean:
 	rm -rf build

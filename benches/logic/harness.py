@@ -30,7 +30,7 @@ RTL's controls across a span raises RuntimeError.
 `loop.state` names the sequencer state from the ctrl_state port (STATES).
 
 Outside cocotb, `run_module(module, folder, test_dir=None, extra_env=None,
-testcase=None)` builds rtl/*.sv with dll_ctrl on top on Icarus in `folder`,
+testcase=None)` builds dll_ctrl's files of rtl/ (RTL) on Icarus in `folder`,
 runs the cocotb test module `module` from `test_dir` (by default this folder)
 with `extra_env` added to its environment, seed 1, and returns
 {test name: passed} from the results file. The repository root leads the
@@ -43,7 +43,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
+# Icarus refuses the register block's unpacked structs, so the files of the
+# register block and of dll_top, which holds it, stay out of the build.
+RTL = sorted(path for path in (ROOT / "rtl").glob("*.sv") if not path.name.startswith(("dll_regs", "dll_top")))
 TOP = "dll_ctrl"
 HK_PERIOD_NS = 40
 SPAN = 2000
@@ -169,7 +171,7 @@ class Loop:
 # ------------------------------------------------------------------------------
 
 def run_module(module, folder, test_dir=None, extra_env=None, testcase=None):
-    """Build rtl/*.sv with dll_ctrl on top in `folder`, run the cocotb test module
+    """Build RTL with dll_ctrl on top in `folder`, run the cocotb test module
     `module` there and return {test name: passed}. A build failure, a crashed
     simulator or a missing results file raises RuntimeError."""
     from cocotb_tools.runner import get_runner
