@@ -656,4 +656,8 @@ from vctrl = 0.45 V. The table gives each step.
    same block runs of the fit at a corner, as the planted faults did again.
    Preset now opens on the edge that enables the detector, the bench arms
    at 20 ns instead of 50 ns, and ngspice runs are kept in a run cache
-   keyed by everything they read, so a deck is run once.
+   keyed by everything they read. In the sign-off run of 2026-12-23 the
+   cache served 33 decks of the model fault, but none between the model and
+   loop benches, because signoff's corner header carries a ``.param
+   fref_mhz`` line at the loop's points only. That run still took 416
+   CPU-minutes on a loaded machine, and the item stays open.

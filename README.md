@@ -1,15 +1,28 @@
 # paddock-strobe
 
-paddock-strobe is a multiphase analog delay-locked loop for DRAM clock and strobe
-timing on IHP SG13G2, built on sg13_lv devices at 1.2 V ± 5 % over −40 to 125 °C.
-A 400 to 600 MHz controller clock enters a line of eight current-starved
-inverter-pair stages, each node loaded by NAND2 varactors whose input capacitance
-depends on their control input. A thermometer code sets the band, a 4-bit code
-per stage trims the spacing, and the loop moves the starving bias until tap 8
-lags tap 0 by exactly one period. Two phase interpolators place the command
-clock and the write strobe in 64 steps per period. Control logic in
-SystemVerilog on a 25 MHz housekeeping clock powers the loop up, searches the
-band, watches the reference and trims the spacing.
+paddock-strobe is a multiphase analog delay-locked loop for DRAM clock and
+strobe timing on IHP SG13G2, built on sg13_lv devices at 1.2 V ± 5 % over
+−40 to 125 °C. From a 400 to 600 MHz controller clock of 48 to 52 % duty it
+delivers eight taps 45° apart and two interpolated outputs, the command clock
+and the write strobe, each placed in 64 steps per period into 150 fF.
+
+The line has eight current-starved inverter-pair stages, each node loaded by
+NAND2 varactors whose input capacitance depends on their control input. A
+thermometer code sets the band, a 4-bit code per stage trims the spacing,
+and the loop moves the starving bias until tap 8 lags tap 0 by exactly one
+period. Control logic in SystemVerilog on a 25 MHz housekeeping clock powers
+the loop up, searches the band, arms the detector from the tap sampler's
+pattern, holds the codes when the reference is lost, trims the spacing and
+steps the outputs. A host reaches it through APB4 registers generated from
+one SystemRDL file (`regs/dll.rdl`), and `sw/` holds a C bring-up library on
+the generated header.
+
+The delay stage is drawn, and its capacitance extraction runs in all eight
+line positions and in the reference buffer's replica stage. Every other block
+is a schematic with estimated wire loads. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating
+conditions, the sequencing, the register map and every figure with its
+source and run.
 
 A newcomer needs two commands. `make loop` builds what it uses (the Python
 environment, the drawn stage and its extraction) and runs the closed loop on
@@ -17,164 +30,135 @@ transistors at the typical corner and 600 MHz, from the point where the
 control logic arms it, drawing `doc/lock_typical.png`. `make check` runs the
 tests and the sign-off, as CI does.
 
-```
-ref_in ─► ref_buffer ─ tap0 ─► stage 1 ─ tap1 ─► … ─► stage 8 ─ tap8
-          (inverter +    │         ▲ vbn, vbp, band[6:0], trim[3:0]
-           replica stage)│   line_bias ◄── vctrl ◄── loop_filter (cap_cmim)
-                         │      │ vbp (copy)      ▲         └─► vctrl_monitor
-          tap0, tap8 ─► phase_detector ─► charge_pump ◄── bias_mirror (rppd)
-                                                 preset_switch ◄── vpreset (code 0 to 7)
-          tap1..8 ─► tap_sampler (on tap0) ─► sample[8:1]
-          tap0..8 ─► spacing_detector (sigma-delta on hk_clk) ─► det
-          tap0 ─► ref_divider (÷64) ─► ref_div
-          tap1..8 ─► interpolator ×2 ─► output_buffer ×2 ─► cmd_clk, wr_strobe
-          all of the above ◄──► dll_ctrl (rtl/, hk_clk)
-```
+## Block diagram
+
+The figure shows the analog blocks of `dll_core` and the control logic that
+closes their loops. `build/venv/bin/python doc/block_diagram.py` draws it.
+
+![Blocks of paddock-strobe](doc/block_diagram.png)
 
 ## Results
 
-The delay stage is drawn (`layout/delay_stage.py`) and every transistor bench
-simulates its extraction, capacitance only, in all eight positions of the line
-and in the replica stage of `ref_buffer`. The other blocks are schematic
-netlists with estimated wire loads. Model figures come from the phase-domain
-model in `model/`, fitted at each corner from block runs (on the same netlists)
-inside the bench that prints them. The jitter is an estimate from `.noise` and
-simulated impulse sensitivities through the model: ngspice's devices are silent
-in transient, so no transient run gives random jitter. The loop's start was
-redesigned since the last sign-off run (preset codes, detector retiming and the
-sequencer's arm procedure). The rows and sections that this touched (cold lock,
-relock, the closed loop, the loop model and the control logic) give figures
-from standalone runs of the new design, named in each section. The other
-figures are from the sign-off run of 2026-12-22 that `.ci/run`
-made on a clean clone of commit 90c1062 (`signoff run signoff/dll.toml` and
-`signoff run signoff/delay_stage.toml`, reports under `build/signoff/`, not
-committed). `signoff` labels the DLL's rows "on the schematic", though the
-netlist it gives the benches holds the merged extraction of the stage beside
-the other blocks' schematics (`build/signoff/dll/netlists/`). The DLL's run ended `SIGNOFF OPEN`
-(everything that failed is on the pending list) and the drawn stage's run
-`SIGNOFF PASS`. Only a last line of `SIGNOFF PASS` is signed off.
+Every figure in this section is from the sign-off run of 2026-12-23 that
+`.ci/run` made on a clean clone of commit 11fe2c4 with an empty HOME
+(`signoff run signoff/dll.toml` and `signoff run signoff/delay_stage.toml`,
+reports under `build/signoff/`, not committed), unless a table says
+otherwise. CI took 66 minutes and ended green. The drawn stage's run ended
+`SIGNOFF PASS`, and the DLL's run `SIGNOFF OPEN` with one row missed,
+`spacing_trimmed`, which is on the pending list. Its planted faults were all
+caught (4 of 4, and the layout fault in `delay_stage.toml`). Only a last line
+of `SIGNOFF PASS` from `signoff` is signed off. `signoff` labels the DLL's
+rows "on the schematic", though the netlist it gives the benches holds the
+merged extraction of the stage beside the other blocks' schematics.
 
-The table below gives each row of the specification with its worst figure and
-where it comes from.
+The table below gives each row of the specification with its worst figure
+and where it comes from. "Extracted stage" means the drawn stage's extraction
+in every position with the other blocks as schematics.
 
-| Row | Limit | Worst | Where | Source | Run |
-|---|---|---|---|---|---|
-| Delay per band covers 400 to 600 MHz: shortest line delay | at most 1666 ps | 1329 ps | slow | extracted line | sign-off, `line` |
-| Delay per band covers 400 to 600 MHz: longest line delay | at least 2500 ps | 2915 ps | fast | extracted line | sign-off, `line` |
-| Adjacent bands overlap | at least 10 % | 73.2 % | slow | extracted line | sign-off, `line` |
-| Cold lock with band search | at most 6 us | 4.8 us | fast | model | `signoff sim`, `model`, fast |
-| Relock after 2 us without reference | at most 1 us | 1.0 us (at its limit, listed) | fast, 400 to 413 MHz | model | `signoff sim`, `model`, fast |
-| Static phase error, untrimmed | at most 30 ps | 22.41 ps | slow, 600 MHz | extracted line | standalone `loop` |
-| Tap spacing error after trim, mismatch | at most 10 ps | 12.18 ps (missed, listed) | typ, sample 6 | extracted line | sign-off, `spacing` |
-| Shortest output pulse | at least 40 % | 43.53 % | fast, 400 MHz | extracted line | sign-off, `interp` |
-| Added random jitter at the strobe | at most 3 ps rms | 2.57 ps | fast | model, estimate from `.noise` and kicks on the extracted line | `signoff sim`, `model`, fast |
-| Power at 600 MHz, typical | at most 6 mW | 3.82 mW | typ | extracted line | standalone `loop` |
-| Lock on transistors | at most 200 ns | no lock at fast 400 MHz (missed, listed); 116.7 ns elsewhere | fast, 400 MHz | extracted line | standalone `loop` |
-| Model against transistors on a phase step | at most 20 % | no step at fast 400 MHz (missed, listed); 16.87 % elsewhere | fast | model and extracted line | standalone `loop` |
-| Bandwidth over reference | at most 0.1 | 0.082 | fast | model | `signoff sim`, `model`, fast |
-| Logic bench failures | 0 | 1 (missed, listed) | | model and RTL | standalone `logic` |
-| Unknown outputs after reset | 0 | 0 | | RTL | sign-off, `logic` |
-| Stage delay, fastest setting | at most 175 ps | 160.6 ps | slow | extracted stage | sign-off, `stage` |
-| Stage delay, slowest setting | at least 343.75 ps | 347.9 ps | fast | extracted stage | sign-off, `stage` |
-| DRC and LVS of the drawn stage | 0 errors, match | 0 errors, 80 devices and 17 ports match | | layout | sign-off of `delay_stage.toml` |
-| Setup and hold slack, routing violations | | not measured (flow not built, listed) | | | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Delay per band covers 400 to 600 MHz: shortest line delay | at most 1666 ps | 1332 ps | slow | extracted stage, `line` |
+| Delay per band covers 400 to 600 MHz: longest line delay | at least 2500 ps | 2973 ps | fast | extracted stage, `line` |
+| Adjacent bands overlap | at least 10 % | 73.75 % | slow | extracted stage, `line` |
+| Cold lock with band search | at most 6 us | 5.0 us | fast, 400 MHz | model, `model` |
+| Relock after 2 us without reference | at most 1 us | 0.76 us | every corner | model, `model` |
+| Static phase error, untrimmed | at most 30 ps | 21.56 ps | slow, 600 MHz | extracted stage, `loop` |
+| Tap spacing error after trim, mismatch | at most 10 ps | 12.23 ps (missed, listed) | typ, sample 6 | extracted stage, `spacing` |
+| Shortest output pulse | at least 40 % | 44.33 % | slow, 400 MHz | extracted stage, `interp` |
+| Added random jitter at the strobe | at most 3 ps rms | 2.566 ps | fast | model, estimate from `.noise` and kicks on the extracted line |
+| Power at 600 MHz, typical | at most 6 mW | 3.823 mW | typ | extracted stage, `loop` |
+| Lock on transistors, typical | at most 200 ns | 48.37 ns | typ, 600 MHz | extracted stage, `loop` |
+| Lock on transistors, every corner | at most 200 ns | 121.69 ns | slow, 600 MHz | extracted stage, `loop` |
+| Model against transistors on a phase step | at most 20 % | 16.61 % | fast, 600 MHz | model and extracted stage, `loop` |
+| Bandwidth over reference | at most 0.1 | 0.0818 | fast | model, `model` |
+| Logic bench failures | 0 | 0 of 24 | | RTL around the model, `logic` |
+| Unknown outputs after reset | 0 | 0 | | RTL, `logic` |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 20.76 ns | | routed logic, `flow` |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.111 ns | | routed logic, `flow` |
+| Routing violations | 0 | 0 | | routed logic, `flow` |
+| Stage delay, fastest setting | at most 175 ps | 161.2 ps | slow | layout, `stage` |
+| Stage delay, slowest setting | at least 343.75 ps | 357.7 ps | fast | layout, `stage` |
+| DRC and LVS of the drawn stage | 0 errors, match | 0 errors, match | | layout, `delay_stage.toml` |
 
 ### Drawn delay stage
 
 The stage is 358.6 um² and carries 133.9 fF of extracted wiring. Its delay,
 alone in a line between the reference buffer and a loading stage, is given
-below with the same bench on the schematic with its former wire estimates.
-The extracted stage is 2 to 5 % faster than the estimate, because the
-estimated mid spine and straps were heavier than drawn.
+below (`stage` bench of `delay_stage.toml`). The planted layout fault, a
+metal2 jog of out drawn on the mid track, is caught by LVS.
 
-| Corner | Fastest (ps) | Slowest (ps) | Extracted over estimated, fastest, slowest | CPU (s) |
-|---|---|---|---|---|
-| Limit | at most 175 | at least 343.75 | | |
-| typ | 123.5 | 426.4 | 0.976, 0.960 | 5.0 |
-| slow | 160.6 | 405.1 | 0.981, 0.975 | 4.9 |
-| fast | 93.42 | 347.9 | 0.962, 0.946 | 5.5 |
-
-The schematic figures are from a standalone run of the same bench with the
-estimates (`build/layout_work/schematic`). The planted layout fault, a metal2
-jog of out drawn on the mid track, is caught by LVS.
+| Corner | Fastest (ps) | Slowest (ps) | CPU (s) |
+|---|---|---|---|
+| Limit | at most 175 | at least 343.75 | |
+| typ | 123.8 | 435.8 | 15.9 |
+| slow | 161.2 | 410.2 | 14.9 |
+| fast | 93.62 | 357.7 | 14.8 |
 
 ### Line
 
 | Figure | Limit | fast | typ | slow |
 |---|---|---|---|---|
-| Shortest line delay (ps) | at most 1666 | 785.4 | 1021 | 1329 |
-| Longest line delay (ps) | at least 2500 | 2915 | 3458 | 3300 |
-| Least band overlap (%) | at least 10 | 100.1 | 95.8 | 73.2 |
-| Own row: shortest delay at slow (ps) | at most 1400 | | | 1329 |
-| Own row: longest delay at fast (ps) | at least 2750 | 2915 | | |
-| Tap 8 high time at vhigh and vlow (% of T) | | 48.9, 47.6 | 48.7, 48.8 | 49.1, 48.9 |
-| Delay step of one NAND2, one NOR2 varactor (ps) | stretch | 0.92, 1.61 | 1.01, 1.50 | 0.80, 1.41 |
-| Step prediction error, K·ΔC against the line (%) | stretch, 20 | 46.7 | 40.2 | 66.7 |
-| CPU (s) | | 122 | 110 | 101 |
+| Shortest line delay (ps) | at most 1666 | 783.5 | 1023 | 1332 |
+| Longest line delay (ps) | at least 2500 | 2973 | 3527 | 3335 |
+| Least band overlap (%) | at least 10 | 101.9 | 96.91 | 73.75 |
+| Own row: shortest delay at slow (ps) | at most 1400 | | | 1332 |
+| Own row: longest delay at fast (ps) | at least 2750 | 2973 | | |
+| Delay step of one NAND2, one NOR2 varactor (ps) | stretch | 0.50, 0.70 | 0.96, 1.14 | 0.75, 1.16 |
+| Step prediction error, K·ΔC against the line (%) | stretch, 20 | 116.5 | 48.5 | 72.7 |
+| CPU (s) | | 437 | 382 | 352 |
 
-The own rows were set with a margin for the layout's speed ratio, and the
-extracted line still holds them. `doc/tuning.png` was drawn from the schematic
-line before the stage was drawn and has not been redrawn.
+The line bench also prints the delay at each of the eight preset codes.
+`doc/tuning.png` was drawn from the schematic line before the stage was
+drawn and has not been redrawn (listed).
 
 ### Closed loop on transistors
 
 `dll_core` whole, from power-up, started where the control logic arms it: the
 RTL's cold start runs around the model fitted inside the same bench, and the
 band and preset code at its arm are applied to the transistors. preset holds
-vctrl at the code's level and is released on a housekeeping edge, and the
-detector is enabled one housekeeping cycle later. Once locked, the reference
-period steps by 4 % of T (66.7 ps at 600 MHz, 100 ps at 400 MHz), against the
-model. `start_delay_t` is the line delay of the first compared pair, traced on
-the transistor waveforms. The first-pair range comes from `benches/pairing.py`
-inside the fit. The figures are from standalone runs of the bench
-(`benches/loop.py --corner C --fref F`) on the committed design, three at a
-time on a loaded machine, whose CPU times are inflated by that load.
+vctrl at the code's level and is released on a housekeeping edge at 20 ns,
+with the detector and pump enabled on the same edge. Once locked, the
+reference period steps by 4 % of T (66.7 ps at 600 MHz, 100 ps at 400 MHz),
+against the model. `start_delay_t` is the line delay of the first compared
+pair, traced on the transistor waveforms, and the first-pair range comes from
+`benches/pairing.py` inside the fit.
 
 | Corner, MHz | Band, code | First pair (T) | First-pair range (T) | Lock (ns) | Static error (ps) | Power (mW) | Model error (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | Limit | | | | 200 | 30 (stretch 12) | 6 at typ, 600 | 20 | |
-| typ, 600 | 0, 2 | 0.838 | 0.628 to 1.650 | 48.4 | 7.99 | 3.82 | 15.2 | 1285 |
-| typ, 400 | 0, 6 | 0.878 | 0.595 to 1.638 | 30.2 | 0.59 | 2.63 | 1.2 | 1499 |
-| slow, 600 | 0, 0 | 0.821 | 0.683 to 1.538 | 116.7 | 22.41 | 3.46 | 6.4 | 1605 |
-| slow, 400 | 0, 4 | 0.810 | 0.628 to 1.675 | 75.1 | 12.12 | 2.33 | 9.8 | 1689 |
-| fast, 600 | 0, 4 | 0.842 | 0.595 to 1.638 | 26.7 | 1.85 | 4.37 | 16.9 | 1266 |
-| fast, 400 | 0, 7 | 0.809 | 0.573 to 1.600 | no lock | 4.27 | 3.08 | no step | 2215 |
+| typ, 600 | 0, 2 | 0.836 | 0.628 to 1.650 | 48.37 | 8.14 | 3.823 | 15.72 | 1677 |
+| typ, 400 | 0, 6 | 0.871 | 0.595 to 1.638 | 35.15 | 0.73 | 2.632 | 1.04 | 1476 |
+| slow, 600 | 0, 0 | 0.821 | 0.683 to 1.538 | 121.69 | 21.56 | 3.461 | 2.22 | 1786 |
+| slow, 400 | 0, 4 | 0.806 | 0.628 to 1.675 | 77.63 | 11.83 | 2.329 | 10.49 | 1788 |
+| fast, 600 | 0, 4 | 0.839 | 0.595 to 1.638 | 26.71 | 1.83 | 4.376 | 16.61 | 1275 |
+| fast, 400 | 7, 7 | 0.953 | 0.573 to 1.600 | 27.65 | 2.01 | 3.665 | 8.31 | 1432 |
 
-Every first pair was tap0(n+1) against tap8(n) and pumped the line longer, and
-every start lies at least 0.13 T inside the first-pair range. At fast 400 MHz
-the loop settles at one period with vctrl at 0.341 V, just under the window's
-low threshold, where the logic would step the band. The bench holds the band,
-so it counts no lock, and the row is listed. A bench source holds vctrl at the
-code's level until 1 ns before the preset is released (design review, L8),
-and that too is listed.
+Every first pair was tap0(n+1) against tap8(n), and every start lies at
+least 0.13 T inside the first-pair range. At fast 400 MHz the line at code 7
+of band 0 is 0.80 T, under one period, so the sequencer moved to band 7
+(failure note 15.8), and the loop locked at 0.377 V, 34 mV above the window's
+low threshold. A bench source holds vctrl at the code's level until 1 ns
+before the preset is released (design review, L8), and that is listed.
 
 ### Loop model
 
 The plant arms both detector latches on a falling tap 0 edge, with the two
 ends of the first-pair range fitted from `benches/pairing.py` at the corner,
 steps vctrl toward the selected preset code's level while preset is high, and
-presents the monitor's flags with the latency of its clocked comparators. The
-typical column is from a standalone run of the model bench before the relock
-change of failure note 15.6, and the fast column from `signoff sim` of the
-model bench on the committed design. The slow corner was not run.
+presents the monitor's flags with the latency of its clocked comparators.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Bandwidth over reference, worst | at most 0.1 | 0.052 | not run | 0.082 |
-| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.5 | not run | 24.3 |
-| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 2.6 | not run | 4.8 |
-| Relock after 2 us, worst (us) | at most 1 | 1.0 | not run | 1.0 |
+| Bandwidth over reference, worst | at most 0.1 | 0.0524 | 0.0377 | 0.0818 |
+| Bandwidth at 600 MHz (MHz) | stretch, 10 to 20 | 14.5 | 9.05 | 24.3 |
+| Cold lock, worst over 400 to 600 MHz (us) | at most 6 | 4.36 | 3.48 | 5.00 |
+| Relock after 2 us, worst (us) | at most 1 | 0.76 | 0.76 | 0.76 |
 | First-pair range at 600 MHz (T) | | 0.628 to 1.650 | 0.683 to 1.538 | 0.595 to 1.638 |
-| Jitter at the strobe, estimate (ps rms) | at most 3 | 2.59 | not run | 2.57 |
-| CPU (s) | | 742 | not run | 674 |
+| Jitter at the strobe, estimate (ps rms) | at most 3 | 2.386 | 2.405 | 2.566 |
+| CPU (s) | | 878 | 867 | 931 |
 
-Cold lock grew from 1.96 us because the search now steps the preset codes
-from the shortest delay. At fast, relock reaches 1.0 us from 400 to 413 MHz
-only, where the hold parks vctrl at code 7 (listed); elsewhere it takes 17 to
-19 cycles. `model/sets.json` holds the parameter sets that the logic bench
-uses, refitted with the preset codes and the first-pair range: full fits at
-nominal, typical and fast, and the reduced fit at slow (listed). The slow
-range is from the pairing bench's runs at that corner.
+`model/sets.json` holds the parameter sets that the logic bench uses: full
+fits at nominal, typical and fast, and the reduced fit at slow (listed).
 
 ### Jitter
 
@@ -186,9 +170,9 @@ all nine stages together. The loop's discrete transfer functions high-pass
 the line and bias noise at tap 8 and shape the pump's, and the strobe is taken
 at the worst of its 64 positions (tap 8 at every corner). The table gives each
 source's share at that position, in ps rms from 10 kHz to 300 MHz, from
-standalone runs of the model bench (`build/lead/model_*`, the same code as the
-sign-off run). Those runs read 0.04 to 0.29 ps higher than the sign-off run,
-which has not been traced.
+standalone runs of the model bench (`build/lead/model_*`) on the design
+before the arm procedure. Their totals read 0.03 to 0.26 ps higher than the
+sign-off run of 2026-12-23, which has not been traced.
 
 | Source | typ | slow | fast |
 |---|---|---|---|
@@ -199,7 +183,7 @@ which has not been traced.
 | Reference buffer | 0.16 | 0.16 | 0.17 |
 | Interpolator and buffer | 1.11 | 1.91 | 0.60 |
 | Total, standalone | 2.52 | 2.44 | 2.83 |
-| Total, sign-off run | 2.28 | 2.39 | 2.54 |
+| Total, sign-off run of 2026-12-23 | 2.39 | 2.41 | 2.57 |
 
 The bias chain, not the line's flicker noise, sets the jitter. Its share is
 above the 1.2 ps that the plan gave the vctrl path with its bias, and the
@@ -219,12 +203,12 @@ change behind closed gates.
 | Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | CPU (s) |
 |---|---|---|---|
 | Limit | at least 40 | stretch, 0.5 | |
-| typ, 600 | 46.63 | 0.237 | 176 |
-| typ, 400 | 44.99 | 0.379 | 205 |
-| slow, 600 | 46.35 | 0.268 | 158 |
-| slow, 400 | 44.37 | 0.196 | 179 |
-| fast, 600 | 45.58 | 0.337 | 202 |
-| fast, 400 | 43.53 | 0.808 | 230 |
+| typ, 600 | 46.55 | 0.234 | 498 |
+| typ, 400 | 44.82 | 0.417 | 562 |
+| slow, 600 | 46.32 | 0.271 | 447 |
+| slow, 400 | 44.33 | 0.196 | 507 |
+| fast, 600 | 45.37 | 0.322 | 542 |
+| fast, 400 | 45.20 | 0.791 | 616 |
 
 ### Spacing
 
@@ -237,54 +221,74 @@ pass on transistors. Typical corner, 600 MHz, eight fixed-seed samples.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Untrimmed error (ps) | 10.46 | 7.41 | 10.96 | 6.95 | 9.98 | 12.18 | 10.55 | 8.89 |
-| Trimmed error (ps), limit 10 | 10.46 | 7.41 | 10.96 | 6.95 | 9.98 | 12.18 | 10.55 | 8.89 |
+| Untrimmed error (ps) | 10.36 | 8.14 | 10.62 | 6.86 | 10.51 | 12.23 | 10.24 | 8.89 |
+| Trimmed error (ps), limit 10 | 10.36 | 8.14 | 10.62 | 6.86 | 10.51 | 12.23 | 10.24 | 8.89 |
 | Worst stage after trim | 8 | 8 | 8 | 4 | 8 | 8 | 8 | 5 |
 
 In every sample the trim ends with `trim_failed` and the codes left where
-they were. Stage 8 is the worst in six samples, because tap 8 carries about
-6 um more gate than taps 1 to 7 (the detector's ninth-stage dummy on tap 8
-matches tap 0's load rather than the other taps'). `spacing_trimmed` is
-missed and listed.
+they were, so `spacing_trimmed` is missed and listed. Stage 8 is the worst in
+six samples. Tap 8 carries about 6 um more gate than taps 1 to 7, and the
+cause of the trim's failure has not been traced further in this run.
 
 ### Control logic
 
 The logic bench closes the RTL's loops around the model in cocotb on Icarus,
-at each of the four sets fitted on the extracted line. A standalone run
-(`benches/logic.py`) passed 23 of 24 cases with no unknown output after reset
-(134 CPU-s). Every cold start armed in band 0 between 0.80 and 0.89 periods,
-inside the plant's first-pair range by more than 0.1 T, and a 2 us loss
-relocked through the arm procedure in 17 to 18 cycles. The miss is
-`loss_2us_relock` at fast 400 MHz, where the loop locks 2.4 mV above the
-window's low threshold and the stopping reference's unpaired edge pulls vctrl
-out of the window, so the hold parks vctrl at the arm code and the relock
-starts from the preset. Of the two planted logic faults, the reset fault is
-caught; the trim fault aims at the row that already misses and is listed.
+at each of the four fitted sets. It passed 24 of 24 cases with no unknown
+output after reset (192 CPU-s). Both planted logic faults are caught: the
+reset fault by `reset_unknowns`, and the trim-direction slip by
+`logic_failures` (three trim cases fail with it).
+
+The logic's top, `rtl/dll_top.sv`, adds the APB4 register block that
+PeakRDL-regblock writes from `regs/dll.rdl`, the band and trim override for
+bring-up, and the hardware strobe sweep. `make regs` writes the block, the C
+header (PeakRDL-cheader) and `doc/registers.md` (PeakRDL-markdown) afresh, and
+the sign-off's `rebuilt` check found all four equal to the committed files.
+Icarus refuses the block's unpacked structs, so the tests simulate `dll_top`
+as plain Verilog written by Yosys (`regs/generate.py --flat`).
+
+The C library in `sw/` drives the registers through two functions that the
+platform supplies. `tests/test_c_library.py` builds it with `cc` and loads it
+through a ctypes shim inside cocotb, whose callbacks make each access an APB4
+transfer on the simulated `dll_top` while the harness closes the loop around
+the model. Its five cases (power-up to lock, a cold start with the band held
+wrong and released, a loss-of-reference interrupt and relock, a sweep over
+all 64 strobe positions, and bad input with a stalled bus) pass.
+
+The flow script (`flow/run.sh`) takes `dll_top` through the stock OpenROAD
+flow on ihp-sg13g2 with the slow and fast Liberty and a 5 % derate. The
+`flow` bench times the routed database at each corner in its own OpenSTA
+session: 4809 cells, worst setup slack 20.76 ns, worst hold slack 0.111 ns,
+no routing violation (610 CPU-s). Both corners read the one nominal
+extraction, which is listed.
 
 ### CPU time of CI
 
-The CPU time of CI has grown past the 200 CPU-minutes that a two-core machine
-can run inside CI's 120 minutes, and this is listed (`ci_cpu_time`). From the
-standalone runs of the new design, the loop bench takes 1266 to 2215 s a
-point (9559 s for six, against 4769 s before), because the arm now comes 35 ns
-later in the transistor run and the loop settles from 0.8 T, and the model
-bench about 700 s a corner (about 370 s before), with the preset codes in the
-line table and the first-pair runs in its fit. The fit's line table was moved
-to the line bench's equivalent tap loads, which cut it from 293 to 104 CPU-s
-at typical. With the other benches and the faults as before, one CI run comes
-to about 300 CPU-minutes. The table gives the last sign-off run's figures
-beside the standalone estimates.
+`.ci/run` took 416 CPU-minutes of user time (`time` of the whole run) in the
+sign-off run above, against the 200 CPU-minutes that a two-core machine can
+run inside CI's 120 minutes, so `ci_cpu_time` stays listed. The run ran up
+to eight benches at once on eight cores, and benches whose decks did not
+change since the sign-off run of 2026-12-22 took 2.5 to 2.8 times the CPU
+they took then (interp 3171 s against 1148 s, spacing 5620 s against 2245 s),
+so the machine's load inflates these figures. How much of that a two-core
+machine would see was not measured. The run cache saved about 1000 CPU-s in
+the model fault (33 of its decks came from the cache). It found no hit
+between the model and loop benches, because signoff's corner header carries
+a `.param fref_mhz` line at the loop bench's points and not at the model
+bench's, and the cache's key includes it. The table gives each bench's
+summed `cpu_s`.
 
-| Bench | Points | CPU (s), sign-off of 2026-12-22 | CPU (s), new design, standalone runs |
-|---|---|---|---|
-| line | 3 | 333 | about 570 (190 at typical) |
-| loop | 6 | 4769 | 9559 |
-| interp | 6 | 1148 | not run |
-| model (with the noise runs) | 3 | 1135 | about 2100 (742 typical, 674 fast) |
-| spacing | 8 | 2245 | not run |
-| logic | 1 | 71 | 134 |
-| faults (line, two logic, model) | 3 + 1 + 1 + 3 | 1296 | about 2900 |
-| stage (`delay_stage.toml`) | 3 | 15 | not run |
+| Bench | Points | CPU (s) |
+|---|---|---|
+| line | 3 | 1171 |
+| spacing | 8 | 5620 |
+| interp | 6 | 3171 |
+| model (with the noise runs) | 3 | 2675 |
+| loop | 6 | 9435 |
+| logic | 1 | 192 |
+| flow | 1 | 610 |
+| faults (line 3, logic 1 + 1, model 3) | 8 | 1642 |
+| stage (`delay_stage.toml`) | 3 | 46 |
+| Total of `cpu_s` | | 24562 (409 min) |
 
 ### Runs outside CI
 
@@ -317,10 +321,13 @@ stays nearly flat over bands, frequency, process and temperature.
 The loop is armed where the logic measures it, not at a fixed voltage. The
 bias mirror's rppd ladder offers eight preset levels (code 0 at 0.80 V, the
 shortest delay, to code 7 at 0.37 V, at 1.2 V and in proportion to the
-supply). From band 0 and code 0 the sequencer steps the code, and past code 7
-the band, until the tap sampler reads tap 5 high and taps 1 to 3 low, which
-holds only for a line of 0.8 to 1.33 periods. It then releases the preset
-and, one housekeeping cycle later, enables the detector. Both of the
+supply). From band 0 and code 0 the sequencer steps the code until the tap
+sampler reads tap 5 high and taps 1 to 3 low, which holds only for a line of
+0.8 to 1.33 periods. At code 7 it also needs tap 4 high, a line of one period
+or more, or it moves to the top band with the code kept, because below one
+period the lock point of a low band lies within a few mV of the window's low
+threshold (failure note 15.8). It then releases the preset and enables the
+detector on the same housekeeping edge. Both of the
 detector's latches are released on the same falling edge of tap 0, so the
 first pair is tap0(n+1) against tap8(n) for a line from about 0.6 to 1.5
 periods, centred on one period (`benches/pairing.py`). A relock after a loss
@@ -369,13 +376,17 @@ outside CI are:
 | `make stop_return` | the closed loop with the reference held high and low for 300 ns and returned, 600 MHz typical and 400 MHz slow |
 | `make layout` | the delay stage's GDS, `doc/delay_stage_layout.png`, and its extraction with the fingers merged (also part of `make check`) |
 | `make noise` | the noise runs at typical 600 MHz and `doc/phase_noise.png` |
+| `make regs` | the register block, C header and register table from `regs/dll.rdl` into `build/regs` (`make regs-update` copies them into the tree) |
+| `make sw` | the C bring-up library into `build/sw` |
+| `make flow` | the control logic through the stock OpenROAD flow, with its slack and violations |
 
-The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under
-`$PDK_ROOT`, a Python with KLayout's module (`$PYTHON_EXE`) for the layout
-picture, and the `signoff` command, which judges what the project builds and
-extracts the drawn stage. Only a last line of `SIGNOFF PASS` from `signoff` is
-signed off. NumPy, SciPy, matplotlib, pytest, cocotb and gdstk are installed
-from PyPI into the environment.
+The project needs ngspice 45, Icarus Verilog, Yosys (with `read_slang`),
+OpenROAD with the stock flow under `$FLOW_HOME`, a C compiler (`cc`), the IHP
+SG13G2 kit under `$PDK_ROOT`, a Python with KLayout's module (`$PYTHON_EXE`)
+for the layout picture, and the `signoff` command, which judges what the
+project builds and extracts the drawn stage. Only a last line of `SIGNOFF
+PASS` from `signoff` is signed off. NumPy, SciPy, matplotlib, pytest, cocotb,
+gdstk and the PeakRDL tools are installed from PyPI into the environment.
 
 ## Layout of the repository
 
@@ -383,9 +394,12 @@ from PyPI into the environment.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, `delay_line.sp` and `dll_core.sp` connect them |
 | `layout/` | the gdstk script of the delay stage and the finger merge of its extraction |
-| `rtl/` | the control logic in SystemVerilog |
+| `rtl/` | the control logic in SystemVerilog, with the register block generated from `regs/` |
+| `regs/` | the register map in SystemRDL and its generator script |
+| `sw/` | the C bring-up library and the generated register header |
+| `flow/` | the script and settings that take the control logic through the stock OpenROAD flow |
 | `model/` | the phase-domain loop model, its fits and the fitted parameter sets |
 | `benches/` | the command benches, the waveform measurements, block benches in `blocks/`, the logic bench in `logic/`, design tools in `dev/` |
 | `signoff/` | the sign-off configurations (`dll.toml` for the DLL, `delay_stage.toml` for the drawn stage), the locked limits and the pending list |
 | `tests/` | tests of the benches and the model, inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | design review, design failure notes, plots |
+| `doc/` | datasheet, generated register table, design review, design failure notes, plots |
