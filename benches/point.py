@@ -80,11 +80,10 @@ class Point:
 
     def ngspice(self, name, deck):
         """Run one deck and return its log; any ngspice failure stops the bench.
-        A deck that the run cache holds is not run again (see RunCache)."""
+        A deck that the run cache holds is not run again (see CacheEntry)."""
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        cache = RunCache(CACHE)
-        with cache.entry(run_key(deck, self.folder)) as entry:
+        with CacheEntry(CACHE, run_key(deck, self.folder)) as entry:
             log = entry.restore(self.folder, name)
             if log is not None:
                 self.cached += 1
@@ -212,18 +211,10 @@ def _listing(folder):
             for item in Path(folder).iterdir() if item.is_file()}
 
 
-class RunCache:
-    """Entries under a folder, one a key: log, the files the run wrote and
-    meta.json with their sizes and the run's CPU seconds."""
+class CacheEntry:
+    """One kept run under the cache folder, locked while in use: its log, the
+    files it wrote and meta.json with their sizes and the run's CPU seconds."""
 
-    def __init__(self, folder):
-        self.folder = Path(folder)
-
-    def entry(self, key):
-        return _Entry(self.folder, key)
-
-
-class _Entry:
     def __init__(self, folder, key):
         self.path = Path(folder) / key
         self.lock_path = Path(folder) / f"{key}.lock"

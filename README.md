@@ -269,7 +269,8 @@ run inside CI's 120 minutes, so `ci_cpu_time` stays listed. The run ran up
 to eight benches at once on eight cores, and benches whose decks did not
 change since the sign-off run of 2026-12-22 took 2.5 to 2.8 times the CPU
 they took then (interp 3171 s against 1148 s, spacing 5620 s against 2245 s),
-so the machine's load inflates these figures. How much of that a two-core
+which suggests, as a guess not measured, that the machine's load inflates
+these figures. How much of that a two-core
 machine would see was not measured. The run cache saved about 1000 CPU-s in
 the model fault (33 of its decks came from the cache). It found no hit
 between the model and loop benches, because signoff's corner header carries
