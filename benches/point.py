@@ -64,6 +64,7 @@ class Point:
         self.fref = float(fref) if fref is not None else None
         self.period = 1e-6 / self.fref if self.fref else None
         self.cpu = 0.0
+        self.ran = 0             # ngspice runs made here
         self.cached = 0          # runs taken from the run cache
         self.cached_cpu = 0.0    # CPU seconds those runs took when they were made
 
@@ -95,6 +96,7 @@ class Point:
             after = os.times()
             spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
             self.cpu += spent
+            self.ran += 1
             log = result.stdout + result.stderr
             (self.folder / f"{name}.log").write_text(log)
             if result.returncode != 0 or FAILURE.search(log):

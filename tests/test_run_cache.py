@@ -98,11 +98,11 @@ def bench(tmp_path, monkeypatch):
 def test_second_run_comes_from_the_cache(bench):
     first = bench("first")
     log = first.ngspice("divider", DECK.format(cells=first.netlist))
-    assert first.cached == 0 and first.cpu > 0
+    assert first.cached == 0 and first.ran == 1
     written = (first.folder / "out.txt").read_text()
     second = bench("second")
     again = second.ngspice("divider", DECK.format(cells=second.netlist))
-    assert second.cached == 1 and second.cpu == 0.0
+    assert second.cached == 1 and second.ran == 0 and second.cpu == 0.0
     assert second.cached_cpu == pytest.approx(first.cpu)
     assert again == log
     assert (second.folder / "out.txt").read_text() == written
@@ -117,7 +117,7 @@ def test_missing_file_is_no_entry(bench):
         kept.unlink()
     second = bench("second")
     second.ngspice("divider", DECK.format(cells=second.netlist))
-    assert second.cached == 0 and second.cpu > 0
+    assert second.cached == 0 and second.ran == 1
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
