@@ -113,9 +113,10 @@ class Point:
 # ngspice gives the same output for the same deck, cells, corner, models and
 # simulator, so a deck run once is not run again: its log and the files it
 # wrote are kept under build/spice_cache, keyed by a hash of what the run
-# reads. The model bench and the loop bench at 400 and 600 MHz fit the same
-# block runs at a corner, and a planted fault reruns only the decks that
-# reach the cell it changes. A run that fails is never kept, and an entry
+# reads. The model bench and the loop bench at 600 MHz fit the same block
+# runs at a corner (the sign-off's .param fref_mhz, which those decks never
+# read, is left out of the key), and a planted fault reruns only the decks
+# that reach the cell it changes. A run that fails is never kept, and an entry
 # whose files are not all there counts as absent. Benches that run the same
 # deck at the same time wait for the first, through a lock on the entry.
 
@@ -184,6 +185,7 @@ def run_key(deck, folder):
         needed.add(name)
         body = {word.lower() for line in subcircuits[name][1:] for word in re.split(r"[\s=(),]+", line) if word}
         queue += [other for other in subcircuits if other in body and other not in needed]
+    rest = _without_unread_params(rest, subcircuits, needed, kit)
     init = Path(folder) / ".spiceinit"
     content = {
         "lines": rest,
@@ -192,6 +194,46 @@ def run_key(deck, folder):
         "ngspice": _version(),
     }
     return hashlib.sha256(json.dumps(content, sort_keys=True).encode()).hexdigest()
+
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*\S+$", re.I)
+_KIT_WORDS = {}
+
+
+def _without_unread_params(rest, subcircuits, needed, kit):
+    """The lines outside subcircuits less each one-name .param line whose name
+    nothing else that the run reads uses: no other such line, no reached
+    subcircuit and no file of the kit's folders that the deck includes. The
+    sign-off's header sets a point's parameter (fref_mhz) for every deck of
+    the point, and a deck that never reads it gives the same run without it."""
+    def words_of(lines):
+        return {word.lower() for line in lines for word in re.split(r"[\s=(),{}'\"*/+-]+", line) if word}
+
+    read = words_of([line for name in needed for line in subcircuits[name][1:]]) | _kit_words(rest, kit)
+    kept = []
+    for index, line in enumerate(rest):
+        found = PARAM.match(line)
+        if found and found.group(1).lower() not in read | words_of(rest[:index] + rest[index + 1:]):
+            continue
+        kept.append(line)
+    return kept
+
+
+def _kit_words(rest, kit):
+    """Every word of every file in the kit folders that the deck's .lib and
+    .include lines name; a parameter used there is never left out."""
+    words = set()
+    for line in rest:
+        found = INCLUDE.match(line)
+        if not (found and kit):
+            continue
+        folder = Path(found.group(2).strip("'\"")).resolve().parent
+        if str(folder) not in _KIT_WORDS:
+            text = " ".join(path.read_text(errors="replace") for path in sorted(folder.rglob("*")) if path.is_file()
+                            and path.stat().st_size < 10_000_000)
+            _KIT_WORDS[str(folder)] = {word.lower() for word in re.split(r"[^\w]+", text) if word}
+        words |= _KIT_WORDS[str(folder)]
+    return words
 
 
 _VERSION = []

@@ -74,6 +74,20 @@ def test_key_follows_the_deck(tmp_path):
         point.run_key(DECK.format(cells=cells).replace("rup=1k", "rup=2k"), folder)
 
 
+def test_key_leaves_out_an_unread_point_parameter(tmp_path):
+    folder = folder_with(tmp_path, "base")
+    deck = DECK.format(cells=folder / "cells.spice")
+    base = point.run_key(deck, folder)
+    unread = deck.replace(".param rup=1k", ".param rup=1k\n.param fref_mhz=600")
+    assert point.run_key(unread, folder) == base
+    read = unread.replace("Vin top 0 1", "Vin top 0 {fref_mhz/600}")
+    assert point.run_key(read, folder) != point.run_key(read.replace("fref_mhz=600", "fref_mhz=400"), folder)
+    # a parameter that a subcircuit reaches stays in the key
+    cells = folder_with(tmp_path, "cells", CELLS.replace("{rup}", "{rup*fref_mhz/600}"))
+    reached = DECK.format(cells=cells / "cells.spice").replace(".param rup=1k", ".param rup=1k\n.param fref_mhz=600")
+    assert point.run_key(reached, cells) != point.run_key(reached.replace("fref_mhz=600", "fref_mhz=400"), cells)
+
+
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     """A Point under a sign-off-like environment with a run folder of its own
