@@ -7,8 +7,9 @@ as in dll_core and the detector's outputs loaded by the pump, with vctrl from
 a source at four points about the lock point of the first band that holds the period.
 Per corner and frequency it prints the detector's equivalent input offset
 (the tap 8 error at which the pump sees equal up and down pulses, between
-the two windows that bracket it) and the 20 to 80 % edges of tap 0 and
-tap 8 in those windows.
+the two windows that bracket it), the 20 to 80 % edges of tap 0 and tap 8
+in those windows, and the least and largest rising edge of taps 1 to 7,
+which the spacing detector and the tap sampler read alongside them.
 
     build/venv/bin/python benches/edge_match.py [--corner C ...] [--fref F ...]
 
@@ -152,6 +153,7 @@ def edge_run(point, band, vlock, added=()):
             "tap0_fall": edge_time(time, waves["tap0"], point.vdd, start, stop, False),
             "tap8_rise": edge_time(time, waves["tap8"], point.vdd, start, stop, True),
             "tap8_fall": edge_time(time, waves["tap8"], point.vdd, start, stop, False),
+            "inner_rises": [edge_time(time, waves[f"tap{k}"], point.vdd, start, stop, True) for k in range(1, 8)],
         })
     return rows
 
@@ -169,7 +171,8 @@ def main():
 
     cpu = 0.0
     offsets = []
-    print("corner             fref  band  vlock   tap0_rise  tap0_fall  tap8_rise  tap8_fall  offset_ps")
+    print("corner             fref  band  vlock   tap0_rise  tap0_fall  tap8_rise  tap8_fall  "
+          "taps1_7_rise  offset_ps")
     for corner in options.corner:
         for fref in options.fref:
             point = Point(corner, fref, Path(options.folder) / f"{corner}_{fref:.0f}")
@@ -188,9 +191,10 @@ def main():
                 raise SystemExit(f"{corner} {fref:.0f} MHz: {error}") from None
             mean = {key: np.mean([row[key] for row in rows[index:index + 2]]) * 1e12
                     for key in ("tap0_rise", "tap0_fall", "tap8_rise", "tap8_fall")}
+            inner = np.mean([row["inner_rises"] for row in rows[index:index + 2]], axis=0) * 1e12
             print(f"{corner:18s} {fref:4.0f}  {band:4d}  {vlock:.3f}  {mean['tap0_rise']:9.1f}  "
                   f"{mean['tap0_fall']:9.1f}  {mean['tap8_rise']:9.1f}  {mean['tap8_fall']:9.1f}  "
-                  f"{offset * 1e12:9.2f}", flush=True)
+                  f"{inner.min():5.1f}-{inner.max():5.1f}  {offset * 1e12:9.2f}", flush=True)
             offsets.append(offset * 1e12)
             cpu += point.cpu
     if offsets:

@@ -34,6 +34,16 @@ tap8_duty_low_pct, tap8_duty_high_pct
     and vhigh, worst band for the distance from 50 %. T is taken equal to the
     line delay there, as at lock: tap 8's high time is tap 0's less half the
     input period, plus every stage's falling less rising delay, plus T / 2.
+tap0_edge_ps to tap8_edge_ps, tap_edge_spread_ps
+    20 to 80 % rise time of each tap, and the largest less the least over
+    the nine taps, in the band 0 window at the preset tap whose line delay
+    is nearest the 600 MHz period, where the loop locks. The spacing detector
+    and the tap sampler read every tap through the same gates, so unequal
+    edges show there as spacing. A table on stderr adds band 0 at vhigh and
+    band 7 at vlow. The equivalent loads put tap 0 and tap 8 about 6 ps
+    ahead of taps 1 to 7 where the blocks placed whole (benches/edge_match.py)
+    give all nine within 3.3 ps (typical, 600 MHz), so edge_match is the
+    reference for equal edges.
 tap0_swing_at_0v_v
     Peak-to-peak swing of tap 0 at 600 MHz with band 7 and vctrl at 0 V, so
     the reference replica keeps running after vctrl has leaked to the rail.
@@ -88,6 +98,7 @@ START = 10.0e-9            # vbp shifts once the line switches and needs 10 ns a
 TSTEP = 33e-12             # largest time step, 60 a period
 WINDOW_TSTEP = PERIOD / 50  # band sweep and varactor steps, 50 a period
 PROBE = 2e-15              # capacitor for the node's delay sensitivity
+LOCK_PERIOD = 1e-6 / 600   # tap edges are read where the line delay is nearest this
 STEP_NODE = "tap4"         # out node of stage 4
 STEP_STAGES = slice(3, 5)  # stages 4 and 5
 STEP_BAND = 3
@@ -256,8 +267,10 @@ def equivalent_loads(netlist, skip=(), path=None, allow_empty=False, nets=LOADED
     drain or source meets a net of a copied device, and whose gate is on a
     rail, a line net or a dll_core input, is copied too, with the capacitors
     and resistors between those nets, until no more are found. A transistor whose gate is driven inside
-    its block ends the path, and the net stays on the copies alone. dll_core
-    inputs are held at load_levels() through 1 kohm. Instances in skip are
+    its block ends the path, and the net stays on the copies alone. A
+    transistor whose gate is on such a path and whose other terminals are
+    held is a gate capacitor there (the tap 8 dummy of phase_detector) and is
+    copied as well. dll_core inputs are held at load_levels() through 1 kohm. Instances in skip are
     left out. A block holding any other element on the line's nets stops the
     bench, and so does finding no load at all unless allow_empty is set.
     nets narrows the loaded nets for a deck that drives only some taps."""
@@ -332,6 +345,12 @@ def equivalent_loads(netlist, skip=(), path=None, allow_empty=False, nets=LOADED
                         net in reached or held_level(net) for net in nodes):
                     continue
                 kept[index] = grown = True
+
+        # gate capacitors on those paths
+        for index, (words, nodes, model) in enumerate(elements):
+            if (not kept[index] and model in TRANSISTORS and nodes[1] in reached
+                    and all(held_level(net) for net in (nodes[0], nodes[2], nodes[3]))):
+                kept[index] = True
 
         for (words, nodes, model), keep in zip(elements, kept):
             if keep:
@@ -506,6 +525,28 @@ def high_time(time, v, level, start, stop, period):
     raise ValueError(f"no whole pulse inside {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
 
 
+def rise_time(time, v, vdd, start):
+    """20 to 80 % time of the first rising edge of v that crosses 20 % at or
+    after start and reaches 80 % inside the record."""
+    low = crossings(time, v, 0.2 * vdd)
+    high = crossings(time, v, 0.8 * vdd)
+    for edge in low[low >= start]:
+        later = high[high > edge]
+        if later.size:
+            return float(later[0] - edge)
+    raise ValueError(f"no whole rising edge after {start * 1e9:.2f} ns")
+
+
+def whole_rise(time, v, vdd, start):
+    """rise_time, or None where the record ends before a whole edge, so that
+    benches which read no edge times keep their windows. edge_spread refuses
+    None."""
+    try:
+        return rise_time(time, v, vdd, start)
+    except ValueError:
+        return None
+
+
 def window_figures(time, taps, level, start, stop, period):
     """Line delay, stage delays, and tap 8 high share at a period equal to the
     line delay, from the edges inside one window. The bias is steady there, so
@@ -536,6 +577,8 @@ def run_windows(point, name, windows, trims=None, extra=(), options="", preset=N
                                window["stop"], period)
         inside = (waves["time"] >= window["start"] + window["settle"]) & (waves["time"] <= window["stop"])
         entry["vctrl"] = float(np.mean(waves["vctrl"][inside]))
+        entry["rises"] = [whole_rise(waves["time"], tap, point.vdd, window["start"] + window["settle"])
+                          for tap in taps]
         results.append(entry)
     return results
 
@@ -828,6 +871,14 @@ def bench(point):
     figures["tap8_duty_high_pct"] = worst_duty([entries[BANDS - 1 - band]["duty"] for band in bands])
     figures["tap8_duty_low_pct"] = worst_duty([entries[BANDS + PRESET_CODES + band]["duty"] for band in bands])
 
+    # tap edges near lock
+    preset_entries = entries[BANDS:BANDS + PRESET_CODES]
+    locked = min(preset_entries, key=lambda entry: abs(entry["delay"] - LOCK_PERIOD))
+    figures["tap_edge_spread_ps"] = edge_spread(locked["rises"]) * 1e12
+    for tap, rise in zip(TAPS, locked["rises"]):
+        figures[f"{tap}_edge_ps"] = rise * 1e12
+    print_edges({"band 0 vhigh": entries[BANDS - 1], "near lock": locked, "band 7 vlow": entries[-1]})
+
     figures["tap0_swing_at_0v_v"] = replica_swing(point)
 
     step_nand, step_nor, sensitivity = varactor_steps(point, presets[-1])
@@ -844,6 +895,24 @@ def bench(point):
     curves = {band: ([levels_v["vhigh"], levels_v["vlow"]], [high[band], low[band]]) for band in bands}
     curves[0] = ([levels_v["vhigh"], *presets, levels_v["vlow"]], [high[0], *coded, low[0]])
     return figures, curves
+
+
+def edge_spread(rises):
+    """Largest less least rise time over the nine taps."""
+    if any(rise is None for rise in rises):
+        raise ValueError("a tap has no whole rising edge in the window")
+    rises = np.asarray(rises, float)
+    if rises.size != len(TAPS) or not np.all(np.isfinite(rises)) or np.any(rises <= 0):
+        raise ValueError(f"need {len(TAPS)} positive, finite rise times")
+    return float(np.ptp(rises))
+
+
+def print_edges(windows):
+    """Table on stderr of each tap's 20 to 80 % rise time in named windows."""
+    print("20-80 % rise (ps)  " + " ".join(f"{tap:>6s}" for tap in TAPS) + "   delay_ps", file=sys.stderr)
+    for name, entry in windows.items():
+        print(f"{name:18s} " + " ".join("  none" if rise is None else f"{rise * 1e12:6.1f}" for rise in entry["rises"])
+              + f"   {entry['delay'] * 1e12:8.1f}", file=sys.stderr)
 
 
 def print_figures(figures):

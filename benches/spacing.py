@@ -9,11 +9,15 @@ models, in one ngspice session, so every reading sees the same draw. The
 phase detector is placed whole, and the other blocks of dll_core load the
 taps, vbn and vbp through copies of the kit devices they hang on those nets
 (line.equivalent_loads). --loads whole places every receiving block whole
-for comparison. The detector is placed ahead of the loads, so that a change
-of loads leaves its mismatch draws as they were. The bench has no closed
-loop, so vctrl is stepped until tap 8 lags tap 0 by one period within 10 ps,
-and stage delays are then scaled to a line of exactly one period, as the
-loop would hold it.
+for comparison. The detector is the deck's first instance, so that a change
+of the line or its loads leaves the detector's mismatch draws as they were.
+The bench has no closed loop, so vctrl is stepped until tap 8 lags tap 0 by
+one period within 10 ps, and stage delays are then scaled to a line of
+exactly one period, as the loop would hold it.
+
+The detector's own offsets come from a second session on nine equal tap
+edges with the same header, whose detector is checked to have drawn as the
+sample's did.
 
 A full count over N = 1024 hk_clk cycles would take hours of transient, so
 each count is derived from simulated charge. The front end (mux, XOR, gate
@@ -23,6 +27,11 @@ current is read from the same transient. The count is N times the XOR charge
 of an hk_clk cycle over the charge of a one. A first-order sigma-delta count
 differs from that by less than one, and the comparator's kickback, common to
 every pair, is left out.
+
+The detector swaps the two taps of the selected pair between its legs on
+alternate hk_clk cycles, so a count holds both swap states equally. Each
+pass is read in one state, an hk_clk pulse toggles the swap, the pass is
+read again, and the two charges of each pair are averaged.
 
 The first pass is read on transistors at the start codes. Each stage's
 delay per trim step is then measured on the line, and the passes that move
@@ -67,9 +76,10 @@ TRIM_MAX = 15
 def trim_pass(counts, codes):
     """One pass of the logic's trim rule.
 
-    Returns the new codes, the list of stages moved (0 is stage 1) and whether
-    the pass failed. A failed pass returns the codes it was given; the caller
-    restores the codes from before the trim.
+    Every stage whose count lies more than MARGIN from the mean moves one code
+    toward it; a stage that would move past 0 or TRIM_MAX is held there.
+    Returns the new codes, the list of stages moved and the list of stages
+    held at an end code (0 is stage 1).
     """
     counts = [_whole(count, "count") for count in counts]
     codes = [_whole(code, "trim code") for code in codes]
@@ -82,37 +92,48 @@ def trim_pass(counts, codes):
 
     mean = sum(counts) // STAGES
     new = list(codes)
-    moved = []
+    moved, saturated = [], []
     for stage, count in enumerate(counts):
         slow = count > mean + MARGIN
         fast = count < mean - MARGIN
         if (slow and codes[stage] == 0) or (fast and codes[stage] == TRIM_MAX):
-            return list(codes), [], True
-        if slow or fast:
+            saturated.append(stage)
+        elif slow or fast:
             new[stage] = codes[stage] - 1 if slow else codes[stage] + 1
             moved.append(stage)
-    return new, moved, False
+    return new, moved, saturated
+
+
+def worst_deviation(counts):
+    """Largest |count - mean| of one pass, with the logic's floored mean."""
+    mean = sum(counts) // STAGES
+    return max(abs(count - mean) for count in counts)
 
 
 def run_trim(read_counts, start=None, passes=PASSES):
     """Passes of the trim rule until one moves nothing, at most `passes`.
 
     read_counts(codes) returns the eight counts with those codes applied.
-    Returns the final codes, the passes used, whether the trim failed, and
-    the counts of each pass.
+    The trim fails when the worst |count - mean| of the last pass read is
+    larger than that of the first; the codes then return to `start`.
+    Returns the final codes, the passes used, whether the trim failed, the
+    stages held at an end code by the last pass (empty for a failed trim),
+    and the counts of each pass.
     """
+    if isinstance(passes, bool) or not isinstance(passes, int) or passes < 1:
+        raise ValueError(f"passes must be a whole number of at least 1, not {passes!r}")
     start = [TRIM_START] * STAGES if start is None else list(start)
     codes = list(start)
     history = []
     for number in range(1, passes + 1):
         counts = read_counts(list(codes))
         history.append(list(counts))
-        codes, moved, failed = trim_pass(counts, codes)
-        if failed:
-            return list(start), number, True, history
-        if not moved:
-            return codes, number, False, history
-    return codes, passes, False, history
+        codes, moved, saturated = trim_pass(counts, codes)
+        if not moved or number == passes:
+            break
+    if worst_deviation(history[-1]) > worst_deviation(history[0]):
+        return list(start), number, True, [], history
+    return codes, number, False, saturated, history
 
 
 def _whole(value, label):
@@ -337,6 +358,7 @@ RESIDUE       = 0.25e-12    # what may be left of a step when the line is timed
 TRIM_SETTLE   = 1           # periods after a code change
 LINE_PERIODS  = 2
 SELECT_SETTLE = 1           # half periods between a select change and its window
+SWAP_SETTLE   = 2           # periods after the swap's hk_clk pulse, the swap waits for the pair's taps
 PROBE_STEP    = 4           # trim response run, odd stages up and even stages down
 BANDS         = 8
 PLANT_NODE    = "tap{stage}"
@@ -443,8 +465,8 @@ def sample_deck(point, plant=None, loads="equivalent", whole=WHOLE):
         *[line for bit in range(7) for line in pin(f"band{bit}", 0)],
         *[line for k in range(1, STAGES + 1) for bit in range(4) for line in
           pin(f"trim{k}_{bit}", vdd if (TRIM_START >> bit) & 1 else 0)],
-        *line_part(),
         *detector_part(vdd),
+        *line_part(),
         *line_loads(point, loads, whole),
     ]
     if plant is not None:
@@ -532,9 +554,9 @@ def failed(text):
 # One sample
 # ------------------------------------------------------------------------------
 
-SAVED = [f"tap{k}" for k in range(STAGES + 1)] + ["xor", "icap", "det", "ixor", "ifeedback"]
+SAVED = [f"tap{k}" for k in range(STAGES + 1)] + ["xor", "icap", "det", "swap", "ixor", "ifeedback"]
 VECTORS = " ".join([f"v(tap{k})" for k in range(STAGES + 1)] +
-                   ["v(xdet.xor)", "@r.xdet.xci.r1[i]", "v(det)",
+                   ["v(xdet.xor)", "@r.xdet.xci.r1[i]", "v(det)", "v(xdet.swap)",
                     "@n.xdet.xmi1.nsg13_lv_nmos[ids]", "@n.xdet.xmi6.nsg13_lv_pmos[ids]"])
 TSTOP = 1e-6
 
@@ -559,6 +581,7 @@ class Sample:
         self.running = False
         self.reads = 0
         self.vref = None
+        self.draws = None
 
     # --------------------------------------------------------------------------
     # Sources
@@ -633,6 +656,7 @@ class Sample:
     def start(self):
         """Operating point, then the main transient, run on until the line has left it."""
         self.spice.command("op")
+        self.draws = detector_draws(self.spice)
         self.vref = self.spice.value("v(xdet.vref)")
         self.spice.command(f"alterparam vint_start = {self.vref + VINT_ABOVE:.5f}")
         self.spice.command("reset")
@@ -717,12 +741,14 @@ class Sample:
         pair 0 and the record is read once. Pair 0 is read again after pair 7,
         and the linear drift between its two readings (the integrator runs
         down through the pass) is taken out of every pair. Returns the
-        charges, the mean XOR and feedback currents, and the line timed over
-        the pass."""
+        charges, the mean XOR and feedback currents with the swap state
+        (0 or 1), and the line timed over the pass."""
         if self.select != 0:
             raise SystemExit("a pass must start with pair 0 selected")
         first = self.time + 3 * self.period / 16
-        self.advance(first + self.period / 2)
+        # The two XOR pulses of a period are T/2 apart only at 50 % tap duty; in
+        # the line at seed 2 they came 0.98 and 0.69 ns apart, so a whole period is searched.
+        self.advance(first + self.period)
         waves = self.waves()
         xor = self.edges(waves, "xor")
         if not np.any(xor >= first):
@@ -748,17 +774,48 @@ class Sample:
             centres.append(sum(window) / 2)
             windows.append(window)
 
-        # det must stay low, or the feedback current would be in the charges
-        span = (waves["time"] >= windows[0][0]) & (waves["time"] <= windows[-1][1])
-        if np.any(waves["det"][span] > self.level):
-            raise SystemExit("det rose during a pass, so the charges hold feedback current")
         duration = windows[-1][1] - windows[0][0]
         currents = {name: abs(window_charge(waves["time"], waves[name], windows[0][0], windows[-1][1])) / duration
                     for name in ("ixor", "ifeedback")}
 
+        # det and swap hold through a pass, hk_clk being parked
+        span = (waves["time"] >= windows[0][0]) & (waves["time"] <= windows[-1][1])
+        for name in ("det", "swap"):
+            high = waves[name][span] > self.level
+            if np.any(high) and not np.all(high):
+                raise SystemExit(f"{name} changed during a pass")
+        currents["swap"] = int(waves["swap"][span][0] > self.level)
+
+        # A det left high by the swap's hk_clk pulse steers the feedback current into the integrator
+        if waves["det"][span][0] > self.level:
+            charges = [charge - abs(window_charge(waves["time"], waves["ifeedback"], *window))
+                       for charge, window in zip(charges, windows)]
+
         corrected = drift_corrected(centres[:-1], charges[:-1], centres[-1], charges[-1])
         line = self.line_result(waves, first, window[1] - self.period / 4)
         return corrected, currents, line
+
+    def toggle_swap(self):
+        """One hk_clk pulse, which toggles the detector's swap state.
+
+        The comparator decides on the same edge, and with the integrator run
+        down by the passes before, det may rise and hold."""
+        self.spice.command(f"alter vhk dc = {self.point.vdd}")
+        self.wait(0.5)
+        self.spice.command("alter vhk dc = 0")
+        self.wait(SWAP_SETTLE)
+
+    def swapped_charges(self):
+        """Pair charges in both swap states, averaged as a count over an even
+        number of hk_clk cycles takes them. Returns as pair_charges does."""
+        first, currents, line = self.pair_charges()
+        self.toggle_swap()
+        second, other, _ = self.pair_charges()
+        if other["swap"] == currents["swap"]:
+            raise SystemExit("the hk_clk pulse left the swap state as it was")
+        charges = [(one + two) / 2 for one, two in zip(first, second)]
+        mean = {name: (currents[name] + other[name]) / 2 for name in ("ixor", "ifeedback")}
+        return charges, mean, line
 
     def read_pass(self, codes):
         """Trims applied, line set to one period, then the eight counts."""
@@ -766,7 +823,7 @@ class Sample:
             self.set_codes(codes)
             self.wait(TRIM_SETTLE)
         self.set_line()
-        charges, currents, line = self.pair_charges()
+        charges, currents, line = self.swapped_charges()
         one = currents["ifeedback"] * HK_PERIOD
         counts = [derived_count(charge, one, HK_PERIOD / self.period)[0] for charge in charges]
         gain = detector_gain(currents["ixor"], currents["ifeedback"], self.period)
@@ -787,8 +844,11 @@ TAP_FALL = 150e-12
 TAP_LOAD = 30e-15
 
 
-def detector_deck(point):
-    """The detector on nine tap sources through 100 ohm, with the controls of a sample."""
+def detector_deck(point, offsets=TAP_OFFSETS):
+    """The detector on nine tap sources through 100 ohm, with the controls of a sample.
+
+    The detector is the deck's first instance, as in sample_deck, so that a
+    header with a seed gives its devices the draws they have in the sample."""
     vdd = point.vdd
     lines = [
         f"* spacing detector alone, {point.corner}",
@@ -797,7 +857,7 @@ def detector_deck(point):
         f"Vlogic logic  0      {vdd}",
         *detector_part(vdd),
     ]
-    for tap, offset in enumerate(TAP_OFFSETS):
+    for tap, offset in enumerate(offsets):
         delay = TAP_START + tap * point.period / STAGES + offset * 1e-12
         width = point.period / 2 - (TAP_RISE + TAP_FALL) / 2
         lines += [f"Vtap{tap} tap{tap}_src 0 pulse(0 {vdd} {delay:.6g} {TAP_RISE:.4g} {TAP_FALL:.4g}"
@@ -822,7 +882,7 @@ def detector_figures(point):
     detector = DetectorAlone(point, detector_deck(point), "detector")
     try:
         detector.start()
-        charges, currents, _ = detector.pair_charges()
+        charges, currents, _ = detector.swapped_charges()
     finally:
         detector.spice.close()
     one = currents["ifeedback"] * HK_PERIOD
@@ -834,6 +894,51 @@ def detector_figures(point):
     expected = detector_gain(currents["ixor"], currents["ifeedback"], point.period) * 1e-12
     return {"gain": gain, "offset": offset, "residual": residual, "readings": readings, "one": one,
             "expected": expected}
+
+
+# Detector devices whose threshold shifts tell two sessions' draws apart
+DRAW_PROBES = ("xmt0p.nsg13_lv_pmos", "xma7pi.nsg13_lv_pmos", "xml10.nsg13_lv_nmos")
+
+
+def detector_draws(spice):
+    """Threshold shifts of a few detector devices, which name the session's mismatch draw."""
+    return [spice.value(f"@n.xdet.{device}[delvto]") for device in DRAW_PROBES]
+
+
+def pair_offsets(readings, gain):
+    """Each pair's reading less the mean of the eight, in seconds of gap.
+
+    The trim compares each count with the mean count, so an offset common to
+    every pair moves no code and is left out.
+    """
+    readings = np.asarray(readings, dtype=float)
+    if readings.shape != (STAGES,) or not np.all(np.isfinite(readings)):
+        raise ValueError(f"{STAGES} finite readings are needed")
+    if not math.isfinite(gain) or gain <= 0:
+        raise ValueError(f"the detector gain must be positive, not {gain}")
+    return (readings - readings.mean()) / gain
+
+
+def detector_offsets(point, draws=None):
+    """The detector's own offset of each pair, read on nine equal tap edges.
+
+    draws are the sample's detector draws; the run stops when this session
+    drew otherwise. Returns the offsets in seconds, the unrounded readings and
+    the gain in counts per second.
+    """
+    detector = DetectorAlone(point, detector_deck(point, (0,) * (STAGES + 1)), "equal_edges")
+    try:
+        detector.start()
+        charges, currents, _ = detector.swapped_charges()
+    finally:
+        detector.spice.close()
+    if draws is not None and not np.allclose(detector.draws, draws, rtol=1e-9, atol=0):
+        raise SystemExit(f"the equal-edge detector drew {detector.draws}, the sample's detector {draws}")
+    one = currents["ifeedback"] * HK_PERIOD
+    readings = np.array([COUNT_CYCLES * derived_count(charge, one, HK_PERIOD / point.period)[1]
+                         for charge in charges])
+    gain = detector_gain(currents["ixor"], currents["ifeedback"], point.period)
+    return pair_offsets(readings, gain), readings, gain
 
 
 # ------------------------------------------------------------------------------
@@ -898,8 +1003,8 @@ def run_sample(point, plant=None, passes=PASSES, loads="equivalent", whole=WHOLE
                 if state["predicting"]:
                     counts = predicted_counts(first["counts"], read_spacing(first["line"], period) * 1e12,
                                               response * 1e12, start, codes, first["gain"] * 1e-12)
-                    _, moved, failed = trim_pass(counts, codes)
-                    if moved and not failed:
+                    _, moved, _ = trim_pass(counts, codes)
+                    if moved:
                         record = {"codes": list(codes), "counts": counts, "read": "predicted"}
                     else:
                         state["predicting"] = False
@@ -912,7 +1017,7 @@ def run_sample(point, plant=None, passes=PASSES, loads="equivalent", whole=WHOLE
                   + " ".join(f"{count:4d}" for count in record["counts"]), file=sys.stderr)
             return record["counts"]
 
-        final, used, failed, _ = run_trim(read_counts, passes=passes)
+        final, used, failed, saturated, _ = run_trim(read_counts, passes=passes)
         last = records[-1]
         if failed:
             # The trims return to the start codes, which the first pass measured.
@@ -925,7 +1030,9 @@ def run_sample(point, plant=None, passes=PASSES, loads="equivalent", whole=WHOLE
     finally:
         sample.spice.close()
     return {"untrimmed": first["line"], "trimmed": trimmed, "codes": final, "passes": used, "failed": failed,
-            "records": records, "gain": first["gain"], "one": first["one"], "response": response}
+            "saturated": saturated,
+            "records": records, "gain": first["gain"], "one": first["one"], "response": response,
+            "draws": sample.draws}
 
 
 def detector_main(options):
@@ -947,6 +1054,31 @@ def detector_main(options):
     print(f"cpu_s = {point.cpu:.1f}")
 
 
+def report_offsets(offsets, readings):
+    for pair, offset in enumerate(offsets):
+        print(f"detector_offset_pair{pair}_ps = {offset * 1e12:+.2f}")
+    print(f"detector_offset_ps = {np.max(np.abs(offsets)) * 1e12:.2f}")
+    print(f"detector_offset_worst_pair = {int(np.argmax(np.abs(offsets)))}")
+    print(f"detector_equal_count = {np.mean(readings):.1f}")
+
+
+def offsets_main(options):
+    folder = options.folder or ROOT / "build" / "spacing" / f"offsets_{options.corner}_seed{options.seed}"
+    point = Point(options.corner, 600.0, folder)
+    if point.standalone and not options.nominal:
+        mismatch_header(point, options.seed)
+    offsets, readings, gain = detector_offsets(point)
+    print("detector_offset: the detector alone on nine equal tap edges, each pair's reading less the mean"
+          " of the eight, over the gain from its currents")
+    if point.standalone and options.nominal:
+        print("mismatch: none, the corner header alone")
+    else:
+        print(f"seed = {point.seed if not point.standalone else options.seed}")
+    report_offsets(offsets, readings)
+    print(f"detector_gain_counts_per_ps = {gain * 1e-12:.3f}")
+    print(f"cpu_s = {point.cpu:.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default="typ_1p20V_25C", choices=spice_env.CORNERS)
@@ -963,7 +1095,12 @@ def main():
                         help="standalone without mismatch: the corner header alone, --seed unused")
     parser.add_argument("--detector", action="store_true",
                         help="the detector alone on tap sources: gain and linearity, no seed unless given")
+    parser.add_argument("--offsets", action="store_true",
+                        help="the detector alone on equal tap edges: each pair's own offset")
     options = parser.parse_args()
+    if options.offsets:
+        offsets_main(options)
+        return
     if options.detector:
         detector_main(options)
         return
@@ -978,6 +1115,7 @@ def main():
 
     whole = tuple(name for name in options.whole.split(",") if name)
     result = run_sample(point, plant, options.passes, options.loads, whole)
+    offsets, readings, _ = detector_offsets(point, result["draws"])
     period = point.period
     untrimmed, stage_untrimmed = spacing_error(scaled_to_period(result["untrimmed"]["rising"], period), period)
     trimmed, stage_trimmed = spacing_error(scaled_to_period(result["trimmed"]["rising"], period), period)
@@ -1005,11 +1143,16 @@ def main():
     print(f"passes = {result['passes']}")
     print(f"passes_on_transistors = {kinds.count('transistors')}")
     print(f"trim_failed = {int(result['failed'])}")
+    print(f"trim_saturated = {int(bool(result['saturated']))}")
+    print(f"trim_saturated_stages = {len(result['saturated'])}")
     for stage, code in enumerate(result["codes"], 1):
         print(f"trim_code_{stage} = {code}")
     print(f"detector_gain_counts_per_ps = {result['gain'] * 1e-12:.3f}")
     print(f"trim_step_mean_ps = {np.mean(result['response']) * 1e12:.3f}")
     print(f"one_fc = {result['one'] * 1e15:.3f}")
+    print("detector_offset: the sample's detector on nine equal tap edges, each pair's reading less"
+          " the mean of the eight, over the gain from its currents")
+    report_offsets(offsets, readings)
     print(f"cpu_s = {point.cpu:.1f}")
 
 

@@ -56,6 +56,18 @@ def tap_run(tap, path=ROOT / "circuits" / "delay_line.sp"):
     return f"Crun_{tap} {' '.join(nodes)} {words[3]}"
 
 
+def tap_gates(tap, path=ROOT / "circuits" / "delay_line.sp"):
+    """The gate capacitors that delay_line.sp places on tap, vss as node 0."""
+    body = line.cell_bodies(path).get("delay_line", ([], []))[1]
+    found = []
+    for text in body:
+        parsed = line.element_nodes(text)
+        if parsed and parsed[1] in line.TRANSISTORS and parsed[0][1] == tap:
+            words = ["0" if word == "vss" else word for word in text.split()]
+            found.append(" ".join([f"Xgate_{words[0][1:]}", *words[1:]]))
+    return found
+
+
 def cells_file(point):
     """Under signoff, a netlist of the signed-off stage and the schematic blocks
     around it. ngspice keeps the first definition, so the stage comes first."""
@@ -88,7 +100,9 @@ def deck(point, windows, period):
         f"Xs2    tap1 tap2 vbn vbp {line.band_pins()} {' '.join(trims[4:])} vdd 0 delay_stage",
         "Xbias  vctrl vbn vbp logic vdd 0 line_bias",
         tap_run("tap1"),
+        *tap_gates("tap1"),
         tap_run("tap2"),
+        *tap_gates("tap2"),
         *line.equivalent_loads(point.netlist, nets={*TAPS, "vbn", "vbp"}),
         ".options method=trap rshunt=1e9",
         f".tran {line.WINDOW_TSTEP * period / line.PERIOD} {windows[-1]['stop']:.4e}",

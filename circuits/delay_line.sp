@@ -32,4 +32,30 @@ Cw_tap6 tap6 vss 8f
 Cw_tap7 tap7 vss 8f
 Cw_tap8 tap8 vss 8f
 
+* ------------------------------------------------------------------------------
+* Tap 1 to 7 loads
+* ------------------------------------------------------------------------------
+* tap0 and tap8 each drive an input of phase_detector, 2.9 um of PMOS and
+* 4.3 um of NMOS gate with its matching devices, which taps 1 to 7 lack. With
+* the blocks placed whole, taps 1 to 7 rose 10 to 14 ps faster than tap0
+* (typical, 600 MHz), and the spacing detector and tap sampler read that as
+* spacing. A gate capacitor pair on each of taps 1 to 7 makes up most of it,
+* and they now rise within 3.3 ps of tap0 at the three main corners. At the
+* detector's full 7.2 um the line's shortest delay at the slow corner rose
+* from 1333 to 1405 ps, above its 1400 ps margin, so the pair is 5/6 of it.
+XMg1p vdd tap1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u  $ 5/6 of the detector's PMOS inputs
+XMg1n vss tap1 vss vss sg13_lv_nmos w=3.6u l=0.13u  $ 5/6 of the detector's NMOS inputs
+XMg2p vdd tap2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMg2n vss tap2 vss vss sg13_lv_nmos w=3.6u l=0.13u
+XMg3p vdd tap3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMg3n vss tap3 vss vss sg13_lv_nmos w=3.6u l=0.13u
+XMg4p vdd tap4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMg4n vss tap4 vss vss sg13_lv_nmos w=3.6u l=0.13u
+XMg5p vdd tap5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMg5n vss tap5 vss vss sg13_lv_nmos w=3.6u l=0.13u
+XMg6p vdd tap6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMg6n vss tap6 vss vss sg13_lv_nmos w=3.6u l=0.13u
+XMg7p vdd tap7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMg7n vss tap7 vss vss sg13_lv_nmos w=3.6u l=0.13u
+
 .ends delay_line

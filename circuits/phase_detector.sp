@@ -203,20 +203,22 @@ Cw_dnb  dnb      vss       3.8f
 * ------------------------------------------------------------------------------
 * Tap 8 load
 * ------------------------------------------------------------------------------
-* tap0 drives the input of stage 1 and tap8 drives none, so without this tap8
-* carries 16.8 um less gate than tap0 (13.1 against 29.9 um) and has the
-* faster edge. The load is 0.93 of the first starved inverter of delay_stage,
-* placed where a ninth stage would sit, and its node carries 0.93 of that
-* inverter's node load, so its Miller charge follows the same swing. Its sizes
-* follow delay_stage.
-XMlps  load_sp   vbp       vdd       vdd  sg13_lv_pmos w=18.6u l=0.18u ng=4  $ 0.93 of the stage starver
-XMlp   load      fb        load_sp   vdd  sg13_lv_pmos w=11.2u l=0.13u ng=3  $ 0.93 of 12 um
-XMln   load      fb        load_sn   vss  sg13_lv_nmos w=5.6u  l=0.13u ng=2  $ 0.93 of 6 um
-XMlns  load_sn   vbn       vss       vss  sg13_lv_nmos w=9.4u  l=0.18u ng=2  $ 0.93 of the stage starver
+* tap0 drives the input of stage 1 and tap8 drives none. The load is 0.68 of
+* the first starved inverter of delay_stage, placed where a ninth stage would
+* sit, and its node carries 0.68 of that inverter's node load, so its Miller
+* charge follows the same swing. Its sizes follow delay_stage. At 0.93 tap 8
+* rose 8 to 10 ps slower than tap 0 with the blocks placed whole (typical,
+* 600 MHz), and the spacing detector read pair 7 long. With 0.68 and the gate
+* capacitors on taps 1 to 7 in delay_line, taps 0 to 8 rise within 3.3 ps of
+* each other at the three sign-off corners.
+XMlps  load_sp   vbp       vdd       vdd  sg13_lv_pmos w=13.6u l=0.18u ng=4  $ 0.68 of the stage starver
+XMlp   load      fb        load_sp   vdd  sg13_lv_pmos w=8.19u l=0.13u ng=3  $ 0.68 of 12 um
+XMln   load      fb        load_sn   vss  sg13_lv_nmos w=4.09u l=0.13u ng=2  $ 0.68 of 6 um
+XMlns  load_sn   vbn       vss       vss  sg13_lv_nmos w=6.87u l=0.18u ng=2  $ 0.68 of the stage starver
 * The stage's mid node holds 36 varactor units, the second inverter and
-* 9.6 fF of wire, about 90 fF. Two gate capacitors stand in for 0.93 of it.
-XMlcn  vss       load      vss       vss  sg13_lv_nmos w=6u    l=0.5u        $ about 40 fF above threshold
-XMlcp  vdd       load      vdd       vdd  sg13_lv_pmos w=6u    l=0.5u        $ about 40 fF below vdd less threshold
+* 9.6 fF of wire, about 90 fF. Two gate capacitors stand in for 0.68 of it.
+XMlcn  vss       load      vss       vss  sg13_lv_nmos w=4.39u l=0.5u        $ about 30 fF above threshold
+XMlcp  vdd       load      vdd       vdd  sg13_lv_pmos w=4.39u l=0.5u        $ about 30 fF below vdd less threshold
 Cw_load load     vss       2f                                              $ metal2 8 um x 0.25
 
 .ends phase_detector

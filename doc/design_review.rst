@@ -343,9 +343,10 @@ taken back, gave 8.8 to 11.3 mV, 47.4 to 49.1 % and relock in 326 to 378 ns
 -----------------------------
 
 The design with the drawn stage was rerun from a clean clone and run at points
-outside its benches. The table gives the findings on the loop's start, each
-with its fix and the run that covers it. The other findings of that review
-(M1, M3 to M8) are open and stand on the pending list.
+outside its benches. The table gives the findings on the loop's start and
+on the spacing trim, each with its fix and the run that covers it. The other
+findings of that review (M3, M4, M5 and M7) are open and stand on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -406,3 +407,34 @@ with its fix and the run that covers it. The other findings of that review
      - ``logic`` cases ``loss_2us_relock`` and ``long_loss_leaks_to_rail``,
        ``benches/pairing.py`` re-arm at T plus and minus 20 ps, ``model``
        bench ``relock_us``.
+   * - M1
+     - In every mismatch sample the trim drove stage 8 to code 0 and failed,
+       restoring every code, because the detector read pair 7 5.6 to 7.7 ps
+       long from tap 8's heavier load, and leg offsets reached 4.7 ps.
+     - Misses ``spacing_trimmed``
+     - Taps 1 to 7 carry a gate capacitor pair and the tap 8 dummy is 0.68
+       of a stage input, so every tap rises within 3.3 ps of the others. The
+       detector swaps each pair's legs on alternate hk_clk cycles. A stage
+       at an end code is held and flagged with ``trim_saturated`` while the
+       others are trimmed.
+     - ``spacing`` at its eight samples (``detector_offset_pair*_ps``,
+       ``trim_saturated``, final codes), ``line`` (``tap*_edge_ps``),
+       ``benches/edge_match.py``, ``logic`` case ``trim_saturates_stage``.
+   * - M6
+     - A reset returned the interpolator codes to position 0 in one step,
+       with the gates open in lock.
+     - Weakens the no-runt requirement
+     - A power-on reset ``por_n`` alone sets the codes. ``rst_n`` closes the
+       gates at once, and the codes hold until the gate is shown closed and
+       then walk back one wire a step.
+     - ``logic`` cases ``reset_during_search`` and ``reset_during_lock``,
+       ``reset_unknowns`` with ``por_n`` at power-up.
+   * - M8
+     - Three logic cases missed: a 1.9 T line lost the pairing, and two
+       window cases found no fitted set that produces their condition.
+     - Misses ``logic_failures``
+     - The arm procedure of M2 for the first. The window cases move the
+       monitor's thresholds of the set they choose and say so, with the
+       checks unchanged.
+     - ``logic`` with no failures, and the planted trim-direction fault
+       caught by ``logic_failures``.

@@ -215,12 +215,16 @@ from vctrl = 0.45 V. The table gives each step.
    trim can take off, so ``trim_failed`` was set and the codes returned to 8.
    With tap 8's dummy load in ``phase_detector`` scaled from 0.93 to 0.60 of a
    stage input, the same sample read +5.85 ps and trimmed to 6.06 ps. The
-   dummy is not changed yet, and ``spacing_trimmed`` stays open.
+   dummy is not changed yet, and ``spacing_trimmed`` stays open. A later
+   reading of each sample at its final codes showed that the trim range was
+   enough and that the detector read tap 8's slower edge (16.1).
 
 6.8 Pair 6 reads slow in the line
    In two samples the detector read stage 7 about 6 to 7.5 ps slower than its
    rising edges show, while the detector alone on equal tap edges reads
-   within 0.7 ps. The cause has not been found.
+   within 0.7 ps. The cause has not been found. The two runs did not share
+   a mismatch draw, because ngspice draws in deck order and the detector
+   then came after the line (16.2).
 
 6.9 Equivalent loads missed the tap 8 dummy
    With every receiving block replaced by equivalent loads, stage 8 read
@@ -661,3 +665,52 @@ from vctrl = 0.45 V. The table gives each step.
    loop benches, because signoff's corner header carries a ``.param
    fref_mhz`` line at the loop's points only. That run still took 416
    CPU-minutes on a loaded machine, and the item stays open.
+
+16. The spacing trim
+--------------------
+
+16.1 Pair 7 read the tap 8 edge
+   In every mismatch sample the trim drove stage 8 to code 0, still read it
+   slow, set ``trim_failed`` and restored every code, although the line's
+   worst error at the final codes was 2.19 to 5.39 ps (seeds 2, 4 and 5).
+   The detector read pair 7 5.6 to 7.7 ps long and pair 0 3.4 to 6.2 ps
+   short. Tap 0 and tap 8 each carry a phase detector input and tap 8 the
+   ninth-stage dummy at 0.93 of a stage input, 6.9 um of gate more than taps
+   1 to 7, and tap 8 rose in 131 ps against 113 to 116 ps. Taps 1 to 7 now
+   carry a gate capacitor pair of 5/6 of the detector input (the full input
+   put the slow corner's shortest delay at 1405 ps, above its 1400 ps row),
+   and the dummy is 0.68 of a stage input. With the blocks placed whole all
+   nine taps rise within 3.3 ps of each other at the three corners, and the
+   tap 0 to tap 8 residue of ``edge_match`` is -2.46 to +0.64 ps.
+
+16.2 Detector draws followed the line
+   ngspice draws the kit's mismatch in deck order, not by instance name, so a
+   change in the line changed the detector's draws and the detector alone
+   never drew what it drew in a sample. The detector is now the first
+   instance of the sample deck, and its equal-edge run checks three of its
+   devices' threshold shifts against the sample's before it is used.
+
+16.3 Leg offsets
+   On equal tap edges the detector's own pair offsets reached 4.25 and
+   4.74 ps (seeds 1 and 3). Each pair's two taps now swap legs on alternate
+   hk_clk cycles, taken when both taps are high, so the legs' offsets cancel
+   in the count. At seed 2 the two states read 4.20 and 2.07 ps worst and
+   their mean 2.35 ps. Seeds 1 and 3 still read 3.84 and 4.04 ps, because
+   mismatch on the tap gates alone gives up to 2.2 ps, and the swap, placed
+   behind those gates, cannot cancel it. The equal-edge and two-state reads
+   raised a sample's CPU time by 1.6 to 2.2 times (loaded runs).
+
+16.4 One saturated stage threw the trim away
+   A stage that had to pass an end code failed the whole trim. A stage at an
+   end code that still reads out of the window is now held there and flagged
+   with ``trim_saturated``, the others go on, and ``trim_failed`` is kept for
+   a trim whose last pass reads a worse spread than its first.
+
+16.5 Reset moved open interpolator codes
+   ``rst_n`` set the interpolator codes to position 0 in one step, with the
+   gates open in lock (finding M6), and a flop that holds its code through
+   ``rst_n`` starts unknown at power-up. The logic has a power-on reset
+   ``por_n`` that alone sets the codes. ``rst_n`` closes the gates at once,
+   and the codes hold until the handshake shows the gate closed and then walk
+   one wire a step.
+

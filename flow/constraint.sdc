@@ -9,7 +9,7 @@ create_clock -name hk_clk -period $clk_period [get_ports hk_clk]
 
 # Port groups
 set host_inputs  [get_ports {psel penable pwrite pprot[*] paddr[*] pwdata[*] pstrb[*]}]
-set async_inputs [get_ports {rst_n sample[*] det ref_div vctrl_low vctrl_high cmd_ack wrs_ack}]
+set async_inputs [get_ports {por_n rst_n sample[*] det ref_div vctrl_low vctrl_high cmd_ack wrs_ack}]
 
 # Drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

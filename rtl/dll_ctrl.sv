@@ -3,8 +3,11 @@
 // ==============================================================================
 `timescale 1ns / 1ps
 
-module dll_ctrl (
+module dll_ctrl #(
+    parameter bit RESET_SYNCED = 1'b0
+) (
     input  logic        hk_clk,
+    input  logic        por_n,
     input  logic        rst_n,
 
     // host
@@ -16,6 +19,7 @@ module dll_ctrl (
     output logic        locked,
     output logic        search_failed,
     output logic        trim_failed,
+    output logic        trim_saturated,
     output logic        ref_lost,
     output logic        irq,
     output logic [3:0]  ctrl_state,
@@ -53,7 +57,7 @@ module dll_ctrl (
     output logic        wrs_req
 );
 
-    logic       rst_sync_n;
+    logic       rst_sync_n, por_sync_n;
     logic [7:0] sample_s;
     logic       det_s, ref_div_s, low_s, high_s, cmd_ack_s, wrs_ack_s;
     logic       reference_lost;
@@ -66,17 +70,39 @@ module dll_ctrl (
     // ------------------------------------------------------------------------
     // Reset and synchronisers
     // ------------------------------------------------------------------------
-    dll_reset_sync reset_sync (
+    // A reset already released on hk_clk, as dll_top's is, takes no second
+    // synchroniser, so that the registers and this logic leave reset together.
+    generate
+        if (RESET_SYNCED) begin : reset_direct
+            assign rst_sync_n = rst_n;
+        end else begin : reset_release
+            dll_reset_sync reset_sync (
+                .clk        (hk_clk),
+                .rst_n      (rst_n),
+                .rst_n_sync (rst_sync_n)
+            );
+        end
+    endgenerate
+
+    dll_reset_sync power_on_sync (
         .clk        (hk_clk),
-        .rst_n      (rst_n),
-        .rst_n_sync (rst_sync_n)
+        .rst_n      (por_n),
+        .rst_n_sync (por_sync_n)
     );
 
-    dll_sync #(.WIDTH(14)) input_sync (
+    dll_sync #(.WIDTH(12)) input_sync (
         .clk   (hk_clk),
         .rst_n (rst_sync_n),
-        .in    ({sample, det, ref_div, vctrl_low, vctrl_high, cmd_ack, wrs_ack}),
-        .out   ({sample_s, det_s, ref_div_s, low_s, high_s, cmd_ack_s, wrs_ack_s})
+        .in    ({sample, det, ref_div, vctrl_low, vctrl_high}),
+        .out   ({sample_s, det_s, ref_div_s, low_s, high_s})
+    );
+
+    // The acknowledges run on with the steppers through a reset.
+    dll_sync #(.WIDTH(2)) ack_sync (
+        .clk   (hk_clk),
+        .rst_n (por_sync_n),
+        .in    ({cmd_ack, wrs_ack}),
+        .out   ({cmd_ack_s, wrs_ack_s})
     );
 
     // ------------------------------------------------------------------------
@@ -132,6 +158,7 @@ module dll_ctrl (
         .trim       (trim),
         .busy       (trim_busy),
         .failed     (trim_failed),
+        .saturated  (trim_saturated),
         .failure    (trim_failure)
     );
 
@@ -140,6 +167,7 @@ module dll_ctrl (
     // ------------------------------------------------------------------------
     dll_stepper cmd_stepper (
         .clk       (hk_clk),
+        .por_n     (por_sync_n),
         .rst_n     (rst_sync_n),
         .target    (cmd_position),
         .gate_open (gate_open),
@@ -156,6 +184,7 @@ module dll_ctrl (
 
     dll_stepper wrs_stepper (
         .clk       (hk_clk),
+        .por_n     (por_sync_n),
         .rst_n     (rst_sync_n),
         .target    (wrs_position),
         .gate_open (gate_open),

@@ -163,6 +163,10 @@ module dll_regs (
                 logic next;
                 logic load_next;
             } sweep_done;
+            struct {
+                logic next;
+                logic load_next;
+            } trim_saturated;
         } int_status;
         struct {
             struct {
@@ -193,6 +197,10 @@ module dll_regs (
                 logic next;
                 logic load_next;
             } sweep_done;
+            struct {
+                logic next;
+                logic load_next;
+            } trim_saturated;
         } int_enable;
         struct {
             struct {
@@ -311,6 +319,10 @@ module dll_regs (
                 logic value;
                 logic next_q;
             } sweep_done;
+            struct {
+                logic value;
+                logic next_q;
+            } trim_saturated;
         } int_status;
         struct {
             struct {
@@ -334,6 +346,9 @@ module dll_regs (
             struct {
                 logic value;
             } sweep_done;
+            struct {
+                logic value;
+            } trim_saturated;
         } int_enable;
         struct {
             struct {
@@ -593,6 +608,33 @@ module dll_regs (
             field_storage.int_status.sweep_done.next_q <= hwif_in.int_status.sweep_done.next;
         end
     end
+    // Field: dll_regs.int_status.trim_saturated
+    always_comb begin
+        automatic logic [0:0] next_c;
+        automatic logic load_next_c;
+        next_c = field_storage.int_status.trim_saturated.value;
+        load_next_c = '0;
+        if(decoded_reg_strb.int_status && decoded_req_is_wr) begin // SW write 1 clear
+            next_c = field_storage.int_status.trim_saturated.value & ~(decoded_wr_data[7:7] & decoded_wr_biten[7:7]);
+            load_next_c = '1;
+        end else if((~field_storage.int_status.trim_saturated.next_q & hwif_in.int_status.trim_saturated.next) != '0) begin // posedge stickybit
+            next_c = '1;
+            load_next_c = '1;
+        end
+        field_combo.int_status.trim_saturated.next = next_c;
+        field_combo.int_status.trim_saturated.load_next = load_next_c;
+    end
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.int_status.trim_saturated.value <= 1'h0;
+            field_storage.int_status.trim_saturated.next_q <= 1'h0;
+        end else begin
+            if(field_combo.int_status.trim_saturated.load_next) begin
+                field_storage.int_status.trim_saturated.value <= field_combo.int_status.trim_saturated.next;
+            end
+            field_storage.int_status.trim_saturated.next_q <= hwif_in.int_status.trim_saturated.next;
+        end
+    end
     assign hwif_out.int_status.intr =
         |(field_storage.int_status.lock.value & field_storage.int_enable.lock.value)
         || |(field_storage.int_status.unlock.value & field_storage.int_enable.unlock.value)
@@ -600,7 +642,8 @@ module dll_regs (
         || |(field_storage.int_status.trim_failed.value & field_storage.int_enable.trim_failed.value)
         || |(field_storage.int_status.ref_lost.value & field_storage.int_enable.ref_lost.value)
         || |(field_storage.int_status.trim_done.value & field_storage.int_enable.trim_done.value)
-        || |(field_storage.int_status.sweep_done.value & field_storage.int_enable.sweep_done.value);
+        || |(field_storage.int_status.sweep_done.value & field_storage.int_enable.sweep_done.value)
+        || |(field_storage.int_status.trim_saturated.value & field_storage.int_enable.trim_saturated.value);
     // Field: dll_regs.int_enable.lock
     always_comb begin
         automatic logic [0:0] next_c;
@@ -752,6 +795,28 @@ module dll_regs (
         end else begin
             if(field_combo.int_enable.sweep_done.load_next) begin
                 field_storage.int_enable.sweep_done.value <= field_combo.int_enable.sweep_done.next;
+            end
+        end
+    end
+    // Field: dll_regs.int_enable.trim_saturated
+    always_comb begin
+        automatic logic [0:0] next_c;
+        automatic logic load_next_c;
+        next_c = field_storage.int_enable.trim_saturated.value;
+        load_next_c = '0;
+        if(decoded_reg_strb.int_enable && decoded_req_is_wr) begin // SW write
+            next_c = (field_storage.int_enable.trim_saturated.value & ~decoded_wr_biten[7:7]) | (decoded_wr_data[7:7] & decoded_wr_biten[7:7]);
+            load_next_c = '1;
+        end
+        field_combo.int_enable.trim_saturated.next = next_c;
+        field_combo.int_enable.trim_saturated.load_next = load_next_c;
+    end
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.int_enable.trim_saturated.value <= 1'h0;
+        end else begin
+            if(field_combo.int_enable.trim_saturated.load_next) begin
+                field_storage.int_enable.trim_saturated.value <= field_combo.int_enable.trim_saturated.next;
             end
         end
     end
@@ -1241,6 +1306,7 @@ module dll_regs (
             readback_data_var[5] = hwif_in.status.sweep_busy.next;
             readback_data_var[6] = hwif_in.status.alarm.next;
             readback_data_var[11:8] = hwif_in.status.state.next;
+            readback_data_var[12] = hwif_in.status.trim_saturated.next;
         end
         if(rd_mux_addr == 6'h4) begin
             readback_data_var[0] = field_storage.int_status.lock.value;
@@ -1250,6 +1316,7 @@ module dll_regs (
             readback_data_var[4] = field_storage.int_status.ref_lost.value;
             readback_data_var[5] = field_storage.int_status.trim_done.value;
             readback_data_var[6] = field_storage.int_status.sweep_done.value;
+            readback_data_var[7] = field_storage.int_status.trim_saturated.value;
         end
         if(rd_mux_addr == 6'h8) begin
             readback_data_var[0] = field_storage.int_enable.lock.value;
@@ -1259,6 +1326,7 @@ module dll_regs (
             readback_data_var[4] = field_storage.int_enable.ref_lost.value;
             readback_data_var[5] = field_storage.int_enable.trim_done.value;
             readback_data_var[6] = field_storage.int_enable.sweep_done.value;
+            readback_data_var[7] = field_storage.int_enable.trim_saturated.value;
         end
         if(rd_mux_addr == 6'hc) begin
             readback_data_var[0] = field_storage.control.enable.value;

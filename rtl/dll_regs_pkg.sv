@@ -41,6 +41,10 @@ package dll_regs_pkg;
     } dll_regs__status__state__in_t;
 
     typedef struct {
+        logic next;
+    } dll_regs__status__trim_saturated__in_t;
+
+    typedef struct {
         dll_regs__status__locked__in_t locked;
         dll_regs__status__search_failed__in_t search_failed;
         dll_regs__status__trim_failed__in_t trim_failed;
@@ -49,6 +53,7 @@ package dll_regs_pkg;
         dll_regs__status__sweep_busy__in_t sweep_busy;
         dll_regs__status__alarm__in_t alarm;
         dll_regs__status__state__in_t state;
+        dll_regs__status__trim_saturated__in_t trim_saturated;
     } dll_regs__status__in_t;
 
     typedef struct {
@@ -80,6 +85,10 @@ package dll_regs_pkg;
     } dll_regs__int_status__sweep_done__in_t;
 
     typedef struct {
+        logic next;
+    } dll_regs__int_status__trim_saturated__in_t;
+
+    typedef struct {
         dll_regs__int_status__lock__in_t lock;
         dll_regs__int_status__unlock__in_t unlock;
         dll_regs__int_status__search_failed__in_t search_failed;
@@ -87,6 +96,7 @@ package dll_regs_pkg;
         dll_regs__int_status__ref_lost__in_t ref_lost;
         dll_regs__int_status__trim_done__in_t trim_done;
         dll_regs__int_status__sweep_done__in_t sweep_done;
+        dll_regs__int_status__trim_saturated__in_t trim_saturated;
     } dll_regs__int_status__in_t;
 
     typedef struct {

@@ -10,6 +10,7 @@
 // ever left without a select.
 module dll_stepper (
     input  logic       clk,
+    input  logic       por_n,
     input  logic       rst_n,
     input  logic [5:0] target,
     input  logic       gate_open,
@@ -32,6 +33,7 @@ module dll_stepper (
     logic [6:0] index, index_target;
     logic [7:0] difference, distance;
     logic       at_target, upward, handshake_done, issued_closed;
+    logic       running, running_sync;
 
     // ------------------------------------------------------------------------
     // Ring distance to the target
@@ -97,24 +99,48 @@ module dll_stepper (
     // the first low output within that period.
     assign handshake_done = ack == req;
 
+    // ------------------------------------------------------------------------
+    // Gate
+    // ------------------------------------------------------------------------
+    // A reset closes the gate at once; the gate itself waits for a low output.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            enable <= 1'b0;
+        else
+            enable <= gate_open;
+    end
+
+    // A reset seen on hk_clk, so that the code flops never see it change
+    // between edges
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n)
+            {running, running_sync} <= 2'b00;
+        else
+            {running, running_sync} <= {running_sync, rst_n};
+    end
+
+    // ------------------------------------------------------------------------
+    // Codes and handshake
+    // ------------------------------------------------------------------------
+    // Only power-on sets the codes. Through a later reset they hold until the
+    // handshake proves the gate closed, and then walk one wire a step, so no
+    // reset moves a code at an open output.
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) begin
             k                <= RESET_K;
             j                <= RESET_J;
             {even, odd, leg} <= code_of(RESET_K, RESET_J);
             req              <= 1'b0;
-            enable           <= 1'b0;
             closed           <= 1'b0;
             issued_closed    <= 1'b0;
         end else begin
-            enable <= gate_open;
             if (gate_open) begin
                 closed        <= 1'b0;
                 issued_closed <= 1'b0;
             end
 
             if (handshake_done) begin
-                if (!at_target) begin
+                if (!at_target && (running || closed)) begin
                     k                <= k_next;
                     j                <= j_next;
                     {even, odd, leg} <= code_of(k_next, j_next);

@@ -7,6 +7,7 @@ module dll_top
     import dll_regs_pkg::*;
 (
     input  logic                                 hk_clk,
+    input  logic                                 por_n,
     input  logic                                 rst_n,
 
     // host bus on hk_clk
@@ -61,7 +62,7 @@ module dll_top
 
     logic        rst_sync_n;
     logic        override;
-    logic        locked, search_failed, trim_failed, ref_lost, alarm, trim_busy;
+    logic        locked, search_failed, trim_failed, trim_saturated, ref_lost, alarm, trim_busy;
     logic [3:0]  ctrl_state;
     logic [6:0]  ctrl_band;
     logic [31:0] ctrl_trim;
@@ -113,48 +114,50 @@ module dll_top
     // ------------------------------------------------------------------------
     // Control logic
     // ------------------------------------------------------------------------
-    dll_ctrl control (
-        .hk_clk        (hk_clk),
-        .rst_n         (rst_n),
-        .start         (hwif_out.control.enable.value && !restart),
-        .trim_request  (hwif_out.command.trim.value),
-        .cmd_position  (hwif_out.position.cmd.value),
-        .wrs_position  (sweep_busy ? sweep_position : hwif_out.position.wrs.value),
-        .irq_clear     (hwif_out.control.clear.value),
-        .locked        (locked),
-        .search_failed (search_failed),
-        .trim_failed   (trim_failed),
-        .ref_lost      (ref_lost),
-        .irq           (alarm),
-        .ctrl_state    (ctrl_state),
-        .trim_busy     (trim_busy),
-        .sample        (sample),
-        .det           (det),
-        .ref_div       (ref_div),
-        .vctrl_low     (vctrl_low),
-        .vctrl_high    (vctrl_high),
-        .cmd_ack       (cmd_ack),
-        .wrs_ack       (wrs_ack),
-        .bias_enable   (bias_enable),
-        .preset        (preset),
-        .preset_code   (preset_code),
-        .pd_enable     (pd_enable),
-        .cp_hold       (cp_hold),
-        .det_enable    (det_enable),
-        .div_rst       (div_rst),
-        .det_select    (det_select),
-        .band          (ctrl_band),
-        .trim          (ctrl_trim),
-        .cmd_even      (cmd_even),
-        .cmd_odd       (cmd_odd),
-        .cmd_leg       (cmd_leg),
-        .cmd_enable    (cmd_enable),
-        .cmd_req       (cmd_req),
-        .wrs_even      (wrs_even),
-        .wrs_odd       (wrs_odd),
-        .wrs_leg       (wrs_leg),
-        .wrs_enable    (wrs_enable),
-        .wrs_req       (wrs_req)
+    dll_ctrl #(.RESET_SYNCED(1'b1)) control (
+        .hk_clk         (hk_clk),
+        .por_n          (por_n),
+        .rst_n          (rst_sync_n),
+        .start          (hwif_out.control.enable.value && !restart),
+        .trim_request   (hwif_out.command.trim.value),
+        .cmd_position   (hwif_out.position.cmd.value),
+        .wrs_position   (sweep_busy ? sweep_position : hwif_out.position.wrs.value),
+        .irq_clear      (hwif_out.control.clear.value),
+        .locked         (locked),
+        .search_failed  (search_failed),
+        .trim_failed    (trim_failed),
+        .trim_saturated (trim_saturated),
+        .ref_lost       (ref_lost),
+        .irq            (alarm),
+        .ctrl_state     (ctrl_state),
+        .trim_busy      (trim_busy),
+        .sample         (sample),
+        .det            (det),
+        .ref_div        (ref_div),
+        .vctrl_low      (vctrl_low),
+        .vctrl_high     (vctrl_high),
+        .cmd_ack        (cmd_ack),
+        .wrs_ack        (wrs_ack),
+        .bias_enable    (bias_enable),
+        .preset         (preset),
+        .preset_code    (preset_code),
+        .pd_enable      (pd_enable),
+        .cp_hold        (cp_hold),
+        .det_enable     (det_enable),
+        .div_rst        (div_rst),
+        .det_select     (det_select),
+        .band           (ctrl_band),
+        .trim           (ctrl_trim),
+        .cmd_even       (cmd_even),
+        .cmd_odd        (cmd_odd),
+        .cmd_leg        (cmd_leg),
+        .cmd_enable     (cmd_enable),
+        .cmd_req        (cmd_req),
+        .wrs_even       (wrs_even),
+        .wrs_odd        (wrs_odd),
+        .wrs_leg        (wrs_leg),
+        .wrs_enable     (wrs_enable),
+        .wrs_req        (wrs_req)
     );
 
     // ------------------------------------------------------------------------
@@ -245,6 +248,7 @@ module dll_top
     assign hwif_in.status.sweep_busy.next    = sweep_busy;
     assign hwif_in.status.alarm.next         = alarm;
     assign hwif_in.status.state.next         = ctrl_state;
+    assign hwif_in.status.trim_saturated.next = trim_saturated;
 
     assign hwif_in.int_status.lock.next          = locked;
     assign hwif_in.int_status.unlock.next        = locked;
@@ -253,6 +257,7 @@ module dll_top
     assign hwif_in.int_status.ref_lost.next      = ref_lost;
     assign hwif_in.int_status.trim_done.next     = trim_busy;
     assign hwif_in.int_status.sweep_done.next    = sweep_busy;
+    assign hwif_in.int_status.trim_saturated.next = trim_saturated;
 
     assign irq = hwif_out.int_status.intr;
 

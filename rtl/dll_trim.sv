@@ -3,6 +3,12 @@
 // ==============================================================================
 `timescale 1ns / 1ps
 
+// Each pass reads the eight pairs and moves every stage whose count lies more
+// than MARGIN from the mean by one code toward it. A stage that must move past
+// code 0 or 15 is held there and flags saturated, and the others still move.
+// The trim ends on a pass that moves nothing, or after PASSES. It fails only
+// when the worst |count - mean| of the last pass read exceeds that of the
+// first, and then walks every code back to where it started.
 module dll_trim #(
     parameter int SKIP_CYCLES  = 16,
     parameter int COUNT_CYCLES = 1024,
@@ -19,6 +25,7 @@ module dll_trim #(
     output logic [31:0] trim,
     output logic        busy,
     output logic        failed,
+    output logic        saturated,
     output logic        failure
 );
 
@@ -35,10 +42,14 @@ module dll_trim #(
     logic [10:0] timer;
     logic [3:0]  pass;
     logic        moved;
+    logic        held;
+    logic [10:0] worst, worst_first;
 
     logic [10:0] count_now;
     logic [3:0]  code_now;
-    logic        too_slow, too_fast;
+    logic        too_slow, too_fast, at_end;
+    logic [10:0] deviation, worst_now;
+    logic        last_pass;
     logic [10:0] total;
     logic        restore_found;
     logic [2:0]  restore_stage;
@@ -48,6 +59,10 @@ module dll_trim #(
     assign code_now  = trim[4 * det_select +: 4];
     assign too_slow  = {1'b0, count_now} > {1'b0, mean} + 12'(MARGIN);
     assign too_fast  = {1'b0, count_now} + 12'(MARGIN) < {1'b0, mean};
+    assign at_end    = (too_slow && code_now == 4'd0) || (too_fast && code_now == 4'd15);
+    assign deviation = count_now >= mean ? count_now - mean : mean - count_now;
+    assign worst_now = deviation > worst ? deviation : worst;
+    assign last_pass = !(moved || ((too_slow || too_fast) && !at_end)) || pass == 4'(PASSES - 1);
     assign total     = ones + {10'd0, det};
     assign busy      = state != T_IDLE;
 
@@ -71,20 +86,24 @@ module dll_trim #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= T_IDLE;
-            trim       <= {8{4'd8}};
-            saved      <= {8{4'd8}};
-            counts     <= '0;
-            sum        <= '0;
-            mean       <= '0;
-            ones       <= '0;
-            timer      <= '0;
-            pass       <= '0;
-            moved      <= 1'b0;
-            det_enable <= 1'b0;
-            det_select <= 3'd0;
-            failed     <= 1'b0;
-            failure    <= 1'b0;
+            state       <= T_IDLE;
+            trim        <= {8{4'd8}};
+            saved       <= {8{4'd8}};
+            counts      <= '0;
+            sum         <= '0;
+            mean        <= '0;
+            ones        <= '0;
+            timer       <= '0;
+            pass        <= '0;
+            moved       <= 1'b0;
+            held        <= 1'b0;
+            worst       <= '0;
+            worst_first <= '0;
+            det_enable  <= 1'b0;
+            det_select  <= 3'd0;
+            failed      <= 1'b0;
+            saturated   <= 1'b0;
+            failure     <= 1'b0;
         end else begin
             failure <= 1'b0;
 
@@ -101,6 +120,7 @@ module dll_trim #(
                     T_IDLE: if (request && allow) begin
                         saved      <= trim;
                         failed     <= 1'b0;
+                        saturated  <= 1'b0;
                         pass       <= '0;
                         sum        <= '0;
                         timer      <= '0;
@@ -139,6 +159,8 @@ module dll_trim #(
                         mean       <= sum[13:3];
                         det_select <= 3'd0;
                         moved      <= 1'b0;
+                        held       <= 1'b0;
+                        worst      <= '0;
                         state      <= T_APPLY;
                     end
 
@@ -146,18 +168,26 @@ module dll_trim #(
                     // One stage a cycle, one LSB a move
                     // --------------------------------------------------------
                     T_APPLY: begin
-                        if ((too_slow && code_now == 4'd0) || (too_fast && code_now == 4'd15)) begin
-                            failed     <= 1'b1;
-                            failure    <= 1'b1;
-                            det_enable <= 1'b0;
-                            state      <= T_RESTORE;
-                        end else begin
+                        if (!at_end) begin
                             if (too_slow) trim[4 * det_select +: 4] <= code_now - 4'd1;
                             if (too_fast) trim[4 * det_select +: 4] <= code_now + 4'd1;
-                            if (det_select != 3'd7) begin
-                                det_select <= det_select + 3'd1;
-                                moved      <= moved || too_slow || too_fast;
-                            end else if (!(moved || too_slow || too_fast) || pass == 4'(PASSES - 1)) begin
+                        end
+                        if (det_select != 3'd7) begin
+                            det_select <= det_select + 3'd1;
+                            moved      <= moved || ((too_slow || too_fast) && !at_end);
+                            held       <= held || at_end;
+                            worst      <= worst_now;
+                        end else begin
+                            if (pass == '0) worst_first <= worst_now;
+
+                            // Worse spacing than at the start: back to the saved codes
+                            if (last_pass && pass != '0 && worst_now > worst_first) begin
+                                failed     <= 1'b1;
+                                failure    <= 1'b1;
+                                det_enable <= 1'b0;
+                                state      <= T_RESTORE;
+                            end else if (last_pass) begin
+                                saturated  <= held || at_end;
                                 det_select <= 3'd0;
                                 det_enable <= 1'b0;
                                 state      <= T_IDLE;

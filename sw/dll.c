@@ -21,7 +21,7 @@
 
 #define ALL_EVENTS  (MASK(INT_STATUS, LOCK) | MASK(INT_STATUS, UNLOCK) | MASK(INT_STATUS, SEARCH_FAILED) | \
                      MASK(INT_STATUS, TRIM_FAILED) | MASK(INT_STATUS, REF_LOST) | MASK(INT_STATUS, TRIM_DONE) | \
-                     MASK(INT_STATUS, SWEEP_DONE))
+                     MASK(INT_STATUS, SWEEP_DONE) | MASK(INT_STATUS, TRIM_SATURATED))
 #define HOST_EVENTS (MASK(INT_ENABLE, UNLOCK) | MASK(INT_ENABLE, SEARCH_FAILED) | MASK(INT_ENABLE, TRIM_FAILED) | \
                      MASK(INT_ENABLE, REF_LOST))
 
@@ -314,8 +314,8 @@ dll_status dll_trim_request(const dll_device *device)
         return DLL_NO_LOCK;
 
     // trim command
-    if ((result = put(device, OFFSET(int_status), MASK(INT_STATUS, TRIM_DONE) | MASK(INT_STATUS, TRIM_FAILED)))
-        != DLL_OK)
+    if ((result = put(device, OFFSET(int_status), MASK(INT_STATUS, TRIM_DONE) | MASK(INT_STATUS, TRIM_FAILED) |
+                                                  MASK(INT_STATUS, TRIM_SATURATED))) != DLL_OK)
         return result;
     if ((result = put(device, OFFSET(command), MASK(COMMAND, TRIM))) != DLL_OK)
         return result;
@@ -330,16 +330,19 @@ dll_status dll_trim_request(const dll_device *device)
     return DLL_TRIM_FAILED;
 }
 
-dll_status dll_trim_status(const dll_device *device, int *busy)
+// A saturated trim is no failure: the stages held at an end code are
+// flagged, and the others are trimmed.
+dll_status dll_trim_status(const dll_device *device, int *busy, int *saturated)
 {
     uint32_t status;
     dll_status result;
 
-    if (!usable(device) || busy == NULL)
+    if (!usable(device) || busy == NULL || saturated == NULL)
         return DLL_BAD_ARGUMENT;
     if ((result = get(device, OFFSET(status), &status)) != DLL_OK)
         return result;
-    *busy = (int) FIELD(status, STATUS, TRIM_BUSY);
+    *busy      = (int) FIELD(status, STATUS, TRIM_BUSY);
+    *saturated = (int) FIELD(status, STATUS, TRIM_SATURATED);
     return FIELD(status, STATUS, TRIM_FAILED) ? DLL_TRIM_FAILED : DLL_OK;
 }
 
@@ -360,19 +363,20 @@ dll_status dll_read_state(const dll_device *device, dll_state *state)
         (result = get(device, OFFSET(control), &control)) != DLL_OK)
         return result;
 
-    state->locked        = (uint8_t) FIELD(status, STATUS, LOCKED);
-    state->search_failed = (uint8_t) FIELD(status, STATUS, SEARCH_FAILED);
-    state->trim_failed   = (uint8_t) FIELD(status, STATUS, TRIM_FAILED);
-    state->ref_lost      = (uint8_t) FIELD(status, STATUS, REF_LOST);
-    state->trim_busy     = (uint8_t) FIELD(status, STATUS, TRIM_BUSY);
-    state->sweep_busy    = (uint8_t) FIELD(status, STATUS, SWEEP_BUSY);
-    state->alarm         = (uint8_t) FIELD(status, STATUS, ALARM);
-    state->sequencer     = (uint8_t) FIELD(status, STATUS, STATE);
-    state->band          = (uint8_t) FIELD(band, BAND, INDEX);
-    state->strobe        = (uint8_t) FIELD(position, POSITION, WRS);
-    state->command_clock = (uint8_t) FIELD(position, POSITION, CMD);
-    state->override      = (uint8_t) FIELD(control, CONTROL, OVERRIDE);
-    state->events        = events;
+    state->locked         = (uint8_t) FIELD(status, STATUS, LOCKED);
+    state->search_failed  = (uint8_t) FIELD(status, STATUS, SEARCH_FAILED);
+    state->trim_failed    = (uint8_t) FIELD(status, STATUS, TRIM_FAILED);
+    state->trim_saturated = (uint8_t) FIELD(status, STATUS, TRIM_SATURATED);
+    state->ref_lost       = (uint8_t) FIELD(status, STATUS, REF_LOST);
+    state->trim_busy      = (uint8_t) FIELD(status, STATUS, TRIM_BUSY);
+    state->sweep_busy     = (uint8_t) FIELD(status, STATUS, SWEEP_BUSY);
+    state->alarm          = (uint8_t) FIELD(status, STATUS, ALARM);
+    state->sequencer      = (uint8_t) FIELD(status, STATUS, STATE);
+    state->band           = (uint8_t) FIELD(band, BAND, INDEX);
+    state->strobe         = (uint8_t) FIELD(position, POSITION, WRS);
+    state->command_clock  = (uint8_t) FIELD(position, POSITION, CMD);
+    state->override       = (uint8_t) FIELD(control, CONTROL, OVERRIDE);
+    state->events         = events;
     return DLL_OK;
 }
 

@@ -48,6 +48,7 @@ typedef struct {
     uint8_t  locked;
     uint8_t  search_failed;
     uint8_t  trim_failed;
+    uint8_t  trim_saturated;   // a stage held at code 0 or 15 in the last trim
     uint8_t  ref_lost;
     uint8_t  trim_busy;
     uint8_t  sweep_busy;
@@ -76,7 +77,7 @@ dll_status dll_sweep_strobe(const dll_device *device, unsigned dwell, uint32_t p
 dll_status dll_hold_band(const dll_device *device, unsigned band);
 
 dll_status dll_trim_request(const dll_device *device);
-dll_status dll_trim_status(const dll_device *device, int *busy);
+dll_status dll_trim_status(const dll_device *device, int *busy, int *saturated);
 
 dll_status dll_read_state(const dll_device *device, dll_state *state);
 dll_status dll_dump(const dll_device *device, uint32_t *words, size_t count);

@@ -36,6 +36,9 @@ extern "C" {
 #define DLL_REGS__STATUS__STATE_bm 0xf00
 #define DLL_REGS__STATUS__STATE_bp 8
 #define DLL_REGS__STATUS__STATE_bw 4
+#define DLL_REGS__STATUS__TRIM_SATURATED_bm 0x1000
+#define DLL_REGS__STATUS__TRIM_SATURATED_bp 12
+#define DLL_REGS__STATUS__TRIM_SATURATED_bw 1
 
 // reg - dll_regs.int_status
 #define DLL_REGS__INT_STATUS__LOCK_bm 0x1
@@ -66,6 +69,10 @@ extern "C" {
 #define DLL_REGS__INT_STATUS__SWEEP_DONE_bp 6
 #define DLL_REGS__INT_STATUS__SWEEP_DONE_bw 1
 #define DLL_REGS__INT_STATUS__SWEEP_DONE_reset 0x0
+#define DLL_REGS__INT_STATUS__TRIM_SATURATED_bm 0x80
+#define DLL_REGS__INT_STATUS__TRIM_SATURATED_bp 7
+#define DLL_REGS__INT_STATUS__TRIM_SATURATED_bw 1
+#define DLL_REGS__INT_STATUS__TRIM_SATURATED_reset 0x0
 
 // reg - dll_regs.int_enable
 #define DLL_REGS__INT_ENABLE__LOCK_bm 0x1
@@ -96,6 +103,10 @@ extern "C" {
 #define DLL_REGS__INT_ENABLE__SWEEP_DONE_bp 6
 #define DLL_REGS__INT_ENABLE__SWEEP_DONE_bw 1
 #define DLL_REGS__INT_ENABLE__SWEEP_DONE_reset 0x0
+#define DLL_REGS__INT_ENABLE__TRIM_SATURATED_bm 0x80
+#define DLL_REGS__INT_ENABLE__TRIM_SATURATED_bp 7
+#define DLL_REGS__INT_ENABLE__TRIM_SATURATED_bw 1
+#define DLL_REGS__INT_ENABLE__TRIM_SATURATED_reset 0x0
 
 // reg - dll_regs.control
 #define DLL_REGS__CONTROL__ENABLE_bm 0x1

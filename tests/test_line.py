@@ -12,6 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import line  # noqa: E402
+import point  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -248,3 +249,99 @@ def test_slow_plan_stretches_every_window():
     assert slow[0]["settle"] == pytest.approx(line.SLOW_FACTOR * line.START)
     for short, long in zip(normal, slow):
         assert long["stop"] - long["start"] > short["stop"] - short["start"]
+
+
+def test_equivalent_loads_copy_gate_capacitors_on_the_path():
+    lines = line.equivalent_loads(CASES / "line_cells_gate_caps.sp", path=CASES / "line_core_gate_caps.sp")
+    assert lines == [
+        "Xeq_pfd_Ma eq_pfd_arm tap0 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+        "Xeq_pfd_Mg 0 eq_pfd_arm 0 0 sg13_lv_nmos w=6u l=0.5u",
+        "Xeq_pfd_Mh vdd eq_pfd_arm vdd vdd sg13_lv_pmos w=6u l=0.5u",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Tap edges
+# ------------------------------------------------------------------------------
+
+def ramp_edge(time, start, rise_20_80):
+    """A linear 0 to VDD edge whose 20 to 80 % time is rise_20_80."""
+    full = rise_20_80 / 0.6
+    return VDD * np.clip((time - start) / full, 0, 1)
+
+
+def test_rise_time_of_a_linear_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    v = ramp_edge(time, 0.5e-9, 120e-12)
+    assert line.rise_time(time, v, VDD, 0.2e-9) == pytest.approx(120e-12, abs=0.2e-12)
+
+
+def test_rise_time_takes_the_first_edge_after_start():
+    time = np.arange(0, 4e-9, 1e-12)
+    v = ramp_edge(time, 0.5e-9, 100e-12) - ramp_edge(time, 1.5e-9, 100e-12) + ramp_edge(time, 2.5e-9, 140e-12)
+    assert line.rise_time(time, v, VDD, 1.0e-9) == pytest.approx(140e-12, abs=0.2e-12)
+
+
+def test_rise_time_without_a_whole_edge_fails():
+    time = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        line.rise_time(time, np.zeros_like(time), VDD, 0.0)
+    cut = ramp_edge(time, 1.9e-9, 120e-12)
+    with pytest.raises(ValueError):
+        line.rise_time(time, cut, VDD, 1.0e-9)
+    assert line.whole_rise(time, cut, VDD, 1.0e-9) is None
+
+
+def test_edge_spread_in_both_orders():
+    rises = [113e-12, 115e-12, 131e-12, 114e-12, 116e-12, 113e-12, 114e-12, 115e-12, 112e-12]
+    assert line.edge_spread(rises) == pytest.approx(19e-12)
+    assert line.edge_spread(rises[::-1]) == pytest.approx(19e-12)
+
+
+@pytest.mark.parametrize("rises", [[115e-12] * 8, [115e-12] * 8 + [None], [115e-12] * 8 + [np.nan],
+                                   [115e-12] * 8 + [0.0]])
+def test_edge_spread_refuses_missing_or_garbled_edges(rises):
+    with pytest.raises(ValueError):
+        line.edge_spread(rises)
+
+
+# ------------------------------------------------------------------------------
+# Tap gate loads in the circuits
+# ------------------------------------------------------------------------------
+
+def gate_widths(tmp_path):
+    """Gate width (um) on each tap in dll_core: the receiving blocks' devices,
+    the stage inputs and the line's own gate capacitors."""
+    circuits = Path(line.ROOT) / "circuits"
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((circuits / f"{name}.sp").read_text() for name in point.LEAVES))
+    widths = {tap: 0.0 for tap in line.TAPS}
+
+    def add(nodes, words):
+        width = [word for word in words if word.startswith("w=")]
+        if nodes[1] in widths and width:
+            widths[nodes[1]] += float(width[0][2:-1])
+
+    for entry in line.equivalent_loads(cells):
+        parsed = line.element_nodes(entry)
+        if parsed and parsed[1] in line.TRANSISTORS:
+            add(parsed[0], entry.split())
+    bodies = line.cell_bodies(circuits / "delay_line.sp")["delay_line"][1]
+    stage = line.cell_bodies(circuits / "delay_stage.sp")["delay_stage"][1]
+    stage_input = sum(float(word[2:-1]) for entry in stage for word in entry.split()
+                      if word.startswith("w=") and entry.split()[2] == "in")
+    for entry in bodies:
+        nodes, model = line.element_nodes(entry) or (None, None)
+        if model == "delay_stage":
+            widths[nodes[0]] += stage_input
+        elif model in line.TRANSISTORS:
+            add(nodes, entry.split())
+    return widths
+
+
+def test_taps_one_to_seven_carry_equal_gate(tmp_path):
+    widths = gate_widths(tmp_path)
+    inner = [widths[f"tap{k}"] for k in range(1, 8)]
+    assert max(inner) - min(inner) < 1e-9
+    # a stage input, the sampler, the detector, two interpolators and the line's gate capacitors
+    assert inner[0] == pytest.approx(18 + 1.3 + 8 + 2.4 + 6.0)

@@ -124,8 +124,8 @@ def test_spacing_error_garbled():
 
 @pytest.mark.parametrize("entry", case("spacing_trim_pass.json")["cases"], ids=lambda entry: entry["name"])
 def test_trim_pass(entry):
-    codes, moved, failed = spacing.trim_pass(entry["counts"], entry["codes"])
-    assert failed == entry["failed"]
+    codes, moved, saturated = spacing.trim_pass(entry["counts"], entry["codes"])
+    assert saturated == entry["saturated"]
     assert codes == entry["expect"]
     assert moved == entry["moved"]
 
@@ -143,15 +143,34 @@ def test_run_trim(entry):
         return [int(round(512 + offset + entry["per_lsb"] * (code - spacing.TRIM_START - shift)))
                 for offset, code in zip(entry["offsets"], codes)]
 
-    codes, passes, failed, history = spacing.run_trim(read)
+    codes, passes, failed, saturated, history = spacing.run_trim(read)
     assert (passes, failed) == (entry["passes"], entry["failed"])
     assert codes == entry["codes"]
+    assert saturated == entry["saturated"]
     assert len(history) == passes
-    if not failed and passes < spacing.PASSES:
+    if failed:
+        assert spacing.worst_deviation(history[-1]) > spacing.worst_deviation(history[0])
+    if not failed and not saturated and passes < spacing.PASSES:
         final = read(codes)
         mean = sum(final) // 8
         assert all(abs(count - mean) <= spacing.MARGIN for count in final)
 
+
+
+def test_worst_deviation_either_side():
+    # floored mean 500: stage 1 reads 6 slow, stage 8 reads 9 fast
+    counts = [506, 500, 500, 500, 500, 502, 502, 491]
+    assert spacing.worst_deviation(counts) == 9
+    assert spacing.worst_deviation(counts[::-1]) == 9
+    # floored mean 500: stage 1 reads 9 slow, stage 8 reads 5 fast
+    assert spacing.worst_deviation([509, 500, 500, 500, 500, 498, 498, 495]) == 9
+
+
+def test_run_trim_refuses_no_passes():
+    with pytest.raises(ValueError):
+        spacing.run_trim(lambda codes: [512] * 8, passes=0)
+    with pytest.raises(ValueError):
+        spacing.run_trim(lambda codes: [512] * 7, passes=1)
 
 # ------------------------------------------------------------------------------
 # Counts from charge
@@ -188,6 +207,78 @@ def test_detector_gain_known_and_swapped():
         spacing.detector_gain(4e-6, 0.0, T)
     with pytest.raises(ValueError, match="XOR current"):
         spacing.detector_gain(math.nan, 2e-6, T)
+
+
+def test_pair_offsets_known():
+    data = case("spacing_equal_readings.json")
+    offsets = spacing.pair_offsets(data["readings"], data["gain_counts_per_ps"] / PS)
+    assert offsets / PS == pytest.approx(data["offsets_ps"])
+
+
+def test_pair_offsets_leave_out_the_common_part():
+    data = case("spacing_equal_readings.json")
+    shifted = [reading + 37.0 for reading in data["readings"]]
+    offsets = spacing.pair_offsets(shifted, data["gain_counts_per_ps"] / PS)
+    assert offsets / PS == pytest.approx(data["offsets_ps"])
+    reversed_offsets = spacing.pair_offsets(shifted[::-1], data["gain_counts_per_ps"] / PS)
+    assert reversed_offsets / PS == pytest.approx(data["offsets_ps"][::-1])
+
+
+def test_pair_offsets_refuse_garbled():
+    data = case("spacing_equal_readings.json")
+    with pytest.raises(ValueError, match="finite readings"):
+        spacing.pair_offsets(data["readings"][:7], 2.5 / PS)
+    with pytest.raises(ValueError, match="finite readings"):
+        spacing.pair_offsets(data["readings"][:7] + [math.nan], 2.5 / PS)
+    with pytest.raises(ValueError, match="gain must be positive"):
+        spacing.pair_offsets(data["readings"], 0.0)
+
+
+def swap_reader(states, swaps):
+    """A sample whose passes return the given charges and swap states, one pass after another."""
+    reader = object.__new__(spacing.Sample)
+    passes = iter(zip(states, swaps))
+    reader.toggle_swap = lambda: None
+
+    def pair_charges():
+        (charges, ixor, ifeedback), swap = next(passes)
+        return charges, {"ixor": ixor, "ifeedback": ifeedback, "swap": swap}, "line"
+
+    reader.pair_charges = pair_charges
+    return reader
+
+
+def test_swapped_charges_average_both_orders():
+    data = case("spacing_swap_states.json")
+    zero = ([q * FC for q in data["state0_fc"]], data["ixor_ua"][0] * 1e-6, data["ifeedback_ua"][0] * 1e-6)
+    one = ([q * FC for q in data["state1_fc"]], data["ixor_ua"][1] * 1e-6, data["ifeedback_ua"][1] * 1e-6)
+    for states, swaps in (((zero, one), (0, 1)), ((one, zero), (1, 0))):
+        charges, currents, line = swap_reader(states, swaps).swapped_charges()
+        assert np.array(charges) / FC == pytest.approx(data["average_fc"])
+        assert currents["ixor"] == pytest.approx(data["average_ixor_ua"] * 1e-6)
+        assert currents["ifeedback"] == pytest.approx(data["average_ifeedback_ua"] * 1e-6)
+        assert line == "line"
+
+
+def test_swapped_charges_refuse_an_unchanged_swap():
+    data = case("spacing_swap_states.json")
+    zero = ([q * FC for q in data["state0_fc"]], 40e-6, 1.1e-6)
+    with pytest.raises(SystemExit, match="swap state as it was"):
+        swap_reader((zero, zero), (1, 1)).swapped_charges()
+
+
+def test_detector_draws_read_every_probe():
+    class Spice:
+        def __init__(self):
+            self.asked = []
+
+        def value(self, expression):
+            self.asked.append(expression)
+            return 0.001 * len(self.asked)
+
+    spice = Spice()
+    assert spacing.detector_draws(spice) == pytest.approx([0.001, 0.002, 0.003])
+    assert spice.asked == [f"@n.xdet.{device}[delvto]" for device in spacing.DRAW_PROBES]
 
 
 # ------------------------------------------------------------------------------

@@ -52,10 +52,12 @@ class TopLoop(Loop):
         self.bus.idle()
         self.drive(self.plant.outputs(), every=True)
         self.dut.rst_n.value = 0
+        self.dut.por_n.value = 0
         Clock(self.dut.hk_clk, HK_PERIOD_NS, unit="ns").start(start_high=False)
         for _ in range(cycles):
             await FallingEdge(self.dut.hk_clk)
         self.dut.rst_n.value = 1
+        self.dut.por_n.value = 1
         cocotb.start_soon(self._follow())
 
     async def _follow(self):
@@ -122,9 +124,10 @@ async def power_up_to_lock(dut):
     assert not int(dut.irq.value), "irq with no enabled event"
 
     await expect(library, "dll_trim_request")
-    busy = ctypes.c_int(-1)
-    await expect(library, "dll_trim_status", ctypes.byref(busy))
+    busy, saturated = ctypes.c_int(-1), ctypes.c_int(-1)
+    await expect(library, "dll_trim_status", ctypes.byref(busy), ctypes.byref(saturated))
     assert busy.value == 1, f"trim status busy {busy.value}"
+    assert saturated.value == 0, f"trim status saturated {saturated.value} while the trim runs"
     dut._log.info("lock %d cycles after the first transfer, band %d, error %.2f ps, %d transfers",
                   cycles, final, loop.plant.error_s * 1e12, len(loop.bus.transfers))
     recorder.check(dut._log)

@@ -53,7 +53,8 @@ class Device(ctypes.Structure):
 
 class State(ctypes.Structure):
     _fields_ = [(name, ctypes.c_uint8) for name in (
-        "locked", "search_failed", "trim_failed", "ref_lost", "trim_busy", "sweep_busy", "alarm", "sequencer",
+        "locked", "search_failed", "trim_failed", "trim_saturated", "ref_lost", "trim_busy", "sweep_busy", "alarm",
+        "sequencer",
         "band", "strobe", "command_clock", "override")] + [("events", ctypes.c_uint32)]
 
     def as_dict(self):
@@ -70,7 +71,7 @@ PROTOTYPES = {
     "dll_sweep_strobe":      (DEVICE, ctypes.c_uint, ctypes.c_uint32),
     "dll_hold_band":         (DEVICE, ctypes.c_uint),
     "dll_trim_request":      (DEVICE,),
-    "dll_trim_status":       (DEVICE, ctypes.POINTER(ctypes.c_int)),
+    "dll_trim_status":       (DEVICE, ctypes.POINTER(ctypes.c_int), ctypes.POINTER(ctypes.c_int)),
     "dll_read_state":        (DEVICE, ctypes.POINTER(State)),
     "dll_dump":              (DEVICE, ctypes.POINTER(ctypes.c_uint32), ctypes.c_size_t),
 }

@@ -117,6 +117,7 @@ class Loop:
             getattr(self.dut, name).value = value
         self.drive(self.plant.outputs(), every=True)
         self.dut.rst_n.value = 0
+        self.dut.por_n.value = 0
         global _clock
         # cocotb ends a test's clock with the test, so a new test starts its own
         if _clock is None or _clock.done():
@@ -124,6 +125,7 @@ class Loop:
         for _ in range(cycles):
             await FallingEdge(self.dut.hk_clk)
         self.dut.rst_n.value = 1
+        self.dut.por_n.value = 1
 
     async def run(self, cycles, until=None):
         """Step the RTL and the plant together for up to `cycles` hk_clk cycles."""

@@ -19,7 +19,7 @@ import cocotb
 import numpy as np
 from scipy.optimize import brentq
 
-from harness import Loop
+from harness import HOST_IDLE, Loop
 from model import loop as equations
 from model.params import BANDS, STAGES, TRIM_START, load_sets
 from model.plant import Plant
@@ -1082,19 +1082,112 @@ async def trim_ratio_5_82(dut):
 
 
 @cocotb.test()
-async def trim_cannot_succeed(dut):
-    """A stage far beyond the trim range sets trim_failed; the codes return to
-    their values before the trim and lock is kept."""
+async def trim_saturates_stage(dut):
+    """A stage slower than the trim range reaches code 0 and is held there
+    with trim_saturated; the other stages are still trimmed, trim_failed stays
+    clear and lock is kept."""
     params = nominal()
     fref = 400e6
-    stage = 1 / fref / STAGES
-    offsets = [0.0, 0.0, 0.0, 0.6 * stage, 0.0, 0.0, 0.0, 0.0]
+    dead, lsb, count = trim_scale(params, fref)
+    slow = 3
+    offsets = [0.0] * STAGES
+    offsets[slow] = 2 * (dead + 8 * lsb)
+    loop, recorder, _ = await lock(dut, params, fref, stage_offsets_s=offsets)
+    await trim(loop)
+    after = stage_errors(loop.plant)
+    trims = loop.controls["trim"]
+    await loop.run(20)
+    others = [stage for stage in range(STAGES) if stage != slow]
+    dut._log.info("saturating trim: codes %s, stage %d error %.2f ps, worst other %.2f ps", trims, slow + 1,
+                  1e12 * after[slow], 1e12 * np.max(np.abs(after[others])))
+    assert loop.value("trim_saturated"), "no trim_saturated"
+    assert not loop.value("trim_failed"), "trim_failed set"
+    assert trims[slow] == 0, f"stage {slow + 1} at code {trims[slow]}, not held at 0"
+    assert all(trims[stage] > TRIM_START for stage in others), f"trims {trims}: the other stages not trimmed"
+    assert np.max(np.abs(after[others])) < dead + count + lsb, \
+        f"worst other stage error {1e12 * np.max(np.abs(after[others])):.2f} ps after trim"
+    assert loop.value("locked") and abs(loop.plant.error_s) < STATIC_ERROR
+    recorder.check(dut._log)
+
+
+@cocotb.test()
+async def trim_cannot_succeed(dut):
+    """A trim whose last pass reads a worse spacing than its first sets
+    trim_failed; the codes return to their values before the trim and lock is
+    kept. The parameter set is built to produce the condition: its trim step
+    is 12 counts, so a stage 5 counts out overshoots to 7 counts the other
+    way, and the passes swing between the two until the last."""
+    base = nominal()
+    fref = 400e6
+    _, lsb, count = trim_scale(base, fref)
+    coarse = base.line.trim_step * 12 * count / lsb
+    params = dataclasses.replace(base, line=dataclasses.replace(base.line, trim_step=coarse))
+    push = (TRIM_MARGIN + 2) * count
+    offsets = [0.0, push, 0.0, 0.0, -push, 0.0, 0.0, 0.0]
     loop, recorder, _ = await lock(dut, params, fref, stage_offsets_s=offsets)
     before = list(loop.controls["trim"])
     await trim(loop)
     await loop.run(20)
     assert loop.value("trim_failed"), "no trim_failed"
+    assert not loop.value("trim_saturated"), "trim_saturated on a failed trim"
     assert loop.value("irq"), "no interrupt on trim_failed"
     assert loop.controls["trim"] == before, f"trims {loop.controls['trim']} not returned to {before}"
     assert loop.value("locked") and abs(loop.plant.error_s) < STATIC_ERROR
     recorder.check(dut._log)
+
+
+# ------------------------------------------------------------------------------
+# Reset with open outputs
+# ------------------------------------------------------------------------------
+
+async def reset_running(loop, cycles=4):
+    """Assert rst_n between clock edges for `cycles` with the plant stepped,
+    then release it with the host idle, as the register block leaves it."""
+    from cocotb.triggers import Timer
+
+    dut = loop.dut
+    await Timer(7, unit="ns")
+    dut.rst_n.value = 0
+    for name, value in HOST_IDLE.items():
+        getattr(dut, name).value = value
+    await loop.run(cycles)
+    dut.rst_n.value = 1
+
+
+async def restored_after_reset(loop, recorder):
+    """A start after the reset locks again, and both interpolators walk to
+    position 0 behind closed gates before the gates open."""
+    loop.dut.start.value = 1
+    await loop.run(COLD_BUDGET, until=lambda loop: loop.value("locked"))
+    assert loop.value("locked"), f"no lock within {COLD_BUDGET} cycles of the start after the reset"
+    await settle_gates(loop)
+    assert (loop.plant.cmd_position, loop.plant.wrs_position) == (0, 0), \
+        f"positions {loop.plant.cmd_position}, {loop.plant.wrs_position} after reset, 0 expected"
+    recorder.check(loop.dut._log)
+
+
+@cocotb.test()
+async def reset_during_search(dut):
+    """M6: a reset in the band search, with both codes stepped away from
+    position 0 behind the closed gates, moves no code by more than one wire
+    and stacks no steps, through the reset and the next start."""
+    params = nominal()
+    loop, recorder = await start_loop(dut, params, 500e6, cmd=21, wrs=42)
+    await loop.run(COLD_BUDGET, until=lambda loop: loop.state == "search" and
+                   (loop.plant.cmd_position or 0) >= 2 and (loop.plant.wrs_position or 0) >= 2)
+    assert loop.state == "search", f"state {loop.state}, search expected"
+    assert loop.plant.cmd_position >= 2 and loop.plant.wrs_position >= 2, "codes not 2 steps from 0 in the search"
+    await reset_running(loop)
+    await restored_after_reset(loop, recorder)
+
+
+@cocotb.test()
+async def reset_during_lock(dut):
+    """M6: a reset in lock with both gates open closes the gates before any
+    code moves, and the codes walk to position 0 one wire a step before the
+    next start opens the gates."""
+    params = nominal()
+    loop, recorder, _ = await lock(dut, params, 500e6, cmd=21, wrs=42)
+    await settle_gates(loop)
+    await reset_running(loop)
+    await restored_after_reset(loop, recorder)

@@ -8,7 +8,7 @@
 module dll_ctrl (
     input  logic        hk_clk, rst_n, start, trim_request, irq_clear,
     input  logic [5:0]  cmd_position, wrs_position,
-    output logic        locked, search_failed, trim_failed, ref_lost, irq,
+    output logic        locked, search_failed, trim_failed, trim_saturated, ref_lost, irq,
     output logic [3:0]  ctrl_state,
     output logic        trim_busy,
     input  logic [7:0]  sample,
@@ -28,7 +28,7 @@ module dll_ctrl (
 );
     always_ff @(posedge hk_clk or negedge rst_n)
         if (!rst_n) begin
-            {locked, search_failed, trim_failed, ref_lost, irq, ctrl_state, trim_busy} <= '0;
+            {locked, search_failed, trim_failed, trim_saturated, ref_lost, irq, ctrl_state, trim_busy} <= '0;
             {bias_enable, preset, pd_enable, cp_hold, det_enable, div_rst, det_select} <= '0;
             {cmd_even, cmd_odd, cmd_leg, cmd_enable, cmd_req} <= '0;
             {wrs_even, wrs_odd, wrs_leg, wrs_enable, wrs_req} <= '0;

@@ -27,6 +27,7 @@ module regs_top_tb;
 
     dll_top dut (
         .hk_clk      (hk_clk),
+        .por_n       (rst_n),
         .rst_n       (rst_n),
         .psel        (psel),
         .penable     (penable),

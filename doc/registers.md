@@ -34,16 +34,17 @@ Don't override. Generated from: dll_regs
 
 <p>Live state of the logic, read only.</p>
 
-|Bits|  Identifier |Access|Reset|Name|
-|----|-------------|------|-----|----|
-|  0 |    locked   |   r  |  —  |  — |
-|  1 |search_failed|   r  |  —  |  — |
-|  2 | trim_failed |   r  |  —  |  — |
-|  3 |   ref_lost  |   r  |  —  |  — |
-|  4 |  trim_busy  |   r  |  —  |  — |
-|  5 |  sweep_busy |   r  |  —  |  — |
-|  6 |    alarm    |   r  |  —  |  — |
-|11:8|    state    |   r  |  —  |  — |
+|Bits|  Identifier  |Access|Reset|Name|
+|----|--------------|------|-----|----|
+|  0 |    locked    |   r  |  —  |  — |
+|  1 | search_failed|   r  |  —  |  — |
+|  2 |  trim_failed |   r  |  —  |  — |
+|  3 |   ref_lost   |   r  |  —  |  — |
+|  4 |   trim_busy  |   r  |  —  |  — |
+|  5 |  sweep_busy  |   r  |  —  |  — |
+|  6 |     alarm    |   r  |  —  |  — |
+|11:8|     state    |   r  |  —  |  — |
+| 12 |trim_saturated|   r  |  —  |  — |
 
 #### locked field
 
@@ -55,7 +56,7 @@ Don't override. Generated from: dll_regs
 
 #### trim_failed field
 
-<p>The last spacing trim ran out of code range and restored the codes it started from.</p>
+<p>The last spacing trim left the worst pair further from the mean than it found it, and restored the codes it started from.</p>
 
 #### ref_lost field
 
@@ -77,6 +78,10 @@ Don't override. Generated from: dll_regs
 
 <p>Sequencer state. 0 off, 1 bias, 2 close, 3 search, 4 arm, 5 acquire, 6 locked, 7 drift, 8 hold, 9 failed, 10 shutdown.</p>
 
+#### trim_saturated field
+
+<p>The last spacing trim held a stage at code 0 or 15 that still read outside the window; the other stages were trimmed. Cleared by the next trim.</p>
+
 ### int_status register
 
 - Absolute Address: 0x4
@@ -85,15 +90,16 @@ Don't override. Generated from: dll_regs
 
 <p>Sticky events. Write 1 to a bit to clear it. The irq output is high while any bit is set with its INT_ENABLE bit.</p>
 
-|Bits|  Identifier |  Access |Reset|Name|
-|----|-------------|---------|-----|----|
-|  0 |     lock    |rw, woclr| 0x0 |  — |
-|  1 |    unlock   |rw, woclr| 0x0 |  — |
-|  2 |search_failed|rw, woclr| 0x0 |  — |
-|  3 | trim_failed |rw, woclr| 0x0 |  — |
-|  4 |   ref_lost  |rw, woclr| 0x0 |  — |
-|  5 |  trim_done  |rw, woclr| 0x0 |  — |
-|  6 |  sweep_done |rw, woclr| 0x0 |  — |
+|Bits|  Identifier  |  Access |Reset|Name|
+|----|--------------|---------|-----|----|
+|  0 |     lock     |rw, woclr| 0x0 |  — |
+|  1 |    unlock    |rw, woclr| 0x0 |  — |
+|  2 | search_failed|rw, woclr| 0x0 |  — |
+|  3 |  trim_failed |rw, woclr| 0x0 |  — |
+|  4 |   ref_lost   |rw, woclr| 0x0 |  — |
+|  5 |   trim_done  |rw, woclr| 0x0 |  — |
+|  6 |  sweep_done  |rw, woclr| 0x0 |  — |
+|  7 |trim_saturated|rw, woclr| 0x0 |  — |
 
 #### lock field
 
@@ -123,6 +129,10 @@ Don't override. Generated from: dll_regs
 
 <p>A strobe sweep ended.</p>
 
+#### trim_saturated field
+
+<p>STATUS.trim_saturated rose.</p>
+
 ### int_enable register
 
 - Absolute Address: 0x8
@@ -131,15 +141,16 @@ Don't override. Generated from: dll_regs
 
 <p>One enable for each bit of INT_STATUS.</p>
 
-|Bits|  Identifier |Access|Reset|Name|
-|----|-------------|------|-----|----|
-|  0 |     lock    |  rw  | 0x0 |  — |
-|  1 |    unlock   |  rw  | 0x0 |  — |
-|  2 |search_failed|  rw  | 0x0 |  — |
-|  3 | trim_failed |  rw  | 0x0 |  — |
-|  4 |   ref_lost  |  rw  | 0x0 |  — |
-|  5 |  trim_done  |  rw  | 0x0 |  — |
-|  6 |  sweep_done |  rw  | 0x0 |  — |
+|Bits|  Identifier  |Access|Reset|Name|
+|----|--------------|------|-----|----|
+|  0 |     lock     |  rw  | 0x0 |  — |
+|  1 |    unlock    |  rw  | 0x0 |  — |
+|  2 | search_failed|  rw  | 0x0 |  — |
+|  3 |  trim_failed |  rw  | 0x0 |  — |
+|  4 |   ref_lost   |  rw  | 0x0 |  — |
+|  5 |   trim_done  |  rw  | 0x0 |  — |
+|  6 |  sweep_done  |  rw  | 0x0 |  — |
+|  7 |trim_saturated|  rw  | 0x0 |  — |
 
 #### lock field
 
@@ -168,6 +179,10 @@ Don't override. Generated from: dll_regs
 #### sweep_done field
 
 <p>Enables INT_STATUS.sweep_done.</p>
+
+#### trim_saturated field
+
+<p>Enables INT_STATUS.trim_saturated.</p>
 
 ### control register
 
