@@ -630,8 +630,10 @@ class Sample:
             self.spice.command("destroy all")
             self.spice.command(f"tran {TSTEP} {TSTOP:.4g}")
             self.running = True
+        # print gives seven digits, so a run that went past `until` can read
+        # up to half a unit of the seventh digit short of it
         reached = self.spice.value("time[length(time)-1]")
-        if reached < until - 1e-15:
+        if reached < until * (1 - 1e-6):
             raise SystemExit(f"the transient stopped at {reached:.4g} s, short of {until:.4g} s")
         self.time = reached
 
