@@ -714,3 +714,16 @@ from vctrl = 0.45 V. The table gives each step.
    and the codes hold until the handshake shows the gate closed and then walk
    one wire a step.
 
+16.6 Model agreement at slow 600 MHz
+   With the new tap loads the CI run of 2026-12-23 read ``model_agreement``
+   at 59.36 % at slow, 600 MHz (transistors 68.61 ns to 10 % of the period
+   step, model 43.05 ns), against 2.22 % before. The other five points read
+   1.59 to 14.96 %. The cause is not traced, and the row is listed.
+
+16.7 Spacing samples past the bench's time-out
+   The two-state reads made a sample take 14 to 19 minutes on a loaded
+   machine, and seven of eight samples passed the bench's 15 minutes in CI.
+   The time-out is now 40 minutes. The transient's end was also read back
+   through ``print``, whose seven digits can fall short of the stop time,
+   which stopped one sample. The check now allows for the printed digits.
+

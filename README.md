@@ -47,7 +47,19 @@ otherwise. CI took 66 minutes and ended green. The drawn stage's run ended
 `SIGNOFF PASS`, and the DLL's run `SIGNOFF OPEN` with one row missed,
 `spacing_trimmed`, which is on the pending list. Its planted faults were all
 caught (4 of 4, and the layout fault in `delay_stage.toml`). Only a last line
-of `SIGNOFF PASS` from `signoff` is signed off. `signoff` labels the DLL's
+of `SIGNOFF PASS` from `signoff` is signed off.
+
+The design changed after that run: taps 1 to 7 carry gate capacitors, the
+tap 8 dummy is 0.68 of a stage input, the spacing detector swaps its legs,
+and the logic has `trim_saturated` and `por_n`. A `.ci/run` on a clean clone
+of d639e9d ended its DLL run with `SIGNOFF FAIL`: seven spacing samples ran
+past the bench's 15-minute time-out (now 40 minutes, commit 0cdd17e), and
+`model_agreement` read 59.36 % at slow, 600 MHz, which is listed. In that run
+the six loop points locked in 17.63 to 116.68 ns with static errors of 0.88
+to 22.43 ps, and the drawn stage ended `SIGNOFF PASS`. No CI run was made on
+0cdd17e or later. The loop rows below are from the earlier run.
+
+`signoff` labels the DLL's
 rows "on the schematic", though the netlist it gives the benches holds the
 merged extraction of the stage beside the other blocks' schematics.
 
@@ -63,7 +75,7 @@ in every position with the other blocks as schematics.
 | Cold lock with band search | at most 6 us | 5.0 us | fast, 400 MHz | model, `model` |
 | Relock after 2 us without reference | at most 1 us | 0.76 us | every corner | model, `model` |
 | Static phase error, untrimmed | at most 30 ps | 21.56 ps | slow, 600 MHz | extracted stage, `loop` |
-| Tap spacing error after trim, mismatch | at most 10 ps | 12.23 ps (missed, listed) | typ, sample 6 | extracted stage, `spacing` |
+| Tap spacing error after trim, mismatch | at most 10 ps | 5.19 ps in samples 1 to 4 and 6 (samples 5, 7, 8 not seen, see Spacing) | typ, sample 1 | extracted stage, `spacing`, `signoff sim` of 2026-12-23 on 0cdd17e |
 | Shortest output pulse | at least 40 % | 44.33 % | slow, 400 MHz | extracted stage, `interp` |
 | Added random jitter at the strobe | at most 3 ps rms | 2.566 ps | fast | model, estimate from `.noise` and kicks on the extracted line |
 | Power at 600 MHz, typical | at most 6 mW | 3.823 mW | typ | extracted stage, `loop` |
@@ -219,22 +231,32 @@ pair and derives the 1024-cycle count from the charge of a one, and it
 predicts the passes that move codes from the first reading and reads the last
 pass on transistors. Typical corner, 600 MHz, eight fixed-seed samples.
 
-| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| Untrimmed error (ps) | 10.36 | 8.14 | 10.62 | 6.86 | 10.51 | 12.23 | 10.24 | 8.89 |
-| Trimmed error (ps), limit 10 | 10.36 | 8.14 | 10.62 | 6.86 | 10.51 | 12.23 | 10.24 | 8.89 |
-| Worst stage after trim | 8 | 8 | 8 | 4 | 8 | 8 | 8 | 5 |
+The table is from `signoff sim signoff/dll.toml spacing` on commit 0cdd17e
+(samples 1 to 4) and on d639e9d (sample 6, whose code differs only in the
+check of the transient's end), with taps 1 to 7 loaded like taps 0 and 8 and
+the detector's legs swapped on alternate hk_clk cycles. Samples 5, 7 and 8
+were still running when this was written and are not given.
 
-In every sample the trim ends with `trim_failed` and the codes left where
-they were, so `spacing_trimmed` is missed and listed. Stage 8 is the worst in
-six samples. Tap 8 carries about 6 um more gate than taps 1 to 7, and the
-cause of the trim's failure has not been traced further in this run.
+| Sample | 1 | 2 | 3 | 4 | 6 |
+|---|---|---|---|---|---|
+| Untrimmed error (ps) | 2.14 | 4.30 | 6.34 | 6.30 | 4.87 |
+| Trimmed error (ps), limit 10 | 5.19 | 2.46 | 4.80 | 2.51 | 5.10 |
+| Detector's own worst pair offset (ps) | 3.83 | 2.35 | 4.04 | 2.22 | 3.69 |
+| CPU (s), four samples at once | 874 | 1375 | 1160 | 1077 | 819 |
+
+No trim failed or saturated. The detector's own offsets on equal tap edges,
+left from the mismatch of its tap gates, now bound the trimmed error, and in
+sample 1 the trim followed them from 2.14 to 5.19 ps. Offsets above a third
+of the limit are listed as `detector_offset_tap_gates`.
 
 ### Control logic
 
 The logic bench closes the RTL's loops around the model in cocotb on Icarus,
 at each of the four fitted sets. It passed 24 of 24 cases with no unknown
-output after reset (192 CPU-s). Both planted logic faults are caught: the
+output after reset (192 CPU-s). After that run the logic gained
+`trim_saturated` and the power-on reset `por_n`, and a `signoff sim` of the
+logic bench on d639e9d passed 27 of 27 cases with no unknown output
+(232.7 CPU-s). Both planted logic faults are caught: the
 reset fault by `reset_unknowns`, and the trim-direction slip by
 `logic_failures` (three trim cases fail with it).
 
