@@ -76,7 +76,7 @@ in every position with the other blocks as schematics.
 | Cold lock with band search | at most 6 us | 5.0 us | fast, 400 MHz | model, `model` |
 | Relock after 2 us without reference | at most 1 us | 0.76 us | every corner | model, `model` |
 | Static phase error, untrimmed | at most 30 ps | 21.56 ps | slow, 600 MHz | extracted stage, `loop` |
-| Tap spacing error after trim, mismatch | at most 10 ps | 5.19 ps in samples 1 to 6 (samples 7, 8 not seen, see Spacing) | typ, sample 1 | extracted stage, `spacing`, `signoff sim` of 2026-12-23 on 0cdd17e |
+| Tap spacing error after trim, mismatch | at most 10 ps | 5.19 ps, all eight samples | typ, sample 1 | extracted stage, `spacing`, `signoff sim` of 2026-12-23 on 0cdd17e |
 | Shortest output pulse | at least 40 % | 44.33 % | slow, 400 MHz | extracted stage, `interp` |
 | Added random jitter at the strobe | at most 3 ps rms | 2.566 ps | fast | model, estimate from `.noise` and kicks on the extracted line |
 | Power at 600 MHz, typical | at most 6 mW | 3.823 mW | typ | extracted stage, `loop` |
@@ -235,9 +235,9 @@ pass on transistors. Typical corner, 600 MHz, eight fixed-seed samples.
 The table is from `signoff sim signoff/dll.toml spacing` on commit 0cdd17e
 (samples 1 to 5) and on d639e9d (sample 6, whose code differs only in the
 check of the transient's end), with taps 1 to 7 loaded like taps 0 and 8 and
-the detector's legs swapped on alternate hk_clk cycles. Samples 7 and 8
-were still running when this was written and are not given. Sample 5
-trimmed to 2.72 ps (its other figures are not copied here).
+the detector's legs swapped on alternate hk_clk cycles. Samples 5, 7 and 8
+(0cdd17e) trimmed to 2.72, 3.53 and 3.60 ps; their other figures are not
+copied here.
 
 | Sample | 1 | 2 | 3 | 4 | 6 |
 |---|---|---|---|---|---|
