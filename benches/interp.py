@@ -34,6 +34,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
+import interp_hang  # noqa: E402
 import measure  # noqa: E402
 import spice_env  # noqa: E402
 from point import Point  # noqa: E402
@@ -673,8 +674,8 @@ def analyse(point, plan, name):
           f" {highs.size} high and {lows.size} low pulses", file=sys.stderr)
 
     # Handshake over the sweep, and no ack while the taps are stopped (R4)
-    req = _toggles(t, waves["req"], level)
-    ack = _toggles(t, waves["ack"], level)
+    req = toggles(t, waves["req"], level)
+    ack = toggles(t, waves["ack"], level)
     lo, hi = plan.sweep
     req_sweep = req[(req > lo) & (req < hi)]
     ack_sweep = ack[(ack > lo) & (ack < hi)]
@@ -757,7 +758,7 @@ def analyse(point, plan, name):
     return result
 
 
-def _toggles(t, v, level):
+def toggles(t, v, level):
     return np.sort(np.concatenate([measure.edges(t, v, level, True), measure.edges(t, v, level, False)]))
 
 
@@ -770,6 +771,14 @@ def _pulse_time(t, v, level, start, width):
             if after.size and abs(after[0] - edge - width) < 1e-15:
                 return edge
     return float("nan")
+
+
+def _closed(closed_ns):
+    if closed_ns is None:
+        return "gate flop shut from power-up"
+    if math.isnan(closed_ns):
+        return "gate flop still open when enable rose"
+    return f"gate flop shut {closed_ns:.2f} ns after the taps started"
 
 
 def main():
@@ -807,6 +816,12 @@ def main():
         print(f"{name}: tap edge at the interpolator {result['tap_rise'] * 1e12:.1f} ps rise,"
               f" {result['tap_fall'] * 1e12:.1f} ps fall", file=sys.stderr)
 
+    start = interp_hang.powerup(point, edge)
+    print(f"power-up: {start['edges']} output rising edges in {interp_hang.RUN_CYCLES} periods after the gate was"
+          f" opened, the first {start['first_ns']:.2f} ns after enable, {start['while_closed']} while it was shut;"
+          f" {_closed(start['closed_ns'])}, ack {'equal to' if start['ack_matches'] else 'not equal to'} req"
+          f" before enable", file=sys.stderr)
+
     missing = [p for p in range(64) if p not in delays]
     if missing:
         raise SystemExit(f"no static edge for positions {missing}")
@@ -823,6 +838,7 @@ def main():
     print(f"handshake_steps = {steps}")
     print(f"stops_without_ack = {stops}")
     print(f"dnl_lsb = {abs(worst):.3f}")
+    print(f"powerup_edges = {start['edges']}")
     print(f"cpu_s = {point.cpu:.1f}")
     print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
 

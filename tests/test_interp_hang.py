@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_interp_hang.py : known-answer tests for the power-up and idle-move runs
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import interp  # noqa: E402
+import interp_hang  # noqa: E402
+
+NS = 1e-9
+T = 1 / 600e6
+
+
+# ------------------------------------------------------------------------------
+# Acknowledge count
+# ------------------------------------------------------------------------------
+
+
+def test_every_step_answered_in_time():
+    req = np.array([1, 2, 3, 4]) * 5 * T
+    ack = req + 1.2 * T
+    assert interp_hang.unacknowledged(req, ack, T) == 0
+
+
+def test_late_ack_counts_once_and_later_steps_still_count():
+    req = np.array([1, 2, 3]) * 10 * T
+    ack = np.array([req[0] + 3.5 * T, req[1] + 0.5 * T, req[2] + 2.9 * T])
+    assert interp_hang.unacknowledged(req, ack, T) == 1
+
+
+def test_period_sets_the_limit():
+    # 2.5 periods of 600 MHz are 5 periods of 1200 MHz
+    req = np.array([10 * T])
+    ack = req + 2.5 * T
+    assert interp_hang.unacknowledged(req, ack, T) == 0
+    assert interp_hang.unacknowledged(req, ack, T / 2) == 1
+
+
+def test_ack_before_its_step_or_after_the_next_does_not_answer():
+    req = np.array([10 * T, 12 * T])
+    assert interp_hang.unacknowledged(req, np.array([9 * T]), T) == 2
+    # an ack after the next step answers that step, and the first stays open
+    assert interp_hang.unacknowledged(req, np.array([12.5 * T]), T) == 1
+    assert interp_hang.unacknowledged(req, np.array([11 * T, 12.5 * T]), T) == 0
+
+
+def test_hung_interpolator_misses_every_later_step():
+    req = np.arange(1, 11) * 4 * T
+    ack = req[:3] + T
+    assert interp_hang.unacknowledged(req, ack, T) == 7
+
+
+@pytest.mark.parametrize("req, ack, period", [
+    ([2 * NS, 1 * NS], [3 * NS], T),
+    ([1 * NS, np.nan], [3 * NS], T),
+    ([1 * NS], [[3 * NS]], T),
+    ([1 * NS], [3 * NS], 0.0),
+    ([1 * NS], [3 * NS], float("nan")),
+])
+def test_garbled_input_fails(req, ack, period):
+    with pytest.raises(ValueError):
+        interp_hang.unacknowledged(req, ack, period)
+
+
+# ------------------------------------------------------------------------------
+# Instants
+# ------------------------------------------------------------------------------
+
+
+def test_largest_gap_known():
+    assert interp_hang.largest_gap([0.0, 0.25, 0.5, 0.75]) == pytest.approx(0.25)
+    assert interp_hang.largest_gap([0.75, 0.5, 0.25, 0.0]) == pytest.approx(0.25)
+    assert interp_hang.largest_gap([0.1, 0.9]) == pytest.approx(0.8)
+    assert interp_hang.largest_gap([0.9, 0.1]) == pytest.approx(0.8)
+    assert interp_hang.largest_gap([0.3]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("phases", [[], [0.1, float("nan")]])
+def test_largest_gap_refuses_garbled(phases):
+    with pytest.raises(ValueError):
+        interp_hang.largest_gap(phases)
+
+
+def test_plan_gives_each_kind_every_instant():
+    kinds = 4
+    phases = np.array(interp_hang.idle_plan(kinds))
+    assert phases.size == kinds * interp_hang.INSTANTS
+    assert np.all(np.diff(phases) > 0) and phases.max() < 1
+    for kind in range(kinds):
+        own = phases[kind::kinds]
+        assert own.size == interp_hang.INSTANTS
+        assert interp_hang.largest_gap(own) == pytest.approx(1 / interp_hang.INSTANTS)
+
+
+# ------------------------------------------------------------------------------
+# Edges after an instant
+# ------------------------------------------------------------------------------
+
+
+def test_rising_after_counts_only_later_rises():
+    t = np.linspace(0, 10 * NS, 1001)
+    v = 0.6 * (1 + np.sign(np.sin(2 * np.pi * t / (2 * NS) - 0.1)))
+    rises = interp_hang.rising_after(t, v, 0.6, 5 * NS)
+    assert rises.size == 2
+    assert np.all(rises > 5 * NS)
