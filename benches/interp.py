@@ -106,19 +106,20 @@ def _code(taps, a, m):
 def step_codes(p, direction):
     """Codes written for one step from position p, in order; the last is the new position.
 
-    Upward from p = 8k the idle mux is first reselected from tap k to tap k + 2,
-    then leg 0 moves. Downward onto p = 8k the leg moves first, then the idle
-    mux returns to tap k. Every code differs from the one before in one leg or
-    in the idle mux alone.
+    Upward from p = 8k the idle mux first takes tap k + 2 beside tap k, then
+    lets tap k go, then leg 0 moves. Downward onto p = 8k the leg moves first,
+    then the idle mux takes tap k back beside tap k + 2 and lets tap k + 2 go.
+    Every code differs from the one before in one wire, and no code leaves a
+    mux without a select.
     """
     if direction not in (1, -1):
         raise ValueError(f"direction must be +1 or -1, not {direction}")
     position_code(p)
     target = (p + direction) % 64
     if direction == 1 and p % 8 == 0:
-        return [_reselected(p), position_code(target)]
+        return [_both(p), _reselected(p), position_code(target)]
     if direction == -1 and target % 8 == 0:
-        return [_reselected(target), position_code(target)]
+        return [_reselected(target), _both(target), position_code(target)]
     return [position_code(target)]
 
 
@@ -126,6 +127,12 @@ def _reselected(p):
     """Code of position p = 8k with the idle mux already on tap k + 2."""
     a = p // 8 + 1
     return _code((a, a + 1), a, 0)
+
+
+def _both(p):
+    """Code of position p = 8k with the idle mux on taps k and k + 2 at once."""
+    a = p // 8 + 1
+    return _code((a, a - 1, a + 1), a, 0)
 
 
 # ------------------------------------------------------------------------------

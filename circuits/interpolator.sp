@@ -529,7 +529,7 @@ XMr2p  phaseb     phase      vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
 * ------------------------------------------------------------------------------
 * The gate opens once enable has passed the slave latch, that is once the
 * codes written with it are in place, and closes at the first fall of phase
-* after enable falls.
+* after enable falls. A phase that never falls is overridden by force below.
 XMg1a  master_p   enable     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMg1b  master_p   armed      vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMg1c  master_p   enable_q   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
@@ -544,12 +544,93 @@ XMg7   master     masterb    vss        vss  sg13_lv_nmos w=0.15u l=1.5u       $
 XMg8   master     masterb    vdd        vdd  sg13_lv_pmos w=0.15u l=1.5u
 XMg9   slave_p    masterb    vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMg10  gateb      phase      slave_p    vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XMg11  gateb      phaseb     slave_n    vss  sg13_lv_nmos w=0.15u l=0.13u
-XMg12  slave_n    masterb    vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMg11  gateb      phaseb     slave_n    vss  sg13_lv_nmos w=0.3u  l=0.13u      $ three in series
+XMg12  slave_n    masterb    slave_f    vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMg17  slave_f    force_b    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMg18  gateb      force_b    vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u      $ closes the gate, overrides the keeper
 XMg13  gate       gateb      vss        vss  sg13_lv_nmos w=0.15u l=0.13u
 XMg14  gate       gateb      vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XMg15  gateb      gate       vss        vss  sg13_lv_nmos w=0.15u l=1.5u       $ weak keeper
 XMg16  gateb      gate       vdd        vdd  sg13_lv_pmos w=0.15u l=1.5u
+
+* ------------------------------------------------------------------------------
+* Stalled phase, three tap8 rises with enable low
+* ------------------------------------------------------------------------------
+* A mux left without a select after power-up stops phase, and with it the gate
+* flop. Three flops on tap8, cleared while enable is high, then close the gate
+* from outside so tap8 loads every latch. A live phase has closed the gate at
+* least a period earlier, so force never cuts an output pulse.
+XMe1n  enable_lo  enable     vss        vss  sg13_lv_nmos w=0.15u l=0.13u      $ minimum, off the output path
+XMe1p  enable_lo  enable     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+
+* Flop 1
+XMc1a  stall1_m   tap8_n     vdd        vss  sg13_lv_nmos w=0.15u l=0.13u      $ minimum devices, a period of slack at each flop
+XMc1b  stall1_m   tap8_b     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc1c  stall1_x   stall1_m   stall1_a   vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMc1d  stall1_a   enable_lo  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMc1e  stall1_x   stall1_m   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc1f  stall1_x   enable_lo  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc1g  stall1_m   stall1_x   stall1_b   vss  sg13_lv_nmos w=0.15u l=0.13u      $ clocked keeper
+XMc1h  stall1_b   tap8_b     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc1i  stall1_m   stall1_x   stall1_c   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc1j  stall1_c   tap8_n     vdd        vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc1k  stall1_s   tap8_b     stall1_x   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc1l  stall1_s   tap8_n     stall1_x   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc1m  stall1_q   stall1_s   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc1n  stall1_q   enable     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc1o  stall1_d   enable     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u      $ series pair at twice the width
+XMc1p  stall1_q   stall1_s   stall1_d   vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMc1q  stall1_s   stall1_q   stall1_e   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc1r  stall1_e   tap8_n     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc1s  stall1_s   stall1_q   stall1_f   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc1t  stall1_f   tap8_b     vdd        vdd  sg13_lv_pmos w=0.15u l=0.13u
+
+* Flop 2
+XMc2a  stall2_m   tap8_n     stall1_q   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2b  stall2_m   tap8_b     stall1_q   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc2c  stall2_x   stall2_m   stall2_a   vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMc2d  stall2_a   enable_lo  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMc2e  stall2_x   stall2_m   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc2f  stall2_x   enable_lo  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc2g  stall2_m   stall2_x   stall2_b   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2h  stall2_b   tap8_b     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2i  stall2_m   stall2_x   stall2_c   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc2j  stall2_c   tap8_n     vdd        vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc2k  stall2_s   tap8_b     stall2_x   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2l  stall2_s   tap8_n     stall2_x   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc2m  stall2_q   stall2_s   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2n  stall2_q   enable     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2o  stall2_d   enable     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMc2p  stall2_q   stall2_s   stall2_d   vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMc2q  stall2_s   stall2_q   stall2_e   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2r  stall2_e   tap8_n     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc2s  stall2_s   stall2_q   stall2_f   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc2t  stall2_f   tap8_b     vdd        vdd  sg13_lv_pmos w=0.15u l=0.13u
+
+* Flop 3
+XMc3a  stall3_m   tap8_n     stall2_q   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3b  stall3_m   tap8_b     stall2_q   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc3c  stall3_x   stall3_m   stall3_a   vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMc3d  stall3_a   enable_lo  vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
+XMc3e  stall3_x   stall3_m   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc3f  stall3_x   enable_lo  vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc3g  stall3_m   stall3_x   stall3_b   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3h  stall3_b   tap8_b     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3i  stall3_m   stall3_x   stall3_c   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc3j  stall3_c   tap8_n     vdd        vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc3k  stall3_s   tap8_b     stall3_x   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3l  stall3_s   tap8_n     stall3_x   vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XMc3m  stall3_q   stall3_s   vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3n  stall3_q   enable     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3o  stall3_d   enable     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMc3p  stall3_q   stall3_s   stall3_d   vdd  sg13_lv_pmos w=0.6u  l=0.13u
+XMc3q  stall3_s   stall3_q   stall3_e   vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3r  stall3_e   tap8_n     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+XMc3s  stall3_s   stall3_q   stall3_f   vdd  sg13_lv_pmos w=0.15u l=0.13u
+XMc3t  stall3_f   tap8_b     vdd        vdd  sg13_lv_pmos w=0.15u l=0.13u
+
+XMe2n  force_b    stall3_q   vss        vss  sg13_lv_nmos w=0.15u l=0.13u      $ one PMOS and one NMOS gate
+XMe2p  force_b    stall3_q   vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Output gate
@@ -621,6 +702,9 @@ Cw_leg0e   leg0_even  vss        1.7f                                          $
 Cw_leg0o   leg0_odd   vss        0.3f                                          $ 1 x 3 um M1 x 0.085 = 0.3 fF
 Cw_phase   phase      vss        0.7f                                          $ 16 x 0.48 um M1 x 0.085 = 0.7 fF
 Cw_out     out        vss        1.0f                                          $ 1 x 6 um M2 x 0.169 = 1.0 fF
-Cw_ack     ack        vss        3.4f                                          $ 7 x 2.9 um M2 x 0.169 = 3.4 fF
+Cw_ack     ack        vss        3.4f
+Cw_tap8_n  tap8_n     vss        1.5f                                          $ 3 x 2.9 um M2 x 0.169 = 1.5 fF
+Cw_tap8_b  tap8_b     vss        1.5f                                          $ 3 x 2.9 um M2 x 0.169 = 1.5 fF
+Cw_force   force_b    vss        0.8f                                          $ 1 x 5 um M2 x 0.169 = 0.8 fF                                          $ 7 x 2.9 um M2 x 0.169 = 3.4 fF
 
 .ends interpolator

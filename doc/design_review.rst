@@ -438,3 +438,26 @@ pending list.
        checks unchanged.
      - ``logic`` with no failures, and the planted trim-direction fault
        caught by ``logic_failures``.
+
+6. Finding on the interpolator
+------------------------------
+
+A run of the landed interpolator from power-up and with code steps at every
+instant of a period found the fault below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - Latches never clocked again after power-up, or after a two-wire idle
+       reselect latched as empty.
+     - Blocks the design
+     - Gate closed on the third tap 8 rise with enable low, make-before-break
+       idle move.
+     - ``powerup_output_edges``, ``idle_moves_unacknowledged``

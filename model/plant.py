@@ -58,7 +58,7 @@ def position(even, odd, leg):
 
     Odd bit i selects tap 2i + 1 and even bit i tap 2i + 2; leg bit j is 1 when
     leg j is on the even mux. Legs reach tap b from leg 0 upward. With every leg
-    on one mux the idle mux may hold any tap."""
+    on one mux the idle mux may hold any taps, two while it changes tap."""
     even, odd, leg = int(even) & 0xF, int(odd) & 0xF, int(leg) & 0xFF
     on_even = bin(leg).count("1")
     if on_even in (0, 8):
@@ -88,22 +88,13 @@ def position(even, odd, leg):
 def wires_changed(old, new):
     """Interpolator wires that change between two (even, odd, leg) codes.
 
-    Each leg bit is one wire. A mux select that moves from one one-hot value
-    to another, or between zero and one-hot, is one wire, because the
-    interpolator reselects its idle mux in one code step. Any other change of
-    a select counts its bits."""
+    Every select bit and every leg bit is one wire. A select that moves from
+    one tap to another changes two wires, so the idle mux takes its new tap
+    in one step and lets the old one go in the next."""
     if len(old) != 3 or len(new) != 3:
         raise ValueError(f"codes must be (even, odd, leg), not {old} and {new}")
-    count = bin((int(old[2]) ^ int(new[2])) & 0xFF).count("1")
-    for before, after in zip(old[:2], new[:2]):
-        before, after = int(before) & 0xF, int(after) & 0xF
-        if before == after:
-            continue
-        if (before == 0 or _one_hot(before)) and (after == 0 or _one_hot(after)):
-            count += 1
-        else:
-            count += bin(before ^ after).count("1")
-    return count
+    masks = (0xF, 0xF, 0xFF)
+    return sum(bin((int(before) ^ int(after)) & mask).count("1") for before, after, mask in zip(old, new, masks))
 
 
 @dataclass

@@ -3,11 +3,12 @@
 // ==============================================================================
 `timescale 1ns / 1ps
 
-// The code walks a ring of 72 states, nine for each tap interval k. With the
-// muxes on a = k + 1 and b = k + 2, state j = 0 to 8 has j legs on b. From
-// (k, 8) the next state (k + 1, 0) moves the idle mux from a to k + 3 in one
-// select change, so every move along the ring changes one wire and no mux is
-// ever left without a select.
+// The code walks a ring of 80 states, ten for each tap interval k. With the
+// muxes on a = k + 1 and b = k + 2, state j = 0 to 8 has j legs on b. State
+// (k, 9) lies between (k, 8) and (k + 1, 0) and holds the idle mux on a and
+// k + 3 at once, so the idle mux takes its new tap before it lets the old one
+// go. Every move along the ring changes one wire, and no code leaves a mux
+// without a select.
 module dll_stepper (
     input  logic       clk,
     input  logic       por_n,
@@ -40,16 +41,16 @@ module dll_stepper (
     // ------------------------------------------------------------------------
     // Position 8k + m is state (k, m) for m > 0 and state (k - 1, 8) for
     // m = 0, so the idle mux still holds the earlier tap, as in the codes of
-    // positions 16 and 40. State (k, 0) carries the same position and is
-    // only passed through.
+    // positions 16 and 40. States (k - 1, 9) and (k, 0) carry the same
+    // position and are only passed through.
     assign k_target     = target[2:0] != 3'd0 ? target[5:3] : target[5:3] - 3'd1;
     assign j_target     = target[2:0] != 3'd0 ? {1'b0, target[2:0]} : 4'd8;
-    assign index        = 7'(k) * 7'd9 + 7'(j);
-    assign index_target = 7'(k_target) * 7'd9 + 7'(j_target);
+    assign index        = 7'(k) * 7'd10 + 7'(j);
+    assign index_target = 7'(k_target) * 7'd10 + 7'(j_target);
     assign difference   = {1'b0, index_target} - {1'b0, index};
-    assign distance     = difference[7] ? difference + 8'd72 : difference;
+    assign distance     = difference[7] ? difference + 8'd80 : difference;
     assign at_target    = distance == 8'd0;
-    assign upward       = distance <= 8'd36;
+    assign upward       = distance <= 8'd40;
 
     // ------------------------------------------------------------------------
     // Next ring state
@@ -58,7 +59,7 @@ module dll_stepper (
         k_next = k;
         j_next = j;
         if (upward) begin
-            if (j >= 4'd8) begin
+            if (j >= 4'd9) begin
                 k_next = k + 3'd1;
                 j_next = 4'd0;
             end else begin
@@ -67,7 +68,7 @@ module dll_stepper (
         end else begin
             if (j == 4'd0) begin
                 k_next = k - 3'd1;
-                j_next = 4'd8;
+                j_next = 4'd9;
             end else begin
                 j_next = j - 4'd1;
             end
@@ -77,7 +78,7 @@ module dll_stepper (
     // ------------------------------------------------------------------------
     // Mux and leg code of a ring state
     // ------------------------------------------------------------------------
-    function automatic logic [15:0] code_of(input logic [2:0] kk, input logic [3:0] jj);
+    function automatic logic [15:0] interval_code(input logic [2:0] kk, input logic [3:0] jj);
         logic [7:0] moved;
         logic [3:0] early, late;
         moved = (jj >= 4'd8) ? 8'hff : ((8'd1 << jj) - 8'd1);
@@ -89,6 +90,13 @@ module dll_stepper (
             late = 4'd1 << (kk[2:1] + 2'd1);
             return {early, late, ~moved};
         end
+    endfunction
+
+    // Both-taps state: the leg codes of (k, 8) and (k + 1, 0) are equal
+    function automatic logic [15:0] code_of(input logic [2:0] kk, input logic [3:0] jj);
+        if (jj >= 4'd9)
+            return interval_code(kk, 4'd8) | interval_code(kk + 3'd1, 4'd0);
+        return interval_code(kk, jj);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -158,6 +166,6 @@ module dll_stepper (
     end
 
     assign ready    = at_target && handshake_done;
-    assign position = 6'({k, 3'b000} + {2'b00, j});
+    assign position = 6'({k, 3'b000} + (j >= 4'd9 ? 6'd8 : {2'b00, j}));
 
 endmodule

@@ -48,30 +48,31 @@ def wires(first, second):
 
 
 @pytest.mark.parametrize("direction", [1, -1])
-def test_every_step_moves_one_leg_or_only_the_idle_mux(direction):
+def test_every_step_changes_one_wire(direction):
     for p in range(64):
         codes = [interp.position_code(p)] + interp.step_codes(p, direction)
         assert codes[-1] == interp.position_code((p + direction) % 64)
         for before, after in zip(codes, codes[1:]):
-            legs = bin(before[2] ^ after[2]).count("1")
-            muxes = wires(before[:2], after[:2])
-            assert (legs, muxes) in ((1, 0), (0, 2)), (p, direction, before, after)
+            assert wires(before, after) == 1, (p, direction, before, after)
+            assert after[0] and after[1], (p, direction, after)
 
 
-def test_reselect_comes_between_the_last_leg_and_the_next():
-    # Up from 16: the idle even mux moves from tap 2 to tap 4, then leg 0 follows it.
-    reselect, arrive = interp.step_codes(16, 1)
-    assert reselect == (0b0010, 0b0010, 0b00000000)
-    assert arrive == interp.position_code(17)
-    # Down onto 16: leg 0 leaves tap 4 first, then the idle mux returns to tap 2.
-    leave, back = interp.step_codes(17, -1)
-    assert leave == reselect and back == interp.position_code(16)
+@pytest.mark.parametrize("position, both, reselected", [
+    (16, (0b0011, 0b0010, 0b00000000), (0b0010, 0b0010, 0b00000000)),
+    (40, (0b0100, 0b1100, 0b11111111), (0b0100, 0b1000, 0b11111111)),
+    (0, (0b1001, 0b0001, 0b00000000), (0b0001, 0b0001, 0b00000000)),
+])
+def test_reselect_comes_between_the_last_leg_and_the_next(position, both, reselected):
+    # Up: the idle mux takes the next tap, drops the old one, then leg 0 follows
+    assert interp.step_codes(position, 1) == [both, reselected, interp.position_code(position + 1)]
+    # Down: the same codes in reverse
+    assert interp.step_codes(position + 1, -1) == [reselected, both, interp.position_code(position)]
 
 
 def test_sweep_visits_every_position_in_both_directions():
     for direction in (1, -1):
         codes, positions = interp.sweep_codes(0, direction)
-        assert len(codes) == 72
+        assert len(codes) == 80
         assert sorted(set(positions)) == list(range(64))
         assert positions[-1] == 0
 
@@ -263,14 +264,20 @@ def test_logic_alters_only_the_wires_that_change():
         logic.step(code)
     lines = logic.control(1 * NS, 1.2)
     assert lines[:2] == ["stop when time > 1.000000e-09", "run"]
-    first = lines[2:lines.index("resume") + 1]
-    # the idle mux moves from tap 8 to tap 2 (two wires) and req rises
-    assert sorted(line for line in first if line.startswith("alter")) == [
-        "alter vs_even0 dc = 1.2", "alter vs_even3 dc = 0", "alter vs_req dc = 1.2"]
-    assert "stop when v(ack) > 0.6" in first
-    second = lines[lines.index("resume") + 1:]
-    assert "alter vs_leg0 dc = 1.2" in second and "alter vs_req dc = 0" in second
-    assert "stop when v(ack) < 0.6" in second
+    blocks, block = [], []
+    for line in lines[2:]:
+        block.append(line)
+        if line == "resume":
+            blocks.append(block)
+            block = []
+    assert len(blocks) == 4 and blocks[3] == ["delete all", "resume"]
+
+    # idle mux takes tap 2, drops tap 8, then leg 0 moves
+    wanted = [("even0", "1.2", "1.2", ">"), ("even3", "0", "0", "<"), ("leg0", "1.2", "1.2", ">")]
+    for block, (pin, level, req, sense) in zip(blocks, wanted):
+        assert sorted(line for line in block if line.startswith("alter")) == [
+            f"alter vs_{pin} dc = {level}", f"alter vs_req dc = {req}"]
+        assert f"stop when v(ack) {sense} 0.6" in block
 
 
 # ------------------------------------------------------------------------------

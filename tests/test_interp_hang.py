@@ -99,6 +99,23 @@ def test_plan_gives_each_kind_every_instant():
 
 
 # ------------------------------------------------------------------------------
+# Idle-mux codes
+# ------------------------------------------------------------------------------
+
+
+def test_idle_walk_changes_one_select_wire_a_step_and_returns():
+    start = interp.position_code(interp_hang.START_POSITION)
+    codes = [start] + interp_hang.idle_codes()
+    assert codes[-1] == start
+    for before, after in zip(codes, codes[1:]):
+        assert before[2] == after[2]
+        assert sum(bin(a ^ b).count("1") for a, b in zip(before[:2], after[:2])) == 1
+        assert after[0] and after[1]
+    # position 8 has the idle odd mux on tap 1; the walk takes it to tap 3 and back
+    assert {code[1] for code in codes} == {0b0001, 0b0011, 0b0010}
+
+
+# ------------------------------------------------------------------------------
 # Edges after an instant
 # ------------------------------------------------------------------------------
 

@@ -348,6 +348,8 @@ def test_spacing_count_follows_a_slow_stage(linear):
     (0b0001, 0b0001, 0x00, 0),
     (0b1000, 0b0001, 0b11111110, 57),
     (0b0010, 0b0010, 0b00000011, 18),
+    (0b0001, 0b0011, 0xFF, 8),
+    (0b1001, 0b0001, 0x00, 0),
     (0b0001, 0b0010, 0b00000011, None),
     (0b0010, 0b0010, 0b00000110, None),
     (0b0011, 0b0010, 0b00000001, None),
@@ -358,10 +360,12 @@ def test_position_of_a_code(even, odd, leg, expected):
 
 
 @pytest.mark.parametrize("old, new, wires", [
-    ((0b0001, 0b0001, 0xFF), (0b0001, 0b0010, 0xFF), 1),
-    ((0b0001, 0b0001, 0xFF), (0b0010, 0b0010, 0xFF), 2),
+    ((0b0001, 0b0001, 0xFF), (0b0001, 0b0010, 0xFF), 2),
+    ((0b0001, 0b0001, 0xFF), (0b0010, 0b0010, 0xFF), 4),
+    ((0b0001, 0b0001, 0xFF), (0b0001, 0b0011, 0xFF), 1),
+    ((0b0001, 0b0011, 0xFF), (0b0001, 0b0010, 0xFF), 1),
     ((0b0001, 0b0010, 0x00), (0b0001, 0b0010, 0x01), 1),
-    ((0b0001, 0b0010, 0x00), (0b0001, 0b0100, 0x01), 2),
+    ((0b0001, 0b0010, 0x00), (0b0001, 0b0100, 0x01), 3),
     ((0b0001, 0b0010, 0x00), (0b0001, 0b0010, 0x0F), 4),
     ((0b0000, 0b0001, 0x00), (0b1000, 0b0001, 0x00), 1),
     ((0b0011, 0b0001, 0x00), (0b0100, 0b0001, 0x00), 3),
@@ -381,10 +385,12 @@ def test_wires_changed_needs_three_fields(old, new):
 def test_idle_mux_reselect_is_quiet(linear):
     plant = Plant(linear, 500e6, vctrl_v=0.6)
     run(plant, 4, cmd_even=0b0001, cmd_odd=0b0001, cmd_leg=0xFF)
-    run(plant, 1, cmd_even=0b0001, cmd_odd=0b0010, cmd_leg=0xFF, cmd_req=1)
+    run(plant, 1, cmd_even=0b0001, cmd_odd=0b0011, cmd_leg=0xFF, cmd_req=1)
+    assert plant.cmd_position == 8
+    run(plant, 1, cmd_even=0b0001, cmd_odd=0b0010, cmd_leg=0xFF, cmd_req=0)
     assert plant.events == []
     assert plant.cmd_position == 8
-    run(plant, 1, cmd_even=0b0010, cmd_odd=0b0100, cmd_leg=0xFF, cmd_req=0)
+    run(plant, 1, cmd_even=0b0001, cmd_odd=0b0100, cmd_leg=0xFF, cmd_req=1)
     assert [event[1] for event in plant.events] == ["code_jump", "stacked_steps"]
 
 

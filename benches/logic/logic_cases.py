@@ -975,7 +975,7 @@ def compressed(rows):
 async def codes_match_interpolator(dut):
     """Both steppers start from the code of position 0 and write, for every step
     up and down the ring, the codes that the interpolator defines, the idle mux
-    reselect included."""
+    reselect through both taps included."""
     position_code, step_codes = interpolator_codes()
     loop, recorder = await start_loop(dut, nominal(), 500e6)
     for name in ("cmd", "wrs"):
@@ -987,8 +987,8 @@ async def codes_match_interpolator(dut):
         tuple(loop.controls[f"{name}_{field}"] for field in ("even", "odd", "leg"))) for name in written])
     upward = [(target - 1) % 64 for target in list(range(1, 64)) + [0]]
     downward = [(target + 1) % 64 for target in list(range(63, -1, -1))]
-    # The reselect code between intervals already reads as position 8k, so each
-    # step waits for the code of the target itself.
+    # The two reselect codes between intervals already read as position 8k, so
+    # each step waits for the code of the target itself.
     def arrived(loop):
         return all(written[name] and written[name][-1] == position_code(target) and
                    loop.value(f"{name}_req") == loop.value(f"{name}_ack") for name in written)
