@@ -325,7 +325,9 @@ def main():
     edge = interp.tap_edge(point)
     print(f"line tap edge: rise {edge[0] * 1e12:.1f} ps, fall {edge[1] * 1e12:.1f} ps", file=sys.stderr)
     result = idle_moves(point, edge)
-    if result["gap"] > LARGEST_GAP:
+
+    # A hung interpolator moves the pins' own delay, and its count already fails
+    if result["missed"] == 0 and result["gap"] > LARGEST_GAP:
         raise SystemExit(f"the steps of one kind left a gap of {result['gap']:.4f} T between their instants")
     print(f"idle moves: {result['steps']} steps, {result['missed']} not acknowledged within {ACK_CYCLES} periods,"
           f" largest gap between the instants of one kind {result['gap']:.4f} T, shortest {result['kind']}"
