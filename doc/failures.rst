@@ -739,19 +739,19 @@ from vctrl = 0.45 V. The table gives each step.
    it again. The power-up run of the interpolator bench on the design before
    the repair made no output edge after the gate was opened at typical
    600 MHz and fast 400 MHz, and a scratch deck of the same start did the same
-   at every corner at 400 and 600 MHz. Three flops on tap 8, cleared while
+   at fast 400 and 600 MHz, slow 400 MHz and typical 600 MHz. Three flops on tap 8, cleared while
    enable is high, now close the gate from outside on the third tap 8 rise
    with enable low, and tap 8 then loads every latch. The same run then gave
-   four output edges in six periods at each of those points.
+   four output edges in six periods at every corner at 400 and 600 MHz.
 
 17.2 Idle multiplexer caught empty
    The move from the last leg of one tap interval to the next reselected the
    idle multiplexer in one code step, two wires at once (odd 0001 to 0010).
    A step that reached the pins as the master latches closed was latched as
    0000, and the window, and with it the latch clock, never came again. The
-   idle-move run on the design before the repair (typical 600 MHz, each kind
-   of step at 40 instants a period) acknowledged every step up to the up move
-   at 0.52 T after the tap 0 edge and none after it, 40 of 80 steps. The
+   idle bench on the design before the repair (typical 600 MHz, each kind of
+   step at 44 instants a period) acknowledged every step up to the up move
+   at 0.49 T after the tap 0 edge and none after it, 46 of 88 steps. The
    stepper now passes through a state in which the idle multiplexer holds the
    old and the new tap, so every code step changes one wire and no latched
    select can be empty.

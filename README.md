@@ -77,7 +77,9 @@ in every position with the other blocks as schematics.
 | Relock after 2 us without reference | at most 1 us | 0.76 us | every corner | model, `model` |
 | Static phase error, untrimmed | at most 30 ps | 21.56 ps | slow, 600 MHz | extracted stage, `loop` |
 | Tap spacing error after trim, mismatch | at most 10 ps | 5.19 ps, all eight samples | typ, sample 1 | extracted stage, `spacing`, `signoff sim` of 2026-12-23 on 0cdd17e |
-| Shortest output pulse | at least 40 % | 44.33 % | slow, 400 MHz | extracted stage, `interp` |
+| Shortest output pulse | at least 40 % | 44.27 % | slow, 400 MHz | extracted stage, `interp`, `signoff sim` on 3b5e949 |
+| Output edges after a power-up (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on 3b5e949 |
+| Idle-mux steps not acknowledged (own row) | 0 | 0 of 176 | every corner, 600 MHz | extracted stage, `idle`, `signoff sim` on 3b5e949 |
 | Added random jitter at the strobe | at most 3 ps rms | 2.566 ps | fast | model, estimate from `.noise` and kicks on the extracted line |
 | Power at 600 MHz, typical | at most 6 mW | 3.823 mW | typ | extracted stage, `loop` |
 | Lock on transistors, typical | at most 200 ns | 48.37 ns | typ, 600 MHz | extracted stage, `loop` |
@@ -211,17 +213,31 @@ phase noise by source at typical 600 MHz (`make noise`, 2.54 ps).
 The interpolator bench feeds the taps at the line's measured edge rates
 through a source impedance and steps all 64 positions both ways, with a stop
 and return, resets at 16 phases, a release onto a different code and a band
-change behind closed gates.
+change behind closed gates. It also powers the interpolator up from a supply
+ramp with every node at 0 V, in the logic's order, and counts the output
+edges after the gate opens. The `idle` bench walks the idle multiplexer
+across a tap interval and back with each code step at 44 instants of the
+period, and counts the steps that ack does not answer within three periods.
+The figures are from `signoff sim` of each bench at each corner on 3b5e949.
 
-| Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | CPU (s) |
-|---|---|---|---|
-| Limit | at least 40 | stretch, 0.5 | |
-| typ, 600 | 46.55 | 0.234 | 498 |
-| typ, 400 | 44.82 | 0.417 | 562 |
-| slow, 600 | 46.32 | 0.271 | 447 |
-| slow, 400 | 44.33 | 0.196 | 507 |
-| fast, 600 | 45.37 | 0.322 | 542 |
-| fast, 400 | 45.20 | 0.791 | 616 |
+| Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | Power-up edges | CPU (s) |
+|---|---|---|---|---|
+| Limit | at least 40 | stretch, 0.5 | at least 1 | |
+| typ, 600 | 46.52 | 0.250 | 4 | 434 |
+| typ, 400 | 44.93 | 0.402 | 4 | 571 |
+| slow, 600 | 46.16 | 0.259 | 4 | 384 |
+| slow, 400 | 44.27 | 0.202 | 4 | 481 |
+| fast, 600 | 45.26 | 0.321 | 4 | 533 |
+| fast, 400 | 45.36 | 0.771 | 4 | 492 |
+
+At 600 MHz the `idle` bench acknowledged all 176 steps at each corner, with
+shortest pulses of 49.29, 48.74 and 48.69 % (typ, slow, fast) and 411, 343
+and 370 CPU-s. On the design before the repair (0a0c5ce with the bench's
+coverage check of 73cf29a) the power-up gave no output edge at typical
+600 MHz, and the idle bench left 46 of 88 steps unacknowledged there. The
+gate is now closed on the third tap 8 rise with enable low if no output fall
+has closed it, and the idle multiplexer takes its new tap before it lets the
+old one go (`doc/failures.rst`, section 17).
 
 ### Spacing
 
@@ -300,7 +316,9 @@ the model fault (33 of its decks came from the cache). It found no hit
 between the model and loop benches, because signoff's corner header carries
 a `.param fref_mhz` line at the loop bench's points and not at the model
 bench's, and the cache's key includes it. The table gives each bench's
-summed `cpu_s`.
+summed `cpu_s`. Since that run the interp bench's power-up has added about
+30 CPU-s a point, and the `idle` bench 343 to 411 CPU-s at each of its three
+points (`signoff sim` on 3b5e949), neither in the table.
 
 | Bench | Points | CPU (s) |
 |---|---|---|
