@@ -558,8 +558,9 @@ XMg16  gateb      gate       vdd        vdd  sg13_lv_pmos w=0.15u l=1.5u
 * ------------------------------------------------------------------------------
 * A mux left without a select after power-up stops phase, and with it the gate
 * flop. Three flops on tap8, cleared while enable is high, then close the gate
-* from outside so tap8 loads every latch. A live phase has closed the gate at
-* least a period earlier, so force never cuts an output pulse.
+* from outside so tap8 loads every latch. A live phase closes the gate within
+* a period of enable falling, about a period before force, so force does not
+* cut an output pulse.
 XMe1n  enable_lo  enable     vss        vss  sg13_lv_nmos w=0.15u l=0.13u      $ minimum, off the output path
 XMe1p  enable_lo  enable     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
 

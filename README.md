@@ -60,6 +60,18 @@ to 22.43 ps, the four planted faults were caught, and the drawn stage ended
 `SIGNOFF PASS`. The run took 68 minutes and 306 CPU-minutes of user time. No CI run was made on
 0cdd17e or later. The loop rows below are from the earlier run.
 
+The latest `.ci/run` was made on a clean clone of f44bf97 (the repaired
+interpolator) with an empty HOME. It took 69 minutes and 462 CPU-minutes of
+user time, 625 tests passed, the drawn stage ended `SIGNOFF PASS`, and the
+DLL's run ended `SIGNOFF OPEN` with 24 of 25 rows met and one missed,
+`model_agreement` at 59 % (slow, 600 MHz), which is listed. The four planted
+faults were caught. In that run the loop points locked in 17.63 to
+116.68 ns with static errors of 1.03 to 22.3 ps, power at typical 600 MHz was
+3.909 mW, the shortest output pulse 44.27 %, the power-up gave four output
+edges at every point, and the idle bench acknowledged all 176 steps at each
+corner with a shortest pulse of 48.69 %. The tables below keep their own
+runs.
+
 `signoff` labels the DLL's
 rows "on the schematic", though the netlist it gives the benches holds the
 merged extraction of the stage beside the other blocks' schematics.
@@ -303,35 +315,33 @@ extraction, which is listed.
 
 ### CPU time of CI
 
-`.ci/run` took 416 CPU-minutes of user time (`time` of the whole run) in the
-sign-off run above, against the 200 CPU-minutes that a two-core machine can
-run inside CI's 120 minutes, so `ci_cpu_time` stays listed. The run ran up
-to eight benches at once on eight cores, and benches whose decks did not
-change since the sign-off run of 2026-12-22 took 2.5 to 2.8 times the CPU
-they took then (interp 3171 s against 1148 s, spacing 5620 s against 2245 s),
-which suggests, as a guess not measured, that the machine's load inflates
-these figures. How much of that a two-core
-machine would see was not measured. The run cache saved about 1000 CPU-s in
-the model fault (33 of its decks came from the cache). It found no hit
-between the model and loop benches, because signoff's corner header carries
-a `.param fref_mhz` line at the loop bench's points and not at the model
-bench's, and the cache's key includes it. The table gives each bench's
-summed `cpu_s`. Since that run the interp bench's power-up has added about
-30 CPU-s a point, and the `idle` bench 343 to 411 CPU-s at each of its three
-points (`signoff sim` on 3b5e949), neither in the table.
+`.ci/run` took 462 CPU-minutes of user time (`time` of the whole run) on a
+clean clone of f44bf97, against the 200 CPU-minutes that a two-core machine
+can run inside CI's 120 minutes, so `ci_cpu_time` stays listed. The run ran
+up to eight benches at once on eight cores. Earlier runs showed benches whose
+decks had not changed taking 2.5 to 2.8 times their CPU of a less loaded run,
+which suggests, as a guess not measured, that load inflates these figures.
+How much of that a two-core machine would see was not measured. The run
+cache keys each ngspice run by everything it reads, and leaves out a
+`.param` line that nothing in the run uses, so the model and loop benches
+share their block runs at a corner. The table gives each bench's summed
+`cpu_s`.
 
 | Bench | Points | CPU (s) |
 |---|---|---|
-| line | 3 | 1171 |
-| spacing | 8 | 5620 |
-| interp | 6 | 3171 |
-| model (with the noise runs) | 3 | 2675 |
-| loop | 6 | 9435 |
-| logic | 1 | 192 |
-| flow | 1 | 610 |
-| faults (line 3, logic 1 + 1, model 3) | 8 | 1642 |
-| stage (`delay_stage.toml`) | 3 | 46 |
-| Total of `cpu_s` | | 24562 (409 min) |
+| line | 3 | 850 |
+| spacing | 8 | 10291 |
+| interp | 6 | 3020 |
+| idle | 3 | 1003 |
+| model (with the noise runs) | 3 | 1895 |
+| loop | 6 | 7691 |
+| logic | 1 | 283 |
+| flow | 1 | 564 |
+| faults (line 3, logic 1 + 1, model 3) | 8 | 1675 |
+| stage (`delay_stage.toml`) | 3 | 32 |
+| Total of `cpu_s` | | 27304 (455 min) |
+
+The spacing bench's eight samples alone take 172 CPU-minutes.
 
 ### Runs outside CI
 
