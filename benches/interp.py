@@ -34,7 +34,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
-import interp_hang  # noqa: E402
 import measure  # noqa: E402
 import spice_env  # noqa: E402
 from point import Point  # noqa: E402
@@ -822,6 +821,8 @@ def main():
             delays.setdefault(position, []).extend(values)
         print(f"{name}: tap edge at the interpolator {result['tap_rise'] * 1e12:.1f} ps rise,"
               f" {result['tap_fall'] * 1e12:.1f} ps fall", file=sys.stderr)
+
+    import interp_hang  # imports this module for its deck parts
 
     start = interp_hang.powerup(point, edge)
     print(f"power-up: {start['edges']} output rising edges in {interp_hang.RUN_CYCLES} periods after the gate was"
