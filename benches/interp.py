@@ -829,6 +829,12 @@ def main():
           f" opened, the first {start['first_ns']:.2f} ns after enable, {start['while_closed']} while it was shut;"
           f" {_closed(start['closed_ns'])}, ack {'equal to' if start['ack_matches'] else 'not equal to'} req"
           f" before enable", file=sys.stderr)
+    held = interp_hang.powerup(point, edge, held=True)
+    print(f"power-up from latches held at 1: {held['edges']} output rising edges in {interp_hang.RUN_CYCLES}"
+          f" periods after the gate was opened; first latch pulse {held['pulse_ns']:.2f} ns after the taps"
+          f" started, {len(held['unsettled'])} latches not settled at the pins' code"
+          f" {interp_hang.SETTLE_AFTER * 1e12:.0f} ps after it ({' '.join(held['unsettled']) or 'none'}),"
+          f" {len(held['wrong'])} not at it when enable rose ({' '.join(held['wrong']) or 'none'})", file=sys.stderr)
 
     missing = [p for p in range(64) if p not in delays]
     if missing:
@@ -847,6 +853,9 @@ def main():
     print(f"stops_without_ack = {stops}")
     print(f"dnl_lsb = {abs(worst):.3f}")
     print(f"powerup_edges = {start['edges']}")
+    print(f"powerup_held_edges = {held['edges']}")
+    print(f"powerup_held_unsettled = {len(held['unsettled'])}")
+    print(f"powerup_held_wrong = {len(held['wrong'])}")
     print(f"cpu_s = {point.cpu:.1f}")
     print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
 

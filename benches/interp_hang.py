@@ -7,7 +7,10 @@
 The power-up run starts with every node at 0 V and ramps the supply, with
 the code pins following it. In the logic's order the close request toggles,
 the reference reaches the line and the taps run, and the output gate is then
-opened. It counts the output's rising edges after the gate was opened.
+opened. It counts the output's rising edges after the gate was opened. The
+held power-up steps the supply instead, with every select and leg latch held
+at 1 and the gate closed, a state a chip may power up in; it also counts the
+latches that do not hold the pins' code when the gate is opened.
 
 The idle-move run starts in position 8 with the gate open and walks the idle
 mux from tap 1 to tap 3 and back with the codes of step_codes, each step
@@ -49,6 +52,8 @@ START_POSITION = 8        # idle odd mux on tap 1, legs on tap 2
 SETTLE_CYCLES = 3
 EDGE_TAU = 36e-12         # 50 ps 20-80 % logic edge, before the pin's route
 LARGEST_GAP = 1 / 40      # between the instants of one kind, as reached at the pins
+SETTLE_AFTER = 200e-12    # a slave latch written by its pulse has settled this long after it
+SETTLED = 0.2             # within this share of the supply from its rail
 
 
 # ------------------------------------------------------------------------------
@@ -95,6 +100,25 @@ def largest_gap(phases):
     return float(gaps.max())
 
 
+def unsettled_latches(time_, waves, code, vdd, start):
+    """The first latch pulse after start, and the latches of LATCHES not
+    within SETTLED * vdd of their code level SETTLE_AFTER after it ends."""
+    level = vdd / 2
+    starts = rising_after(time_, waves["pulse"], level, start)
+    if starts.size == 0:
+        raise ValueError("no latch pulse after the taps started")
+    ends = measure.edges(time_, waves["pulse"], level, rising=False)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise ValueError("the first latch pulse did not end")
+    at = ends[0] + SETTLE_AFTER
+    if at > time_[-1]:
+        raise ValueError("the run ended before the latches were read")
+    unsettled = [out for out, bit in zip(LATCHES, code)
+                 if abs(np.interp(at, time_, waves[out]) - bit * vdd) > SETTLED * vdd]
+    return float(starts[0]), unsettled
+
+
 def _times(values, label):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or not np.all(np.isfinite(array)) or np.any(np.diff(array) <= 0):
@@ -135,17 +159,35 @@ def _core(vdd_node):
 # ------------------------------------------------------------------------------
 
 
-def powerup_deck(point, edge, name):
+LATCHES = ([f"even{bit}_q" for bit in (3, 2, 1, 0)] + [f"odd{bit}_q" for bit in (3, 2, 1, 0)]
+           + [f"leg{bit}_even" for bit in range(7, -1, -1)])
+
+
+def held_nodes(vdd):
+    """Slave nodes of every select and leg latch at 1, and the gate flop closed."""
+    nodes = []
+    for out in LATCHES:
+        name = out.rsplit("_", 1)[0]
+        nodes += [(f"{name}_s", 0), (out, 1)]
+    nodes += [("gate", 0), ("gateb", 1), ("master", 1), ("masterb", 0)]
+    return " ".join(f"v(xinterp.{node})={vdd * bit:g}" for node, bit in nodes)
+
+
+def powerup_deck(point, edge, name, held=False):
     T, vdd = point.period, point.vdd
     open_at = TAPS_AT + OPEN_CYCLES * T
     stop = open_at + RUN_CYCLES * T
     taps = interp.Taps(T, 0.5, start=TAPS_AT)
     taps.run(math.ceil((stop - TAPS_AT) / T) + 1)
     code = interp.pin_levels(interp.position_code(0), 0, 0)
+    if held:
+        supply = [f"* interpolator power-up from latches held at 1, {point.corner}, {point.fref:.0f} MHz",
+                  point.includes(), f"Vdd      vdd      0      {vdd}"]
+    else:
+        supply = [f"* interpolator power-up, {point.corner}, {point.fref:.0f} MHz",
+                  point.includes(), f"Vdd      vdd      0      pwl(0 0 {RAMP:.4e} {vdd})"]
     lines = [
-        f"* interpolator power-up, {point.corner}, {point.fref:.0f} MHz",
-        point.includes(),
-        f"Vdd      vdd      0      pwl(0 0 {RAMP:.4e} {vdd})",
+        *supply,
         "",
         "* Taps, low until the bias starts",
         *_taps(taps, vdd, edge, stop),
@@ -161,22 +203,27 @@ def powerup_deck(point, edge, name):
                          f"{open_at + interp.LOGIC_EDGE:.4e},1,1,1)")
         else:
             lines.append(f"B{pin:<9}a_{pin:<8}0      V={level}*v(vdd)")
-    lines += ["", "* Interpolator, buffer and loads", *_core("vdd"), "",
-              f".tran {T / interp.STEPS_PER_PERIOD:.4e} {stop:.6e} uic",
+    lines += ["", "* Interpolator, buffer and loads", *_core("vdd"), ""]
+    if held:
+        lines.append(f".ic {held_nodes(vdd)}")
+    latches = " ".join(f"v(xinterp.{out})" for out in LATCHES)
+    lines += [f".tran {T / interp.STEPS_PER_PERIOD:.4e} {stop:.6e} uic",
               ".control", "run",
-              f"wrdata {name}.txt v(out) v(ack) v(req) v(xinterp.gate)",
+              f"wrdata {name}.txt v(out) v(ack) v(req) v(xinterp.gate) v(xinterp.pulse) {latches}",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", open_at, stop
+    return "\n".join(lines) + "\n", open_at, stop, code
 
 
-def powerup(point, edge):
+def powerup(point, edge, held=False):
     """Output rising edges after the gate is opened, edges while it was shut,
-    when the gate flop last closed before that, and whether ack answered the
-    close request by then."""
-    name = f"powerup_{point.fref:.0f}"
-    text, open_at, stop = powerup_deck(point, edge, name)
+    when the gate flop last closed before that, whether ack answered the
+    close request by then, the select and leg latches not settled at the pins'
+    code SETTLE_AFTER after the first latch pulse that tap 8 gives, and those
+    that did not hold the pins' code when enable rose."""
+    name = f"powerup_{'held_' if held else ''}{point.fref:.0f}"
+    text, open_at, stop, code = powerup_deck(point, edge, name, held)
     interp.run_deck(point, name, text)
-    waves = measure.read_wrdata(point.folder / f"{name}.txt", ["out", "ack", "req", "gate"])
+    waves = measure.read_wrdata(point.folder / f"{name}.txt", ["out", "ack", "req", "gate", "pulse", *LATCHES])
     t, level = waves["time"], point.vdd / 2
     if t[-1] < stop * (1 - 1e-6):
         raise SystemExit(f"{name}: the run ended at {t[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -190,10 +237,16 @@ def powerup(point, edge):
         closed_at = float("nan")
     else:
         closed_at = falls[-1] if falls.size else None
-    ack = waves["ack"][t < open_at][-1] > level
+    ack = waves["ack"][shut][-1] > level
+    wrong = [out for out, pin_level in zip(LATCHES, code) if (waves[out][shut][-1] > level) != bool(pin_level)]
+    try:
+        pulse_at, unsettled = unsettled_latches(t, waves, code, point.vdd, TAPS_AT)
+    except ValueError as error:
+        raise SystemExit(f"{name}: {error}") from None
     return {"edges": int(edges.size), "while_closed": int(before.size),
             "first_ns": (edges[0] - open_at) * 1e9 if edges.size else float("nan"),
-            "closed_ns": None if closed_at is None else (closed_at - TAPS_AT) * 1e9, "ack_matches": bool(ack)}
+            "closed_ns": None if closed_at is None else (closed_at - TAPS_AT) * 1e9, "ack_matches": bool(ack),
+            "wrong": wrong, "unsettled": unsettled, "pulse_ns": (pulse_at - TAPS_AT) * 1e9}
 
 
 # ------------------------------------------------------------------------------

@@ -126,3 +126,53 @@ def test_rising_after_counts_only_later_rises():
     rises = interp_hang.rising_after(t, v, 0.6, 5 * NS)
     assert rises.size == 2
     assert np.all(rises > 5 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Power-up from latches held at 1
+# ------------------------------------------------------------------------------
+
+
+def test_latches_follow_the_pin_order():
+    assert [name.rsplit("_", 1)[0] for name in interp_hang.LATCHES] == interp.OUTPUTS[:16]
+
+
+def test_held_start_sets_every_latch_at_one_and_the_gate_flop_closed():
+    nodes = dict(item.split("=") for item in interp_hang.held_nodes(1.2).split())
+    for out in interp_hang.LATCHES:
+        stem = out.rsplit("_", 1)[0]
+        assert float(nodes[f"v(xinterp.{out})"]) == 1.2
+        assert float(nodes[f"v(xinterp.{stem}_s)"]) == 0.0
+    assert float(nodes["v(xinterp.gate)"]) == 0.0
+    assert float(nodes["v(xinterp.master)"]) == 1.2
+    assert float(nodes["v(xinterp.masterb)"]) == 0.0
+
+
+def _held_waves(settle_ns):
+    """A pulse from 10 to 10.2 ns; even2 falls from 1.2 V over settle_ns from 10.1 ns."""
+    t = np.linspace(0, 12 * NS, 12001)
+    waves = {"pulse": np.where((t > 10 * NS) & (t < 10.2 * NS), 1.2, 0.0)}
+    code = interp.pin_levels(interp.position_code(0), 0, 0)
+    for out, bit in zip(interp_hang.LATCHES, code):
+        waves[out] = np.full(t.size, 1.2 * bit)
+    fall = np.clip((t - 10.1 * NS) / (settle_ns * NS), 0, 1)
+    waves["even2_q"] = 1.2 * (1 - fall)
+    return t, waves, code
+
+
+def test_latch_written_within_its_pulse_is_settled():
+    t, waves, code = _held_waves(0.1)
+    at, unsettled = interp_hang.unsettled_latches(t, waves, code, 1.2, 5 * NS)
+    assert at == pytest.approx(10 * NS, abs=2e-12)
+    assert unsettled == []
+
+
+def test_latch_still_resolving_after_its_pulse_is_unsettled():
+    t, waves, code = _held_waves(0.5)
+    assert interp_hang.unsettled_latches(t, waves, code, 1.2, 5 * NS)[1] == ["even2_q"]
+
+
+def test_no_pulse_after_start_fails():
+    t, waves, code = _held_waves(0.1)
+    with pytest.raises(ValueError):
+        interp_hang.unsettled_latches(t, waves, code, 1.2, 11 * NS)
