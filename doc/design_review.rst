@@ -439,11 +439,11 @@ pending list.
      - ``logic`` with no failures, and the planted trim-direction fault
        caught by ``logic_failures``.
 
-6. Finding on the interpolator
-------------------------------
+6. Findings on the interpolator
+-------------------------------
 
-A run of the landed interpolator from power-up and with code steps at every
-instant of a period found the fault below.
+Runs of the landed interpolator from power-up and with code steps at every
+instant of a period found the faults below.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +461,10 @@ instant of a period found the fault below.
      - Gate closed on the third tap 8 rise with enable low, make-before-break
        idle move.
      - ``powerup_output_edges``, ``idle_moves_unacknowledged``
+   * - I2
+     - Select latches powered up at 1 not rewritten by tap 8 at the fast
+       corner, so the outputs stayed dead.
+     - Blocks the design
+     - Slave keepers with minimum gates, weak through a long device gated by
+       the rail.
+     - ``powerup_held_latches_unsettled``, ``powerup_held_output_edges``

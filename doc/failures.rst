@@ -755,3 +755,26 @@ from vctrl = 0.45 V. The table gives each step.
    stepper now passes through a state in which the idle multiplexer holds the
    old and the new tap, so every code step changes one wire and no latched
    select can be empty.
+
+17.3 Slave latches left at 1 after power-up
+   A chip may power up with every select latch at 1 and the gate closed. With
+   all taps selected phase never falls, so only tap 8 clocks the latches, and
+   at the fast corner its pulse did not write them. Each slave keeper was a
+   pair of 0.15/2 um devices, 0.6 um2 of gate on the latch output. Writing a
+   1 on the slave node, the PMOS pass gate was on for
+   about 110 ps, the node reached about 1.1 V, and the output was still near
+   mid-rail when the pulse ended; the keeper then pulled the node back in
+   some pulses and let it go on in others. A whole-core scratch deck at fast
+   400 MHz (band 7, vctrl 0.385 V, supply step with every node at 0 V) left
+   the selects at 1 through the first two tap 8 pulses and loaded them at the
+   third. The interpolator bench now also starts from a supply step with
+   every select and leg latch at 1 and the gate flop closed. On the design
+   before the repair it left 14 latches at fast 400 MHz (``signoff sim``
+   ``interp``) and 6 at fast 600 MHz (the same run from a scratch script)
+   more than 20 % of the supply from their code 200 ps after the first
+   tap 8 pulse, still resolving. Each keeper is now a minimum device in
+   series with a 0.15/2 um device whose gate is on the rail, so it is as weak
+   as before while the output drives only minimum gates. The same run then
+   left no latch unsettled at any corner at 400 and 600 MHz, each written
+   within its pulse, and the whole-core deck loaded every latch at the first
+   tap 8 pulse.

@@ -89,9 +89,12 @@ in every position with the other blocks as schematics.
 | Relock after 2 us without reference | at most 1 us | 0.76 us | every corner | model, `model` |
 | Static phase error, untrimmed | at most 30 ps | 21.56 ps | slow, 600 MHz | extracted stage, `loop` |
 | Tap spacing error after trim, mismatch | at most 10 ps | 5.19 ps, all eight samples | typ, sample 1 | extracted stage, `spacing`, `signoff sim` of 2026-12-23 on 0cdd17e |
-| Shortest output pulse | at least 40 % | 44.27 % | slow, 400 MHz | extracted stage, `interp`, `signoff sim` on 3b5e949 |
-| Output edges after a power-up (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on 3b5e949 |
-| Idle-mux steps not acknowledged (own row) | 0 | 0 of 176 | every corner, 600 MHz | extracted stage, `idle`, `signoff sim` on 3b5e949 |
+| Shortest output pulse | at least 40 % | 44.20 % | slow, 400 MHz | extracted stage, `interp`, `signoff sim` on e14f891 |
+| Output edges after a power-up (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
+| Output edges after a power-up with every latch held at 1 (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
+| Latches not settled at the pins' code 200 ps after the first tap 8 pulse, held start (own row) | 0 | 0 of 16 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
+| Latches not at the pins' code when the gate opens, held start (own row) | 0 | 0 of 16 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
+| Idle-mux steps not acknowledged (own row) | 0 | 0 of 176 | every corner, 600 MHz | extracted stage, `idle`, `signoff sim` on e14f891 |
 | Added random jitter at the strobe | at most 3 ps rms | 2.566 ps | fast | model, estimate from `.noise` and kicks on the extracted line |
 | Power at 600 MHz, typical | at most 6 mW | 3.823 mW | typ | extracted stage, `loop` |
 | Lock on transistors, typical | at most 200 ns | 48.37 ns | typ, 600 MHz | extracted stage, `loop` |
@@ -227,29 +230,36 @@ through a source impedance and steps all 64 positions both ways, with a stop
 and return, resets at 16 phases, a release onto a different code and a band
 change behind closed gates. It also powers the interpolator up from a supply
 ramp with every node at 0 V, in the logic's order, and counts the output
-edges after the gate opens. The `idle` bench walks the idle multiplexer
+edges after the gate opens. A second power-up steps the supply with every
+select and leg latch held at 1 and the gate flop closed; it counts the
+output edges in the same way, the latches more than 20 % of the supply from
+the pins' code 200 ps after the first tap 8 latch pulse, and those not at
+the code when the gate opens. The `idle` bench walks the idle multiplexer
 across a tap interval and back with each code step at 44 instants of the
 period, and counts the steps that ack does not answer within three periods.
-The figures are from `signoff sim` of each bench at each corner on 3b5e949.
+The figures are from `signoff sim` of each bench at each corner on e14f891.
 
-| Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | Power-up edges | CPU (s) |
-|---|---|---|---|---|
-| Limit | at least 40 | stretch, 0.5 | at least 1 | |
-| typ, 600 | 46.52 | 0.250 | 4 | 434 |
-| typ, 400 | 44.93 | 0.402 | 4 | 571 |
-| slow, 600 | 46.16 | 0.259 | 4 | 384 |
-| slow, 400 | 44.27 | 0.202 | 4 | 481 |
-| fast, 600 | 45.26 | 0.321 | 4 | 533 |
-| fast, 400 | 45.36 | 0.771 | 4 | 492 |
+| Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | Edges after a ramp | Edges after a held start | Latches unsettled or wrong | CPU (s) |
+|---|---|---|---|---|---|---|
+| Limit | at least 40 | stretch, 0.5 | at least 1 | at least 1 | 0 | |
+| typ, 600 | 46.06 | 0.269 | 4 | 4 | 0 | 428 |
+| typ, 400 | 44.63 | 0.433 | 4 | 4 | 0 | 568 |
+| slow, 600 | 45.04 | 0.290 | 4 | 4 | 0 | 398 |
+| slow, 400 | 44.20 | 0.205 | 4 | 4 | 0 | 511 |
+| fast, 600 | 45.58 | 0.317 | 4 | 4 | 0 | 477 |
+| fast, 400 | 45.11 | 0.747 | 4 | 4 | 0 | 618 |
 
 At 600 MHz the `idle` bench acknowledged all 176 steps at each corner, with
-shortest pulses of 49.29, 48.74 and 48.69 % (typ, slow, fast) and 411, 343
-and 370 CPU-s. On the design before the repair (0a0c5ce with the bench's
+shortest pulses of 49.29, 48.70 and 48.70 % (typ, slow, fast) and 343, 336
+and 396 CPU-s (`signoff sim` on e14f891). On the design before the repair (0a0c5ce with the bench's
 coverage check of 73cf29a) the power-up gave no output edge at typical
 600 MHz, and the idle bench left 46 of 88 steps unacknowledged there. The
 gate is now closed on the third tap 8 rise with enable low if no output fall
 has closed it, and the idle multiplexer takes its new tap before it lets the
-old one go (`doc/failures.rst`, section 17).
+old one go. The slave keepers load the latch outputs with minimum gates
+only, so a tap 8 pulse writes a latch whichever level it holds; on the
+design before that change the held start left 14 latches unsettled at fast
+400 MHz (`doc/failures.rst`, section 17).
 
 ### Spacing
 
