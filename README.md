@@ -60,17 +60,17 @@ to 22.43 ps, the four planted faults were caught, and the drawn stage ended
 `SIGNOFF PASS`. The run took 68 minutes and 306 CPU-minutes of user time. No CI run was made on
 0cdd17e or later. The loop rows below are from the earlier run.
 
-The latest `.ci/run` was made on a clean clone of f44bf97 (the repaired
-interpolator) with an empty HOME. It took 69 minutes and 462 CPU-minutes of
-user time, 625 tests passed, the drawn stage ended `SIGNOFF PASS`, and the
-DLL's run ended `SIGNOFF OPEN` with 24 of 25 rows met and one missed,
-`model_agreement` at 59 % (slow, 600 MHz), which is listed. The four planted
-faults were caught. In that run the loop points locked in 17.63 to
-116.68 ns with static errors of 1.03 to 22.3 ps, power at typical 600 MHz was
-3.909 mW, the shortest output pulse 44.27 %, the power-up gave four output
-edges at every point, and the idle bench acknowledged all 176 steps at each
-corner with a shortest pulse of 48.69 %. The tables below keep their own
-runs.
+The latest `.ci/run` was made on a clean clone of 3b02ef7 (the interpolator
+with minimum-gate slave keepers) with an empty HOME. It took 85 minutes and
+535 CPU-minutes of user time, 630 tests passed, the drawn stage ended
+`SIGNOFF PASS`, and the DLL's run ended `SIGNOFF OPEN` with 27 of 28 rows
+met and one missed, `model_agreement` at 58.89 % (slow, 600 MHz), which is
+listed. The four planted faults were caught. In that run the loop points
+locked in 17.63 to 116.68 ns with static errors of 1.02 to 22.3 ps, power at
+typical 600 MHz was 3.909 mW, the shortest output pulse 44.20 %, both
+power-ups gave four output edges at every point with no latch unsettled or
+wrong, and the idle bench acknowledged all 176 steps at each corner with a
+shortest pulse of 48.70 %. The tables below keep their own runs.
 
 `signoff` labels the DLL's
 rows "on the schematic", though the netlist it gives the benches holds the
@@ -325,8 +325,8 @@ extraction, which is listed.
 
 ### CPU time of CI
 
-`.ci/run` took 462 CPU-minutes of user time (`time` of the whole run) on a
-clean clone of f44bf97, against the 200 CPU-minutes that a two-core machine
+`.ci/run` took 535 CPU-minutes of user time (`time` of the whole run) on a
+clean clone of 3b02ef7, against the 200 CPU-minutes that a two-core machine
 can run inside CI's 120 minutes, so `ci_cpu_time` stays listed. The run ran
 up to eight benches at once on eight cores. Earlier runs showed benches whose
 decks had not changed taking 2.5 to 2.8 times their CPU of a less loaded run,
@@ -339,19 +339,23 @@ share their block runs at a corner. The table gives each bench's summed
 
 | Bench | Points | CPU (s) |
 |---|---|---|
-| line | 3 | 850 |
-| spacing | 8 | 10291 |
-| interp | 6 | 3020 |
-| idle | 3 | 1003 |
-| model (with the noise runs) | 3 | 1895 |
-| loop | 6 | 7691 |
-| logic | 1 | 283 |
-| flow | 1 | 564 |
-| faults (line 3, logic 1 + 1, model 3) | 8 | 1675 |
-| stage (`delay_stage.toml`) | 3 | 32 |
-| Total of `cpu_s` | | 27304 (455 min) |
+| line | 3 | 971 |
+| spacing | 8 | 10166 |
+| interp | 6 | 3224 |
+| idle | 3 | 1358 |
+| model (with the noise runs) | 3 | 2299 |
+| loop | 6 | 10058 |
+| logic | 1 | 288 |
+| flow | 1 | 756 |
+| faults (line 3, logic 1 + 1, model 3) | 8 | 2432 |
+| stage (`delay_stage.toml`) | 3 | 47 |
+| Total of `cpu_s` | | 31600 (527 min) |
 
-The spacing bench's eight samples alone take 172 CPU-minutes.
+The spacing bench's eight samples alone take 169 CPU-minutes. Against the
+run on f44bf97 (462 CPU-minutes, summed `cpu_s` 27304 s) the loop bench,
+whose decks did not change but for the interpolator's keepers, rose from
+7691 to 10058 s; the interpolator's held power-up adds about 30 CPU-s a
+point in `signoff sim` runs.
 
 ### Runs outside CI
 
