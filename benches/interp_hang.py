@@ -8,9 +8,11 @@ The power-up run starts with every node at 0 V and ramps the supply, with
 the code pins following it. In the logic's order the close request toggles,
 the reference reaches the line and the taps run, and the output gate is then
 opened. It counts the output's rising edges after the gate was opened. The
-held power-up steps the supply instead, with every select and leg latch held
-at 1 and the gate closed, a state a chip may power up in; it also counts the
-latches that do not hold the pins' code when the gate is opened.
+held power-up steps the supply instead, with every select and leg latch,
+master and slave, held at 1 and the gate flop closed, a state a chip may
+power up in; it also counts the latches that are not settled at the pins'
+code just after the first tap 8 pulse, or do not hold it when the gate is
+opened.
 
 The idle-move run starts in position 8 with the gate open and walks the idle
 mux from tap 1 to tap 3 and back with the codes of step_codes, each step
@@ -159,18 +161,10 @@ def _core(vdd_node):
 # ------------------------------------------------------------------------------
 
 
-LATCHES = ([f"even{bit}_q" for bit in (3, 2, 1, 0)] + [f"odd{bit}_q" for bit in (3, 2, 1, 0)]
-           + [f"leg{bit}_even" for bit in range(7, -1, -1)])
-
-
-def held_nodes(vdd):
-    """Slave nodes of every select and leg latch at 1, and the gate flop closed."""
-    nodes = []
-    for out in LATCHES:
-        name = out.rsplit("_", 1)[0]
-        nodes += [(f"{name}_s", 0), (out, 1)]
-    nodes += [("gate", 0), ("gateb", 1), ("master", 1), ("masterb", 0)]
-    return " ".join(f"v(xinterp.{node})={vdd * bit:g}" for node, bit in nodes)
+# Outputs of the select and leg latches, in the order of the code pins
+LATCHES = [f"{pin}_even" if pin.startswith("leg") else f"{pin}_q" for pin in interp.OUTPUTS[:16]]
+POWERUP_CODE = interp.pin_levels(interp.position_code(0), 0, 0)   # the levels por_n leaves on the pins
+HELD_CODE = (0b1111, 0b1111, 0xFF)                                 # every select and leg latch at 1
 
 
 def powerup_deck(point, edge, name, held=False):
@@ -179,7 +173,6 @@ def powerup_deck(point, edge, name, held=False):
     stop = open_at + RUN_CYCLES * T
     taps = interp.Taps(T, 0.5, start=TAPS_AT)
     taps.run(math.ceil((stop - TAPS_AT) / T) + 1)
-    code = interp.pin_levels(interp.position_code(0), 0, 0)
     if held:
         supply = [f"* interpolator power-up from latches held at 1, {point.corner}, {point.fref:.0f} MHz",
                   point.includes(), f"Vdd      vdd      0      {vdd}"]
@@ -194,7 +187,7 @@ def powerup_deck(point, edge, name, held=False):
         "",
         "* Logic outputs follow the supply; req, then enable, in the logic's order",
     ]
-    for pin, level in zip(interp.OUTPUTS, code):
+    for pin, level in zip(interp.OUTPUTS, POWERUP_CODE):
         if pin == "req":
             lines.append(f"B{pin:<9}a_{pin:<8}0      V=v(vdd)*pwl(time,0,0,{REQ_AT:.4e},0,"
                          f"{REQ_AT + interp.LOGIC_EDGE:.4e},1,1,1)")
@@ -205,13 +198,13 @@ def powerup_deck(point, edge, name, held=False):
             lines.append(f"B{pin:<9}a_{pin:<8}0      V={level}*v(vdd)")
     lines += ["", "* Interpolator, buffer and loads", *_core("vdd"), ""]
     if held:
-        lines.append(f".ic {held_nodes(vdd)}")
+        lines.append(f".ic {interp.initial_nodes(HELD_CODE, 0, vdd)}")
     latches = " ".join(f"v(xinterp.{out})" for out in LATCHES)
     lines += [f".tran {T / interp.STEPS_PER_PERIOD:.4e} {stop:.6e} uic",
               ".control", "run",
               f"wrdata {name}.txt v(out) v(ack) v(req) v(xinterp.gate) v(xinterp.pulse) {latches}",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", open_at, stop, code
+    return "\n".join(lines) + "\n", open_at, stop
 
 
 def powerup(point, edge, held=False):
@@ -221,7 +214,7 @@ def powerup(point, edge, held=False):
     code SETTLE_AFTER after the first latch pulse that tap 8 gives, and those
     that did not hold the pins' code when enable rose."""
     name = f"powerup_{'held_' if held else ''}{point.fref:.0f}"
-    text, open_at, stop, code = powerup_deck(point, edge, name, held)
+    text, open_at, stop = powerup_deck(point, edge, name, held)
     interp.run_deck(point, name, text)
     waves = measure.read_wrdata(point.folder / f"{name}.txt", ["out", "ack", "req", "gate", "pulse", *LATCHES])
     t, level = waves["time"], point.vdd / 2
@@ -238,9 +231,9 @@ def powerup(point, edge, held=False):
     else:
         closed_at = falls[-1] if falls.size else None
     ack = waves["ack"][shut][-1] > level
-    wrong = [out for out, pin_level in zip(LATCHES, code) if (waves[out][shut][-1] > level) != bool(pin_level)]
+    wrong = [out for out, pin_level in zip(LATCHES, POWERUP_CODE) if (waves[out][shut][-1] > level) != bool(pin_level)]
     try:
-        pulse_at, unsettled = unsettled_latches(t, waves, code, point.vdd, TAPS_AT)
+        pulse_at, unsettled = unsettled_latches(t, waves, POWERUP_CODE, point.vdd, TAPS_AT)
     except ValueError as error:
         raise SystemExit(f"{name}: {error}") from None
     return {"edges": int(edges.size), "while_closed": int(before.size),

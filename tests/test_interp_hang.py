@@ -138,11 +138,12 @@ def test_latches_follow_the_pin_order():
 
 
 def test_held_start_sets_every_latch_at_one_and_the_gate_flop_closed():
-    nodes = dict(item.split("=") for item in interp_hang.held_nodes(1.2).split())
+    nodes = dict(item.split("=") for item in interp.initial_nodes(interp_hang.HELD_CODE, 0, 1.2).split())
     for out in interp_hang.LATCHES:
         stem = out.rsplit("_", 1)[0]
         assert float(nodes[f"v(xinterp.{out})"]) == 1.2
         assert float(nodes[f"v(xinterp.{stem}_s)"]) == 0.0
+        assert float(nodes[f"v(xinterp.{stem}_m)"]) == 1.2
     assert float(nodes["v(xinterp.gate)"]) == 0.0
     assert float(nodes["v(xinterp.master)"]) == 1.2
     assert float(nodes["v(xinterp.masterb)"]) == 0.0
