@@ -89,11 +89,11 @@ in every position with the other blocks as schematics.
 | Relock after 2 us without reference | at most 1 us | 0.76 us | every corner | model, `model` |
 | Static phase error, untrimmed | at most 30 ps | 21.56 ps | slow, 600 MHz | extracted stage, `loop` |
 | Tap spacing error after trim, mismatch | at most 10 ps | 5.19 ps, all eight samples | typ, sample 1 | extracted stage, `spacing`, `signoff sim` of 2026-12-23 on 0cdd17e |
-| Shortest output pulse | at least 40 % | 44.20 % | slow, 400 MHz | extracted stage, `interp`, `signoff sim` on e14f891 |
-| Output edges after a power-up (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
-| Output edges after a power-up with every latch held at 1 (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
-| Latches not settled at the pins' code 200 ps after the first tap 8 pulse, held start (own row) | 0 | 0 of 16 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
-| Latches not at the pins' code when the gate opens, held start (own row) | 0 | 0 of 16 | every point | extracted stage, `interp`, `signoff sim` on e14f891 |
+| Shortest output pulse | at least 40 % | 44.20 % | slow, 400 MHz | extracted stage, `interp`, `signoff sim` on 55e9a66 |
+| Output edges after a power-up (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on 55e9a66 |
+| Output edges after a power-up with every latch held at 1 (own row) | at least 1 | 4 | every point | extracted stage, `interp`, `signoff sim` on 55e9a66 |
+| Latches not settled at the pins' code 200 ps after the first tap 8 pulse, held start (own row) | 0 | 0 of 16 | every point | extracted stage, `interp`, `signoff sim` on 55e9a66 |
+| Latches not at the pins' code when the gate opens, held start (own row) | 0 | 0 of 16 | every point | extracted stage, `interp`, `signoff sim` on 55e9a66 |
 | Idle-mux steps not acknowledged (own row) | 0 | 0 of 176 | every corner, 600 MHz | extracted stage, `idle`, `signoff sim` on e14f891 |
 | Added random jitter at the strobe | at most 3 ps rms | 2.566 ps | fast | model, estimate from `.noise` and kicks on the extracted line |
 | Power at 600 MHz, typical | at most 6 mW | 3.823 mW | typ | extracted stage, `loop` |
@@ -231,23 +231,24 @@ and return, resets at 16 phases, a release onto a different code and a band
 change behind closed gates. It also powers the interpolator up from a supply
 ramp with every node at 0 V, in the logic's order, and counts the output
 edges after the gate opens. A second power-up steps the supply with every
-select and leg latch held at 1 and the gate flop closed; it counts the
+select and leg latch, master and slave, held at 1 and the gate flop closed; it counts the
 output edges in the same way, the latches more than 20 % of the supply from
 the pins' code 200 ps after the first tap 8 latch pulse, and those not at
 the code when the gate opens. The `idle` bench walks the idle multiplexer
 across a tap interval and back with each code step at 44 instants of the
 period, and counts the steps that ack does not answer within three periods.
-The figures are from `signoff sim` of each bench at each corner on e14f891.
+The figures are from `signoff sim` of `interp` at each corner on 55e9a66, and of
+`idle` on e14f891.
 
 | Corner, MHz | Shortest pulse (% of T) | DNL (LSB) | Edges after a ramp | Edges after a held start | Latches unsettled or wrong | CPU (s) |
 |---|---|---|---|---|---|---|
 | Limit | at least 40 | stretch, 0.5 | at least 1 | at least 1 | 0 | |
-| typ, 600 | 46.06 | 0.269 | 4 | 4 | 0 | 428 |
-| typ, 400 | 44.63 | 0.433 | 4 | 4 | 0 | 568 |
-| slow, 600 | 45.04 | 0.290 | 4 | 4 | 0 | 398 |
-| slow, 400 | 44.20 | 0.205 | 4 | 4 | 0 | 511 |
-| fast, 600 | 45.58 | 0.317 | 4 | 4 | 0 | 477 |
-| fast, 400 | 45.11 | 0.747 | 4 | 4 | 0 | 618 |
+| typ, 600 | 46.06 | 0.269 | 4 | 4 | 0 | 516 |
+| typ, 400 | 44.63 | 0.433 | 4 | 4 | 0 | 570 |
+| slow, 600 | 45.04 | 0.290 | 4 | 4 | 0 | 457 |
+| slow, 400 | 44.20 | 0.205 | 4 | 4 | 0 | 520 |
+| fast, 600 | 45.58 | 0.317 | 4 | 4 | 0 | 558 |
+| fast, 400 | 45.11 | 0.747 | 4 | 4 | 0 | 622 |
 
 At 600 MHz the `idle` bench acknowledged all 176 steps at each corner, with
 shortest pulses of 49.29, 48.70 and 48.70 % (typ, slow, fast) and 343, 336
@@ -354,8 +355,8 @@ share their block runs at a corner. The table gives each bench's summed
 The spacing bench's eight samples alone take 169 CPU-minutes. Against the
 run on f44bf97 (462 CPU-minutes, summed `cpu_s` 27304 s) the loop bench,
 whose decks did not change but for the interpolator's keepers, rose from
-7691 to 10058 s; the interpolator's held power-up adds about 30 CPU-s a
-point in `signoff sim` runs.
+7691 to 10058 s; the interpolator's held power-up alone took 30 to 40 CPU-s a
+point when run from a scratch script.
 
 ### Runs outside CI
 
