@@ -70,7 +70,10 @@ locked in 17.63 to 116.68 ns with static errors of 1.02 to 22.3 ps, power at
 typical 600 MHz was 3.909 mW, the shortest output pulse 44.20 %, both
 power-ups gave four output edges at every point with no latch unsettled or
 wrong, and the idle bench acknowledged all 176 steps at each corner with a
-shortest pulse of 48.70 %. The tables below keep their own runs.
+shortest pulse of 48.70 %. No CI run was made on 55e9a66 (the held start
+taken from `interp.initial_nodes`) or later; `signoff sim interp` on
+55e9a66 read the same rows at all six points. The tables below keep their
+own runs.
 
 `signoff` labels the DLL's
 rows "on the schematic", though the netlist it gives the benches holds the
